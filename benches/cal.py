@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Calibration bench: wt_top with wt_cal acting through d_cosim, from reset to done."""
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from wtmodel.edges import WaveformError, calibrated_total, crossings, read_table  # noqa: E402
+
+RANGES = {
+    "fast": {"period": 5e-9, "range": 1, "stop": 1.56e-6},
+    "slow": {"period": 20e-9, "range": 0, "stop": 1.8e-6},
+}
+TRIM = [f"trim{bit}" for bit in range(5, -1, -1)]
+PROBES = ["v(xtop.xcore.tap0)", "v(xtop.xcore.tap16)", "v(done)"] + [f"v({name})" for name in TRIM]
+# sample is held low: the search needs only early, and a held clock saves a fifth of the CPU
+# time.
+RESET_NS = 15
+START_NS = 30
+
+
+def write_deck(path, setting, header, netlist):
+    period = setting["period"]
+    half = period / 2
+    q = " ".join(f"q{k}" for k in range(16))
+    trims = " ".join(TRIM)
+    text = f"""wharf-taps calibration, {period * 1e9:g} ns range
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/wt_line.spice
+.include {ROOT}/spice/wt_top.spice
+.include {ROOT}/spice/wt_cal_dig.spice
+
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+
+* 10 uA reference with 10 MOhm source impedance
+iref vdd ibias 10u
+rsource vdd ibias 10meg
+
+* control inputs through 1 kOhm with 30 ps edges
+vref ref_source 0 pulse(0 {{vdd}} 10n 30p 30p {half - 30e-12:.6g} {period:.6g})
+rref ref_source ref 1k
+vrst rst_source 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS}.03n {{vdd}})
+rrst rst_source rst_n 1k
+vstart start_source 0 pwl(0 0 {START_NS}n 0 {START_NS}.03n {{vdd}})
+rstart start_source start 1k
+vrange range_source 0 {{vdd*{setting['range']}}}
+rrange range_source range 1k
+rsample sample 0 1k
+
+xcal ref rst_n start range early {trims} cal_en done vdd vss wt_cal_dig
+xtop ref sample rst_n range cal_en {trims} ibias early {q} vdd vss wt_top
+
+.options method=gear reltol=1e-3
+.control
+save {' '.join(PROBES)}
+tran 50p {setting['stop']:.6g}
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt {' '.join(PROBES)}
+quit
+.endc
+.end
+"""
+    path.write_text(text)
+
+
+def main():
+    setting = RANGES[sys.argv[1]]
+    work = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    library = ROOT / "build" / "cosim" / "wt_cal_cosim.so"
+    if not library.exists():
+        print(f"cal: {library} is missing, run make cal-so", file=sys.stderr)
+        return 1
+    link = work / "wt_cal_cosim.so"
+    if link.exists() or link.is_symlink():
+        link.unlink()
+    link.symlink_to(library)
+
+    deck = work / "cal.sp"
+    write_deck(deck, setting, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    with open(work / "ngspice.log", "w") as log:
+        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=log,
+                             stderr=subprocess.STDOUT)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if run.returncode != 0:
+        print(f"cal: ngspice exited with {run.returncode}, see {work}/ngspice.log", file=sys.stderr)
+        return 1
+    text = (work / "ngspice.log").read_text(errors="replace")
+    if "error" in text.lower() and "simulation interrupted" in text.lower():
+        print("cal: the simulation was interrupted", file=sys.stderr)
+        return 1
+
+    try:
+        waves = read_table(work / "waves.txt", PROBES)
+        t = waves["time"]
+        if t[-1] < 0.999 * setting["stop"]:
+            raise WaveformError(f"the run stopped at {t[-1]:g} s")
+        done = crossings(t, waves["v(done)"], vdd / 2, 1)
+        if done.size == 0:
+            raise WaveformError("done never rose")
+        total, rise, fall = calibrated_total(t, waves["v(xtop.xcore.tap0)"],
+                                             waves["v(xtop.xcore.tap16)"], vdd / 2, done[0])
+    except WaveformError as error:
+        print(f"cal: {error}", file=sys.stderr)
+        return 1
+    code = sum(int(waves[f"v({name})"][-1] > vdd / 2) << (5 - i) for i, name in enumerate(TRIM))
+
+    print(f"total_ns = {total * 1e9:.4f}")
+    print(f"total_rise_ns = {rise * 1e9:.4f}")
+    print(f"total_fall_ns = {fall * 1e9:.4f}")
+    print(f"code = {code}")
+    print(f"done_ns = {done[0] * 1e9:.1f}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

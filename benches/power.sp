@@ -1,0 +1,53 @@
+wharf-taps power, 5 ns range, 200 MHz reference and sampling clock, arbiter idle
+.include ../spice/wt_line.spice
+.include ../spice/wt_top.spice
+
+* one source for each part of the macro, all at the same supply
+vline vdd_line 0 {vdd}
+vff vdd_ff 0 {vdd}
+vbias vdd_bias 0 {vdd}
+vio vdd_io 0 {vdd}
+varb vdd_arb 0 {vdd}
+vss vss 0 0
+
+* the reference current is taken from the bias supply, so its power counts
+iref vdd_bias ibias 10u
+rsource vdd_bias ibias 10meg
+
+vref ref_source 0 pulse(0 {vdd} 2n 30p 30p 2.47n 5n)
+rref ref_source ref 1k
+* sampling clock rises a quarter period after ref
+vsample sample_source 0 pulse(0 {vdd} 3.25n 30p 30p 2.47n 5n)
+rsample sample_source sample 1k
+
+rrange range vdd_io 1k
+rcal cal_en 0 1k
+rrst rst_n vdd_io 1k
+rt5 trim5 vdd_io 1k
+rt4 trim4 0 1k
+rt3 trim3 vdd_io 1k
+rt2 trim2 0 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+
+xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias early
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ vdd_line vdd_ff vdd_bias vdd_io vdd_arb vss wt_core
+
+.options method=gear reltol=1e-3
+.save i(vline) i(vff) i(vbias) i(vio) i(varb)
+.tran 50p 150n
+
+* 20 cycles after the bias and the flip-flops have settled
+.meas tran i_line avg i(vline) from=50n to=150n
+.meas tran i_ff avg i(vff) from=50n to=150n
+.meas tran i_bias avg i(vbias) from=50n to=150n
+.meas tran i_io avg i(vio) from=50n to=150n
+.meas tran i_arb avg i(varb) from=50n to=150n
+.meas tran line_uw param='-i_line*vdd*1e6'
+.meas tran ff_uw param='-i_ff*vdd*1e6'
+.meas tran bias_uw param='-i_bias*vdd*1e6'
+.meas tran io_uw param='-i_io*vdd*1e6'
+.meas tran arb_uw param='-i_arb*vdd*1e6'
+.meas tran total_uw param='line_uw+ff_uw+bias_uw+io_uw+arb_uw'
+.end

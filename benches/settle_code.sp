@@ -1,0 +1,92 @@
+wharf-taps settling after a full-scale code step, both ways, both ranges
+.include ../spice/wt_line.spice
+.include ../spice/wt_top.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd ibias 10u
+rsource vdd ibias 10meg
+
+* stepped settings are 0 or 1; each step starts from the operating point at the old code
+.param period=5n fast=1 code_old=0 code_new=1
+vref ref_source 0 pulse(0 {vdd} 2n 30p 30p {period/2-30p} {period})
+rref ref_source ref 1k
+vcode code_source 0 pwl(0 {vdd*code_old} 20n {vdd*code_old} 20.03n {vdd*code_new})
+rt5 code_source trim5 1k
+rt4 code_source trim4 1k
+rt3 code_source trim3 1k
+rt2 code_source trim2 1k
+rt1 code_source trim1 1k
+rt0 code_source trim0 1k
+vrange range_source 0 {vdd*fast}
+rrange range_source range 1k
+rcal cal_en 0 1k
+rrst rst_n vdd 1k
+rsample sample 0 1k
+
+xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias early
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss wt_top
+
+.options method=gear reltol=1e-3
+.control
+save v(xtop.xcore.tap0) v(xtop.xcore.tap16) v(vdd)
+let worst = 0
+* fast and slow range, codes 0 to 63 and 63 to 0
+let periods = vector(4)
+let periods[0] = 5e-9
+let periods[1] = 5e-9
+let periods[2] = 20e-9
+let periods[3] = 20e-9
+let step_up = vector(4)
+let step_up[0] = 1
+let step_up[1] = 0
+let step_up[2] = 1
+let step_up[3] = 0
+let case = 0
+while case < 4
+  let p = periods[case]
+  let up = step_up[case]
+  let is_fast = p < 1e-8
+  alterparam period = $&p
+  alterparam fast = $&is_fast
+  alterparam code_old = $&up
+  let down = 1 - up
+  alterparam code_new = $&down
+  reset
+
+  * first rising and falling edges of tap0 launched 200 ns or more after the step
+  let krise = ceil((220e-9 - 2.1e-9) / p) + 1
+  let kfall = ceil((220e-9 - 2.1e-9 - p / 2) / p) + 1
+  let stop = 2e-9 + (krise + 1) * p
+  tran 50p $&stop
+  let half = v(vdd)[0] / 2
+  meas tran step_rise trig v(xtop.xcore.tap0) val=$&half rise=$&krise targ v(xtop.xcore.tap16) val=$&half rise=$&krise
+  meas tran step_fall trig v(xtop.xcore.tap0) val=$&half fall=$&kfall targ v(xtop.xcore.tap16) val=$&half fall=$&kfall
+  let settled_rise = step_rise
+  let settled_fall = step_fall
+  unlet step_rise step_fall
+
+  * final value: the same edges at the new code, from its own operating point
+  alterparam code_old = $&down
+  reset
+  let stop = 2e-9 + 4.6 * p
+  tran 50p $&stop
+  meas tran final_rise trig v(xtop.xcore.tap0) val=$&half rise=3 targ v(xtop.xcore.tap16) val=$&half rise=3
+  meas tran final_fall trig v(xtop.xcore.tap0) val=$&half fall=2 targ v(xtop.xcore.tap16) val=$&half fall=2
+  let error_rise = abs(settled_rise - final_rise) / final_rise * 100
+  let error_fall = abs(settled_fall - final_fall) / final_fall * 100
+  echo "case $&case: period $&p, code step up $&up, error rise $&error_rise %, fall $&error_fall %"
+  if error_rise > worst
+    let worst = error_rise
+  end
+  if error_fall > worst
+    let worst = error_fall
+  end
+  unlet final_rise final_fall
+  let case = case + 1
+end
+let error_pct = worst
+print error_pct
+quit
+.endc
+.end

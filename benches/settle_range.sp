@@ -1,0 +1,80 @@
+wharf-taps settling after a range step, both ways, at code 40
+.include ../spice/wt_line.spice
+.include ../spice/wt_top.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd ibias 10u
+rsource vdd ibias 10meg
+
+* stepped settings are 0 or 1; each step starts from the operating point at the old range, and
+* ref runs at the new range's period throughout
+.param period=5n fast_old=0 fast_new=1
+vref ref_source 0 pulse(0 {vdd} 2n 30p 30p {period/2-30p} {period})
+rref ref_source ref 1k
+rt5 trim5 vdd 1k
+rt4 trim4 0 1k
+rt3 trim3 vdd 1k
+rt2 trim2 0 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+vrange range_source 0 pwl(0 {vdd*fast_old} 20n {vdd*fast_old} 20.03n {vdd*fast_new})
+rrange range_source range 1k
+rcal cal_en 0 1k
+rrst rst_n vdd 1k
+rsample sample 0 1k
+
+xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias early
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss wt_top
+
+.options method=gear reltol=1e-3
+.control
+save v(xtop.xcore.tap0) v(xtop.xcore.tap16) v(vdd)
+let worst = 0
+* slow to fast, then fast to slow
+let case = 0
+while case < 2
+  let up = 1 - case
+  let down = case
+  let p = 5e-9 + 15e-9 * case
+  alterparam period = $&p
+  alterparam fast_old = $&down
+  alterparam fast_new = $&up
+  reset
+
+  * first rising and falling edges of tap0 launched 200 ns or more after the step
+  let krise = ceil((220e-9 - 2.1e-9) / p) + 1
+  let kfall = ceil((220e-9 - 2.1e-9 - p / 2) / p) + 1
+  let stop = 2e-9 + (krise + 1) * p
+  tran 50p $&stop
+  let half = v(vdd)[0] / 2
+  meas tran step_rise trig v(xtop.xcore.tap0) val=$&half rise=$&krise targ v(xtop.xcore.tap16) val=$&half rise=$&krise
+  meas tran step_fall trig v(xtop.xcore.tap0) val=$&half fall=$&kfall targ v(xtop.xcore.tap16) val=$&half fall=$&kfall
+  let settled_rise = step_rise
+  let settled_fall = step_fall
+  unlet step_rise step_fall
+
+  * final value: the same edges in the new range, from its own operating point
+  alterparam fast_old = $&up
+  reset
+  let stop = 2e-9 + 4.6 * p
+  tran 50p $&stop
+  meas tran final_rise trig v(xtop.xcore.tap0) val=$&half rise=3 targ v(xtop.xcore.tap16) val=$&half rise=3
+  meas tran final_fall trig v(xtop.xcore.tap0) val=$&half fall=2 targ v(xtop.xcore.tap16) val=$&half fall=2
+  let error_rise = abs(settled_rise - final_rise) / final_rise * 100
+  let error_fall = abs(settled_fall - final_fall) / final_fall * 100
+  echo "case $&case: period $&p, to fast range $&up, error rise $&error_rise %, fall $&error_fall %"
+  if error_rise > worst
+    let worst = error_rise
+  end
+  if error_fall > worst
+    let worst = error_fall
+  end
+  unlet final_rise final_fall
+  let case = case + 1
+end
+let error_pct = worst
+print error_pct
+quit
+.endc
+.end
