@@ -1,0 +1,254 @@
+// Self-checking testbench for wt_cal around a behavioural delay line
+
+`timescale 1ps / 1ps
+
+module tb_wt_cal;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       start = 1'b0;
+    logic       range = 1'b1;
+    logic       early = 1'b0;
+    logic [5:0] trim;
+    logic       cal_en;
+    logic       done;
+
+    wt_cal dut (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .start (start),
+        .range (range),
+        .early (early),
+        .trim  (trim),
+        .cal_en(cal_en),
+        .done  (done)
+    );
+
+    // Reference clock
+    int period_ps = 5000;
+
+    always begin
+        #(period_ps / 2) clk = 1'b1;
+        #(period_ps - period_ps / 2) clk = 1'b0;
+    end
+
+    int cycle = 0;
+    int gated_edges = 0;
+
+    always @(posedge clk) cycle++;
+    always @(posedge dut.gclk) gated_edges++;
+
+    // Line model
+    // The line delay falls linearly with the code. The arbiter decides at every ref edge while
+    // cal_en is high and holds its last decision otherwise.
+    int line_base_ps = 7000;
+    int line_slope_ps = 50;
+
+    function automatic int line_delay(input logic [5:0] code);
+        return line_base_ps - line_slope_ps * code;
+    endfunction
+
+    always @(posedge clk)
+        if (cal_en)
+            early <= #100 (line_delay(trim) < period_ps);
+
+    // Checks
+    int cases_passed = 0;
+    int cases_failed = 0;
+    int case_errors = 0;
+
+    task automatic check(input logic condition, input string message);
+        if (condition !== 1'b1) begin
+            case_errors++;
+            $display("  error at cycle %0d: %s", cycle, message);
+        end
+    endtask
+
+    task automatic end_case(input string name);
+        if (case_errors == 0) begin
+            cases_passed++;
+            $display("PASS %s", name);
+        end else begin
+            cases_failed++;
+            $display("FAIL %s (%0d errors)", name, case_errors);
+        end
+        case_errors = 0;
+    endtask
+
+    task automatic cycles(input int n);
+        repeat (n) @(negedge clk);
+    endtask
+
+    task automatic set_range(input logic fast);
+        range = fast;
+        period_ps = fast ? 5000 : 20000;
+    endtask
+
+    task automatic set_line(input int base_ps, input int slope_ps);
+        line_base_ps = base_ps;
+        line_slope_ps = slope_ps;
+    endtask
+
+    function automatic logic [5:0] expected_code(input int k);
+        logic [5:0] code = 6'd32;
+        for (int i = 0; i < k && i < 6; i++) begin
+            if (line_delay(code) < period_ps)
+                code[5 - i] = 1'b0;
+            if (i < 5)
+                code[4 - i] = 1'b1;
+        end
+        return code;
+    endfunction
+
+    task automatic start_edge();
+        start = 1'b0;
+        cycles(5);
+        start = 1'b1;
+    endtask
+
+    // One search from a start edge, with every change of trim, cal_en and done checked against
+    // the cycle it must happen on.
+    task automatic search(input int wait_cycles, input logic [5:0] final_code);
+        int first;
+        int timeout;
+        logic [5:0] last_trim;
+
+        start_edge();
+        timeout = 0;
+        while (cal_en !== 1'b1 && timeout < 10) begin
+            cycles(1);
+            timeout++;
+        end
+        check(cal_en === 1'b1, "cal_en did not rise within 10 cycles of start");
+        check(done === 1'b0, "done high while searching");
+        check(trim === 6'd32, "search did not start at code 32");
+        first = cycle;
+        last_trim = trim;
+
+        while (done !== 1'b1 && cycle - first <= 8 * wait_cycles) begin
+            cycles(1);
+            if (trim !== last_trim) begin
+                check((cycle - first) % wait_cycles == 0,
+                      $sformatf("trim moved %0d cycles into the search", cycle - first));
+                last_trim = trim;
+            end
+            if ((cycle - first) % wait_cycles == 0 && cycle - first < 7 * wait_cycles)
+                check(trim === expected_code((cycle - first) / wait_cycles),
+                      $sformatf("trim %0d after %0d waits, expected %0d", trim,
+                                (cycle - first) / wait_cycles,
+                                expected_code((cycle - first) / wait_cycles)));
+            if (done !== 1'b1)
+                check(cal_en === 1'b1, "cal_en fell before done");
+        end
+
+        check(done === 1'b1, "done did not rise");
+        check(cycle - first == 7 * wait_cycles,
+              $sformatf("search took %0d cycles, expected %0d", cycle - first, 7 * wait_cycles));
+        check(cal_en === 1'b0, "cal_en high with done");
+        check(trim === final_code, $sformatf("final code %0d, expected %0d", trim, final_code));
+    endtask
+
+    // Trim, done and the stopped clock must hold with start left high.
+    task automatic hold_after_done(input int n, input logic [5:0] final_code);
+        int edges;
+
+        cycles(5);
+        edges = gated_edges;
+        for (int i = 0; i < n; i++) begin
+            cycles(1);
+            check(done === 1'b1 && cal_en === 1'b0 && trim === final_code,
+                  "outputs moved after done");
+        end
+        check(gated_edges == edges,
+              $sformatf("gated clock ran %0d edges after done", gated_edges - edges));
+    endtask
+
+    initial begin
+        // Reset, in both ranges
+        #1000;
+        for (int fast = 0; fast < 2; fast++) begin
+            set_range(fast[0]);
+            start = 1'b0;
+            rst_n = 1'b0;
+            #1;
+            check(trim === 6'd32 && cal_en === 1'b0 && done === 1'b0, "outputs unknown in reset");
+            start = 1'b1;
+            cycles(4);
+            rst_n = 1'b1;
+            for (int i = 0; i < 300; i++) begin
+                cycles(1);
+                check(cal_en === 1'b0 && done === 1'b0,
+                      "search started from start held through reset");
+            end
+        end
+        end_case("reset, start held high through reset");
+
+        // Fast range
+        set_range(1'b1);
+        set_line(7000, 50);
+        search(40, 6'd40);
+        hold_after_done(400, 6'd40);
+        end_case("fast range, lock at code 40, start held across done");
+
+        set_line(4000, 10);
+        search(40, 6'd0);
+        end_case("fast range, line too fast at every code");
+
+        set_line(9000, 10);
+        search(40, 6'd63);
+        end_case("fast range, line too slow at every code");
+
+        // Slow range
+        set_range(1'b0);
+        cycles(10);
+        check(done === 1'b0 && cal_en === 1'b0, "range change did not clear done");
+        set_line(26000, 200);
+        search(10, 6'd30);
+        hold_after_done(100, 6'd30);
+        end_case("slow range, lock at code 30, start held across done");
+
+        set_line(15000, 100);
+        search(10, 6'd0);
+        end_case("slow range, line too fast at every code");
+
+        set_line(30000, 100);
+        search(10, 6'd63);
+        end_case("slow range, line too slow at every code");
+
+        // Range change with start held high after done
+        set_range(1'b1);
+        set_line(7000, 50);
+        cycles(4);
+        check(done === 1'b0 && cal_en === 1'b0, "range change did not clear done within 4 cycles");
+        for (int i = 0; i < 300; i++) begin
+            cycles(1);
+            check(cal_en === 1'b0 && done === 1'b0, "search ran without a start edge");
+        end
+        search(40, 6'd40);
+        end_case("range change after done with start held high");
+
+        // Range change in the middle of a search
+        start_edge();
+        cycles(100);
+        check(cal_en === 1'b1, "no search running");
+        set_range(1'b0);
+        cycles(4);
+        check(done === 1'b0 && cal_en === 1'b0, "range change did not stop the search");
+        for (int i = 0; i < 200; i++) begin
+            cycles(1);
+            check(cal_en === 1'b0 && done === 1'b0, "search ran without a start edge");
+        end
+        set_line(26000, 200);
+        search(10, 6'd30);
+        end_case("range change in the middle of a search");
+
+        $display("wt_cal: %0d passed, %0d failed", cases_passed, cases_failed);
+        if (cases_failed == 0) begin
+            $display("test-sar PASS");
+            $finish;
+        end
+        $display("test-sar FAIL");
+        $fatal(1, "wt_cal testbench failed");
+    end
+
+endmodule
