@@ -1,0 +1,108 @@
+bias: wt_bias and wt_dac under 20 wt_osi gate loads, limiter replicas at vdd/2
+.param vdd=1.2
+.param code=32 fastrange=1
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* 10 uA into ibias from vdd, 10 MOhm source impedance
+iibias vdd ibias 10u
+ribias vdd ibias 10meg
+
+* trim and range through 1k
+vtrim5 drive5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vtrim4 drive4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vtrim3 drive3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vtrim2 drive2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim1 drive1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim0 drive0 0 {vdd*(code-2*floor(code/2))}
+rtrim5 drive5 trim5 1k
+rtrim4 drive4 trim4 1k
+rtrim3 drive3 trim3 1k
+rtrim2 drive2 trim2 1k
+rtrim1 drive1 trim1 1k
+rtrim0 drive0 trim0 1k
+vrange driverange 0 {vdd*fastrange}
+rrange driverange range 1k
+
+xbias ibias vbn vcn vp vn range vdd vss wt_bias
+xdac vp vbn vcn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss wt_dac
+
+* 20 line cells as gate loads, half with the input low and half high
+rlow inlow vss 1k
+rhigh inhigh vdd 1k
+xload1 inlow out1 vp vn vdd vss wt_osi
+xload2 inlow out2 vp vn vdd vss wt_osi
+xload3 inlow out3 vp vn vdd vss wt_osi
+xload4 inlow out4 vp vn vdd vss wt_osi
+xload5 inlow out5 vp vn vdd vss wt_osi
+xload6 inlow out6 vp vn vdd vss wt_osi
+xload7 inlow out7 vp vn vdd vss wt_osi
+xload8 inlow out8 vp vn vdd vss wt_osi
+xload9 inlow out9 vp vn vdd vss wt_osi
+xload10 inlow out10 vp vn vdd vss wt_osi
+xload11 inhigh out11 vp vn vdd vss wt_osi
+xload12 inhigh out12 vp vn vdd vss wt_osi
+xload13 inhigh out13 vp vn vdd vss wt_osi
+xload14 inhigh out14 vp vn vdd vss wt_osi
+xload15 inhigh out15 vp vn vdd vss wt_osi
+xload16 inhigh out16 vp vn vdd vss wt_osi
+xload17 inhigh out17 vp vn vdd vss wt_osi
+xload18 inhigh out18 vp vn vdd vss wt_osi
+xload19 inhigh out19 vp vn vdd vss wt_osi
+xload20 inhigh out20 vp vn vdd vss wt_osi
+
+* limiter replicas, drain held at vdd/2 by the ammeter source
+xreplp drainp vp vdd vdd sg13_lv_pmos w=2.4u l=0.24u ng=1
+vammp drainp 0 {vdd/2}
+xrepln drainn vn vss vss sg13_lv_nmos w=0.6u l=0.4u ng=1
+vammn drainn 0 {vdd/2}
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save i(vammp) i(vammn) v(vp) v(vn)
+
+* one settled transient a point, values at its last step (300 ns)
+foreach c 0 32 63
+  alterparam code=$c
+  alterparam fastrange=1
+  reset
+  tran 0.5n 300n
+  let last = length(time) - 1
+  let ipfast = i(vammp)[last]
+  let infast = -i(vammn)[last]
+  let vpfast = v(vp)[last]
+  let vnfast = v(vn)[last]
+  set ipfast = $&ipfast
+  set infast = $&infast
+  set vpfast = $&vpfast
+  set vnfast = $&vnfast
+  destroy all
+
+  alterparam fastrange=0
+  reset
+  tran 0.5n 300n
+  let last = length(time) - 1
+  let ipslow = i(vammp)[last]
+  let inslow = -i(vammn)[last]
+  let ratio_p = $ipfast / ipslow
+  let ratio_n = $infast / inslow
+  echo "ratio_p_c$c = $&ratio_p"
+  echo "ratio_n_c$c = $&ratio_n"
+  if $c = 32
+    let ip_ua = $ipfast * 1e6
+    let in_ua = $infast * 1e6
+    echo "ip_c32_ua = $&ip_ua"
+    echo "in_c32_ua = $&in_ua"
+  end
+  if $c = 63
+    echo "vp_c63 = $vpfast"
+    echo "vn_c63 = $vnfast"
+  end
+  destroy all
+end
+.endc
+
+.end

@@ -1,0 +1,87 @@
+* wt_bias: cascode input mirror, vp diode, PMOS copy and vn diode with four range legs
+
+* PMOS leg: eight devices of 3.6u/0.36u in series
+* A stack of short devices keeps the limiter's halo threshold, and 0.36u a device (against the
+* limiter's 0.24u) makes up for the diode running at a larger Vds than the limiter, so the leg
+* current scales 4:1 like a limiter's. The stack length (8 x 0.36u) sets the limiter/leg current
+* ratio, about 7.5 at tt, and gives 10.4 um2 of gate for matching.
+.subckt wt_bias_pleg d g s b
+xm1 d g n1 b sg13_lv_pmos w=3.6u l=0.36u ng=3
+xm2 n1 g n2 b sg13_lv_pmos w=3.6u l=0.36u ng=3
+xm3 n2 g n3 b sg13_lv_pmos w=3.6u l=0.36u ng=3
+xm4 n3 g n4 b sg13_lv_pmos w=3.6u l=0.36u ng=3
+xm5 n4 g n5 b sg13_lv_pmos w=3.6u l=0.36u ng=3
+xm6 n5 g n6 b sg13_lv_pmos w=3.6u l=0.36u ng=3
+xm7 n6 g n7 b sg13_lv_pmos w=3.6u l=0.36u ng=3
+xm8 n7 g s b sg13_lv_pmos w=3.6u l=0.36u ng=3
+.ends wt_bias_pleg
+
+* NMOS leg: thirteen devices of 1.5u/0.68u in series
+* Same argument as the PMOS leg against the 0.6u/0.4u limiter. The stack length (13 x 0.68u)
+* sets the ratio, about 7.3 at tt, and gives 13.3 um2 of gate for matching.
+.subckt wt_bias_nleg d g s b
+xm1 d g n1 b sg13_lv_nmos w=1.5u l=0.68u ng=2
+xm2 n1 g n2 b sg13_lv_nmos w=1.5u l=0.68u ng=2
+xm3 n2 g n3 b sg13_lv_nmos w=1.5u l=0.68u ng=2
+xm4 n3 g n4 b sg13_lv_nmos w=1.5u l=0.68u ng=2
+xm5 n4 g n5 b sg13_lv_nmos w=1.5u l=0.68u ng=2
+xm6 n5 g n6 b sg13_lv_nmos w=1.5u l=0.68u ng=2
+xm7 n6 g n7 b sg13_lv_nmos w=1.5u l=0.68u ng=2
+xm8 n7 g n8 b sg13_lv_nmos w=1.5u l=0.68u ng=2
+xm9 n8 g n9 b sg13_lv_nmos w=1.5u l=0.68u ng=2
+xm10 n9 g n10 b sg13_lv_nmos w=1.5u l=0.68u ng=2
+xm11 n10 g n11 b sg13_lv_nmos w=1.5u l=0.68u ng=2
+xm12 n11 g n12 b sg13_lv_nmos w=1.5u l=0.68u ng=2
+xm13 n12 g s b sg13_lv_nmos w=1.5u l=0.68u ng=2
+.ends wt_bias_nleg
+
+.subckt wt_bias ibias vbn vcn vp vn range vdd vss
+
+* range decode
+xinvs slow range vdd vss sg13g2_inv_1
+xinvf fast slow vdd vss sg13g2_inv_1
+
+* input mirror
+* ibias and the cascode gate share one node, so the 10 uA through xrset sets vcn and vbn
+* together and no zero-current state can hold. About 18k: the mirror runs near weak inversion,
+* and a drop of about 0.17 V holds the bottom device near 0.2 V of Vds, close to the DAC units'
+* lowest drain voltage. The cascode itself gets only 60 to 140 mV of Vds.
+xrset ibias vbn vss rppd w=0.5u l=35u b=0
+* 0.3u/16u fingers, 156 of them: the DAC unit, 10 uA against 64 nA a unit
+xmin mid vbn vss vss sg13_lv_nmos w=46.8u l=16u ng=156
+* wide, so its Vgs stays below vcn by more than the bottom device needs
+xmcas vbn vcn mid vss sg13_lv_nmos w=40u l=4u ng=4
+* no DC current, a filter between the pin and the cascode gates
+xrfilt ibias vcn vss rppd w=0.5u l=8u b=0
+
+* vp diode, leg 0 always on
+xpd0 vp vp vdd vdd wt_bias_pleg
+xpd1 vp gp vdd vdd wt_bias_pleg
+xpd2 vp gp vdd vdd wt_bias_pleg
+xpd3 vp gp vdd vdd wt_bias_pleg
+
+* PMOS copy into the vn diode, legs switched with the vp legs
+xpc0 vn vp vdd vdd wt_bias_pleg
+xpc1 vn gp vdd vdd wt_bias_pleg
+xpc2 vn gp vdd vdd wt_bias_pleg
+xpc3 vn gp vdd vdd wt_bias_pleg
+
+* vn diode, leg 0 always on
+xnd0 vn vn vss vss wt_bias_nleg
+xnd1 vn gn vss vss wt_bias_nleg
+xnd2 vn gn vss vss wt_bias_nleg
+xnd3 vn gn vss vss wt_bias_nleg
+
+* gate switches of legs 1 to 3, closed in the slow range
+xtgpn vp slow gp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtgpp vp fast gp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xpullp gp slow vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xtgnn vn slow gn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtgnp vn fast gn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xpulln gn fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* estimated wire loads until drawn
+cwirep vp vss 20f
+cwiren vn vss 20f
+
+.ends wt_bias
