@@ -32,77 +32,87 @@ xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias ear
 .options method=gear reltol=1e-4
 .control
 save v(xtop.xcore.tap0) v(xtop.xcore.tap16) v(early) v(vdd)
-let read_after = 5e-9
+* Each tran makes a new plot, so figures carried from run to run are kept in variables.
+set read_after = 8e-9
 
 * the line's own delay at this code sets the bracket
-let spacing = 20e-9
-alterparam spacing = $&spacing
+alterparam spacing = 20e-9
 reset
-let stop = 3e-9 + spacing + read_after
+let stop = 3e-9 + 20e-9 + $read_after
 tran 10p $&stop
-let half = v(vdd)[0] / 2
-meas tran line_delay trig v(xtop.xcore.tap0) val=$&half fall=1 targ v(xtop.xcore.tap16) val=$&half fall=1
-echo "line delay at this code $&line_delay s"
+let half_v = v(vdd)[0] / 2
+set half = $&half_v
+meas tran line_delay trig v(xtop.xcore.tap0) val=$half fall=1 targ v(xtop.xcore.tap16) val=$half fall=1
+set line_delay = $&line_delay
+echo "line delay at this code $line_delay s"
 
-* bisection on the spacing; early is 1 where the spacing exceeds the line's delay
-let width = 60e-12
-let tries = 0
-let bracketed = 0
-while tries < 2
-  let low = line_delay - width
-  let high = line_delay + width
-  foreach side low high
-    let spacing = $side
-    alterparam spacing = $&spacing
-    reset
-    let stop = 3e-9 + spacing + read_after
-    tran 10p $&stop
-    let at_read = 3e-9 + spacing + read_after - 10e-12
-    meas tran decision find v(early) at=$&at_read
-    meas tran tap16_a when v(xtop.xcore.tap16)=$&half fall=1
-    meas tran tap0_b when v(xtop.xcore.tap0)=$&half fall=2
-    let early_$side = decision
-    let lead_$side = tap16_a - tap0_b
-    unlet decision tap16_a tap0_b
-  end
-  if early_low < half
-    if early_high > half
-      let bracketed = 1
+* bracket the flip; early is 1 where the spacing exceeds the line's delay
+set bracketed = 0
+foreach width 60e-12 400e-12
+  let low_v = $line_delay - $width
+  set low = $&low_v
+  alterparam spacing = $low
+  reset
+  let stop = 3e-9 + $low + $read_after
+  tran 10p $&stop
+  let at_read = stop - 10e-12
+  meas tran decision find v(early) at=$&at_read
+  meas tran tap16_a when v(xtop.xcore.tap16)=$half fall=1
+  meas tran tap0_b when v(xtop.xcore.tap0)=$half fall=2
+  let lead_v = tap16_a - tap0_b
+  set early_low = $&decision
+  set lead_low = $&lead_v
+
+  let high_v = $line_delay + $width
+  set high = $&high_v
+  alterparam spacing = $high
+  reset
+  let stop = 3e-9 + $high + $read_after
+  tran 10p $&stop
+  let at_read = stop - 10e-12
+  meas tran decision find v(early) at=$&at_read
+  meas tran tap16_a when v(xtop.xcore.tap16)=$half fall=1
+  meas tran tap0_b when v(xtop.xcore.tap0)=$half fall=2
+  let lead_v = tap16_a - tap0_b
+  set early_high = $&decision
+  set lead_high = $&lead_v
+
+  if $early_low < $half
+    if $early_high > $half
+      set bracketed = 1
       break
     end
   end
-  let width = 400e-12
-  let tries = tries + 1
 end
-if bracketed < 0.5
-  echo "arbiter: no flip between spacings $&low and $&high s"
+if $bracketed < 1
+  echo "arbiter: no flip between spacings $low and $high s"
   quit 1
 end
 
-let step = 0
-while step < 9
-  let spacing = (low + high) / 2
-  alterparam spacing = $&spacing
+* bisection, nine halvings
+repeat 9
+  let middle_v = ($low + $high) / 2
+  set middle = $&middle_v
+  alterparam spacing = $middle
   reset
-  let stop = 3e-9 + spacing + read_after
+  let stop = 3e-9 + $middle + $read_after
   tran 10p $&stop
-  let at_read = 3e-9 + spacing + read_after - 10e-12
+  let at_read = stop - 10e-12
   meas tran decision find v(early) at=$&at_read
-  meas tran tap16_a when v(xtop.xcore.tap16)=$&half fall=1
-  meas tran tap0_b when v(xtop.xcore.tap0)=$&half fall=2
-  if decision > half
-    let high = spacing
-    let lead_high = tap16_a - tap0_b
+  meas tran tap16_a when v(xtop.xcore.tap16)=$half fall=1
+  meas tran tap0_b when v(xtop.xcore.tap0)=$half fall=2
+  let lead_v = tap16_a - tap0_b
+  if decision > $half
+    set high = $middle
+    set lead_high = $&lead_v
   else
-    let low = spacing
-    let lead_low = tap16_a - tap0_b
+    set low = $middle
+    set lead_low = $&lead_v
   end
-  unlet decision tap16_a tap0_b
-  let step = step + 1
 end
 
 * tap16 of edge A minus tap0 of edge B at the flip
-let offset_ps = ((lead_high + lead_low) / 2) * 1e12
+let offset_ps = ($lead_high + $lead_low) / 2 * 1e12
 print offset_ps
 quit
 .endc

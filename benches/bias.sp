@@ -65,6 +65,7 @@ set num_threads=1
 save i(vammp) i(vammn) v(vp) v(vn)
 
 * one settled transient a point, values at its last step (300 ns)
+set worst = 0
 foreach c 0 32 63
   alterparam code=$c
   alterparam fastrange=1
@@ -91,6 +92,16 @@ foreach c 0 32 63
   let ratio_n = $infast / inslow
   echo "ratio_p_c$c = $&ratio_p"
   echo "ratio_n_c$c = $&ratio_n"
+  let error_p = abs(ratio_p - 4) / 4 * 100
+  let error_n = abs(ratio_n - 4) / 4 * 100
+  let worst_now = $worst
+  if error_p > worst_now
+    let worst_now = error_p
+  end
+  if error_n > worst_now
+    let worst_now = error_n
+  end
+  set worst = $&worst_now
   if $c = 32
     let ip_ua = $ipfast * 1e6
     let in_ua = $infast * 1e6
@@ -103,6 +114,7 @@ foreach c 0 32 63
   end
   destroy all
 end
+echo "ratio_error_pct = $worst"
 .endc
 
 .end

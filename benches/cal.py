@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Calibration bench: wt_top with wt_cal acting through d_cosim, from reset to done."""
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -22,7 +23,27 @@ RESET_NS = 15
 START_NS = 30
 
 
-def write_deck(path, setting, header, netlist):
+def kit_cells(netlist, work):
+    """Copies the kit cells that the macro uses and the cells file lacks into the run folder."""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+    used = set()
+    for name in ("wt_line", "wt_top", "wt_cal_dig"):
+        used |= set(re.findall(r"\b(sg13g2_\w+)\s*$", (ROOT / "spice" / f"{name}.spice").read_text(), re.M))
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    text = kit.read_text()
+    out = []
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends[^\n]*$", text, re.M | re.S | re.I):
+        if match.group(1) in used - defined:
+            out.append(match.group(0))
+    missing = used - defined - set(re.findall(r"^\.subckt\s+(\S+)", "\n".join(out), re.M))
+    if missing:
+        raise SystemExit(f"cal: kit cells not found: {sorted(missing)}")
+    path = work / "kit_cells.spice"
+    path.write_text("* kit cells used by the macro, copied from the PDK\n" + "\n".join(out) + "\n")
+    return path
+
+
+def write_deck(path, setting, header, netlist, cells):
     period = setting["period"]
     half = period / 2
     q = " ".join(f"q{k}" for k in range(16))
@@ -30,6 +51,7 @@ def write_deck(path, setting, header, netlist):
     text = f"""wharf-taps calibration, {period * 1e9:g} ns range
 .include {header}
 .include {netlist}
+.include {cells}
 .include {ROOT}/spice/wt_line.spice
 .include {ROOT}/spice/wt_top.spice
 .include {ROOT}/spice/wt_cal_dig.spice
@@ -55,7 +77,7 @@ rsample sample 0 1k
 xcal ref rst_n start range early {trims} cal_en done vdd vss wt_cal_dig
 xtop ref sample rst_n range cal_en {trims} ibias early {q} vdd vss wt_top
 
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3
 .control
 save {' '.join(PROBES)}
 tran 50p {setting['stop']:.6g}
@@ -83,7 +105,8 @@ def main():
     link.symlink_to(library)
 
     deck = work / "cal.sp"
-    write_deck(deck, setting, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    cells = kit_cells(os.environ["SIGNOFF_NETLIST"], work)
+    write_deck(deck, setting, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cells)
     with open(work / "ngspice.log", "w") as log:
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=log,
                              stderr=subprocess.STDOUT)

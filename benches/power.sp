@@ -34,7 +34,7 @@ xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias ear
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vdd_line vdd_ff vdd_bias vdd_io vdd_arb vss wt_core
 
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3
 .save i(vline) i(vff) i(vbias) i(vio) i(varb)
 .tran 50p 150n
 

@@ -27,66 +27,58 @@ rsample sample 0 1k
 xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias early
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss wt_top
 
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3
 .control
 save v(xtop.xcore.tap0) v(xtop.xcore.tap16) v(vdd)
-let worst = 0
+* Each tran makes a new plot, so figures carried from run to run are kept in variables.
+set worst = 0
 * fast and slow range, codes 0 to 63 and 63 to 0
-let periods = vector(4)
-let periods[0] = 5e-9
-let periods[1] = 5e-9
-let periods[2] = 20e-9
-let periods[3] = 20e-9
-let step_up = vector(4)
-let step_up[0] = 1
-let step_up[1] = 0
-let step_up[2] = 1
-let step_up[3] = 0
-let case = 0
-while case < 4
-  let p = periods[case]
-  let up = step_up[case]
-  let is_fast = p < 1e-8
-  alterparam period = $&p
-  alterparam fast = $&is_fast
-  alterparam code_old = $&up
-  let down = 1 - up
-  alterparam code_new = $&down
-  reset
+foreach p 5e-9 20e-9
+  foreach up 1 0
+    let is_fast = $p < 1e-8
+    let down_v = 1 - $up
+    set down = $&down_v
+    alterparam period = $p
+    alterparam fast = $&is_fast
+    alterparam code_old = $up
+    alterparam code_new = $down
+    reset
 
-  * first rising and falling edges of tap0 launched 200 ns or more after the step
-  let krise = ceil((220e-9 - 2.1e-9) / p) + 1
-  let kfall = ceil((220e-9 - 2.1e-9 - p / 2) / p) + 1
-  let stop = 2e-9 + (krise + 1) * p
-  tran 50p $&stop
-  let half = v(vdd)[0] / 2
-  meas tran step_rise trig v(xtop.xcore.tap0) val=$&half rise=$&krise targ v(xtop.xcore.tap16) val=$&half rise=$&krise
-  meas tran step_fall trig v(xtop.xcore.tap0) val=$&half fall=$&kfall targ v(xtop.xcore.tap16) val=$&half fall=$&kfall
-  let settled_rise = step_rise
-  let settled_fall = step_fall
-  unlet step_rise step_fall
+    * first rising and falling edges of tap0 launched 200 ns or more after the step
+    let krise_v = ceil((220e-9 - 2.1e-9) / $p) + 1
+    let kfall_v = ceil((220e-9 - 2.1e-9 - $p / 2) / $p) + 1
+    set krise = $&krise_v
+    set kfall = $&kfall_v
+    let stop = 2e-9 + ($krise + 1) * $p
+    tran 50p $&stop
+    let half_v = v(vdd)[0] / 2
+    set half = $&half_v
+    meas tran step_rise trig v(xtop.xcore.tap0) val=$half rise=$krise targ v(xtop.xcore.tap16) val=$half rise=$krise
+    meas tran step_fall trig v(xtop.xcore.tap0) val=$half fall=$kfall targ v(xtop.xcore.tap16) val=$half fall=$kfall
+    set step_rise = $&step_rise
+    set step_fall = $&step_fall
 
-  * final value: the same edges at the new code, from its own operating point
-  alterparam code_old = $&down
-  reset
-  let stop = 2e-9 + 4.6 * p
-  tran 50p $&stop
-  meas tran final_rise trig v(xtop.xcore.tap0) val=$&half rise=3 targ v(xtop.xcore.tap16) val=$&half rise=3
-  meas tran final_fall trig v(xtop.xcore.tap0) val=$&half fall=2 targ v(xtop.xcore.tap16) val=$&half fall=2
-  let error_rise = abs(settled_rise - final_rise) / final_rise * 100
-  let error_fall = abs(settled_fall - final_fall) / final_fall * 100
-  echo "case $&case: period $&p, code step up $&up, error rise $&error_rise %, fall $&error_fall %"
-  if error_rise > worst
-    let worst = error_rise
+    * final value: the same edges at the new code, from its own operating point
+    alterparam code_old = $down
+    reset
+    let stop = 2e-9 + 4.6 * $p
+    tran 50p $&stop
+    meas tran final_rise trig v(xtop.xcore.tap0) val=$half rise=3 targ v(xtop.xcore.tap16) val=$half rise=3
+    meas tran final_fall trig v(xtop.xcore.tap0) val=$half fall=2 targ v(xtop.xcore.tap16) val=$half fall=2
+    let error_rise = abs($step_rise - final_rise) / final_rise * 100
+    let error_fall = abs($step_fall - final_fall) / final_fall * 100
+    echo "period $p, code step up $up: error rise $&error_rise %, fall $&error_fall %"
+    let worst_v = $worst
+    if error_rise > worst_v
+      let worst_v = error_rise
+    end
+    if error_fall > worst_v
+      let worst_v = error_fall
+    end
+    set worst = $&worst_v
   end
-  if error_fall > worst
-    let worst = error_fall
-  end
-  unlet final_rise final_fall
-  let case = case + 1
 end
-let error_pct = worst
-print error_pct
+echo "error_pct = $worst"
 quit
 .endc
 .end

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was read before any design work, by reviewers who had no part in it, working concrete
+cases through it. Each finding below is a case that failed on paper, with the fix that the design
+now carries and the test or run that covers it. Rows marked *not built yet* name a covering run
+that is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - cal_slow at tt. The range legs switched on both diodes, so the NMOS limiters got 1/16 of
+       their fast-range current and the PMOS limiters 1/4. The slow line ran 33 to 48 ns and the
+       search aliased.
+     - serious
+     - The PMOS copy has four legs that switch with the vp legs, so it carries the trim current
+       in both ranges and only the vn legs set the NMOS ratio.
+     - cal_slow at every corner, and the project row bias_ratio (each limiter's current ratio
+       between the ranges at codes 0, 32 and 63, 4.0 within 5%).
+   * - R2
+     - arb_slow at tt. r1's output lacked the flip-flop D pin that tap16 carries, so r2 ran about
+       26 ps faster than c17 in the slow range. c1 also saw another ramp than later stages.
+     - serious
+     - Dummy flip-flops, clock and reset tied off, on tap0 and on r1's output.
+     - arb_fast and arb_slow at every corner.
+   * - R3
+     - stage_sigma_fall, 40 samples at tt. With bias legs sized for current alone the vn leg gave
+       about 3% by itself.
+     - serious
+     - A 2.4% budget over limiter, bias chain and switching pair, with vn legs of 11 um2 or more
+       and copy and vp legs of 7 um2 or more, and the stage bench's taps loaded by flip-flops.
+     - stage_sigma_fall and stage_sigma_rise; the stage bench prints the line's mean stage delay
+       beside c8's.
+   * - R4
+     - cal_slow and settle_code at every corner. The guessed simulation rate put the long runs
+       past the 30-minute run limit.
+     - serious
+     - The rate of wt_top measured at both tolerances before the long benches were written,
+       `minutes` set on the long benches, and each settling step started from the operating
+       point at the old setting.
+     - The rate and each bench's CPU time in the README, and the CI wall time.
+   * - R5
+     - arb_slow at ss_cold. A squarer that fired a fixed time after mid-supply sampled the slow
+       ramps where the NMOS pair had almost no overdrive.
+     - serious
+     - The squarer's first inverter trips at a voltage, about 0.7 V, on the rising ramp.
+     - arb_slow at ss_cold, and the run at the slow and cold crossing (not built yet).
+   * - R6
+     - Range set to slow while ref still runs at 200 MHz. Every decision aliased and the search
+       ended with an arbitrary code and done high.
+     - serious
+     - A range change clears done and cal_en and waits for start.
+     - The Icarus test of wt_cal (range change in the middle of a search, then start).
+   * - R7
+     - power at tt. wt_cal stayed clocked after done, the squarer dummy kept switching and the
+       line cell's energy left out the limiter's channel charge.
+     - serious
+     - wt_cal gates its own clock after done and reports its power from its flow. The budget
+       counts 30 fJ a line cell and the dummy.
+     - The power row, with the bench printing each part's share.
+   * - R8
+     - cal_slow at any corner. Reset, the 70-cycle search and eight edge pairs after done need
+       1.60 to 1.62 us, past the end of a 1.6 us run.
+     - minor
+     - cal_slow runs 1.8 us.
+     - cal_slow.
+   * - R9
+     - A part with mismatch in the slow range. The four unshared cells spread about 0.4% of the
+       period at 1 sigma, and at 3 sigma the calibration budget reached 3.4%.
+     - minor
+     - Lock codes kept at 16 or above, the term carried in the budget, and the four cells enlarged
+       if the model's 3-sigma spread passes 3%.
+     - The model bench's spread figures in the datasheet (not built yet).
+   * - S1
+     - start left high. A search that runs whenever start is high starts again at once after a
+       range change, with the old reference still running, and repeats after every done.
+     - serious
+     - start is a synchronised rising edge. After reset, done or a range change, wt_cal must see
+       start low and then high before it searches.
+     - The Icarus test of wt_cal (start held high across a range change and across done).
+   * - S2
+     - Power-up with the cascode gate vcn fed from a cascoded copy. Both cascodes start off, no
+       current reaches the vcn branch, and the bias can stay at zero.
+     - serious
+     - vcn and vbn come from the one input branch, through a kit resistor between them, so no
+       zero-current state is stable.
+     - The project row startup (supply ramped from zero at every corner).
