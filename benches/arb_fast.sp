@@ -14,14 +14,14 @@ vref ref_source 0 pwl(0 {vdd} 3n {vdd} 3.03n 0 {3n+spacing/2} 0 {3.03n+spacing/2
 + {3n+spacing} {vdd} {3.03n+spacing} 0)
 rref ref_source ref 1k
 
-* static controls: 5 ns range, code 40, reference path on
+* static controls: 5 ns range, code 48, reference path on
 rrange range vdd 1k
 rcal cal_en vdd 1k
 rrst rst_n vdd 1k
 rsample sample 0 1k
 rt5 trim5 vdd 1k
-rt4 trim4 0 1k
-rt3 trim3 vdd 1k
+rt4 trim4 vdd 1k
+rt3 trim3 0 1k
 rt2 trim2 0 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k

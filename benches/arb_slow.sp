@@ -14,7 +14,7 @@ vref ref_source 0 pwl(0 {vdd} 3n {vdd} 3.03n 0 {3n+spacing/2} 0 {3.03n+spacing/2
 + {3n+spacing} {vdd} {3.03n+spacing} 0)
 rref ref_source ref 1k
 
-* static controls: 20 ns range, code 30, reference path on
+* static controls: 20 ns range, code 28, reference path on
 rrange range 0 1k
 rcal cal_en vdd 1k
 rrst rst_n vdd 1k
@@ -23,7 +23,7 @@ rt5 trim5 0 1k
 rt4 trim4 vdd 1k
 rt3 trim3 vdd 1k
 rt2 trim2 vdd 1k
-rt1 trim1 vdd 1k
+rt1 trim1 0 1k
 rt0 trim0 0 1k
 
 xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias early

@@ -18,9 +18,10 @@ RANGES = {
 TRIM = [f"trim{bit}" for bit in range(5, -1, -1)]
 PROBES = ["v(xtop.xcore.tap0)", "v(xtop.xcore.tap16)", "v(done)"] + [f"v({name})" for name in TRIM]
 # sample is held low: the search needs only early, and a held clock saves a fifth of the CPU
-# time.
+# time. start rises four and a half reference cycles after reset, because the start synchroniser
+# leaves reset high and must see start low before it can take an edge.
 RESET_NS = 15
-START_NS = 30
+START_CYCLES = 4.5
 
 
 def kit_cells(netlist, work):
@@ -46,6 +47,7 @@ def kit_cells(netlist, work):
 def write_deck(path, setting, header, netlist, cells):
     period = setting["period"]
     half = period / 2
+    start_ns = RESET_NS + START_CYCLES * period * 1e9
     q = " ".join(f"q{k}" for k in range(16))
     trims = " ".join(TRIM)
     text = f"""wharf-taps calibration, {period * 1e9:g} ns range
@@ -68,7 +70,7 @@ vref ref_source 0 pulse(0 {{vdd}} 10n 30p 30p {half - 30e-12:.6g} {period:.6g})
 rref ref_source ref 1k
 vrst rst_source 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS}.03n {{vdd}})
 rrst rst_source rst_n 1k
-vstart start_source 0 pwl(0 0 {START_NS}n 0 {START_NS}.03n {{vdd}})
+vstart start_source 0 pwl(0 0 {start_ns:g}n 0 {start_ns + 0.03:g}n {{vdd}})
 rstart start_source start 1k
 vrange range_source 0 {{vdd*{setting['range']}}}
 rrange range_source range 1k

@@ -24,8 +24,8 @@ rrange range vdd_io 1k
 rcal cal_en 0 1k
 rrst rst_n vdd_io 1k
 rt5 trim5 vdd_io 1k
-rt4 trim4 0 1k
-rt3 trim3 vdd_io 1k
+rt4 trim4 vdd_io 1k
+rt3 trim3 0 1k
 rt2 trim2 0 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k

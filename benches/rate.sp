@@ -1,4 +1,4 @@
-wharf-taps simulation rate, 100 ns of the macro in the 5 ns range at code 40
+wharf-taps simulation rate, 100 ns of the macro in the 5 ns range at code 48
 .include ../spice/wt_line.spice
 .include ../spice/wt_top.spice
 
@@ -8,7 +8,6 @@ iref vdd ibias 10u
 rsource vdd ibias 10meg
 
 * as during a calibration: reference path and arbiter running, sampling clock held
-.param tolerance=1e-3
 vref ref_source 0 pulse(0 {vdd} 2n 30p 30p 2.47n 5n)
 rref ref_source ref 1k
 rrange range vdd 1k
@@ -16,8 +15,8 @@ rcal cal_en vdd 1k
 rrst rst_n vdd 1k
 rsample sample 0 1k
 rt5 trim5 vdd 1k
-rt4 trim4 0 1k
-rt3 trim3 vdd 1k
+rt4 trim4 vdd 1k
+rt3 trim3 0 1k
 rt2 trim2 0 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k
@@ -27,17 +26,36 @@ xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias ear
 
 .control
 save v(xtop.xcore.tap0) v(xtop.xcore.tap7) v(xtop.xcore.tap8) v(xtop.xcore.tap16) v(vdd)
-foreach tolerance 1e-4 1e-3
-  reset
-  option method=gear reltol=$tolerance
-  rusage cputime
-  tran 50p 100n
-  rusage cputime
-  let half = v(vdd)[0] / 2
-  meas tran fall_s trig v(xtop.xcore.tap7) val=$&half rise=10 targ v(xtop.xcore.tap8) val=$&half fall=10
-  meas tran line_s trig v(xtop.xcore.tap0) val=$&half rise=10 targ v(xtop.xcore.tap16) val=$&half rise=10
-  echo "reltol $tolerance: c8 fall $&fall_s s, line $&line_s s"
-end
+
+reset
+option method=gear reltol=1e-4
+rusage cputime
+tran 50p 100n
+rusage cputime
+let half = v(vdd)[0] / 2
+meas tran fall_s trig v(xtop.xcore.tap7) val=$&half rise=10 targ v(xtop.xcore.tap8) val=$&half fall=10
+meas tran line_s trig v(xtop.xcore.tap0) val=$&half rise=10 targ v(xtop.xcore.tap16) val=$&half rise=10
+echo "gear 1e-4: c8 fall $&fall_s s, line $&line_s s"
+
+reset
+option method=gear reltol=1e-3
+rusage cputime
+tran 50p 100n
+rusage cputime
+let half = v(vdd)[0] / 2
+meas tran fall_s trig v(xtop.xcore.tap7) val=$&half rise=10 targ v(xtop.xcore.tap8) val=$&half fall=10
+meas tran line_s trig v(xtop.xcore.tap0) val=$&half rise=10 targ v(xtop.xcore.tap16) val=$&half rise=10
+echo "gear 1e-3: c8 fall $&fall_s s, line $&line_s s"
+
+reset
+option method=trap reltol=1e-3
+rusage cputime
+tran 50p 100n
+rusage cputime
+let half = v(vdd)[0] / 2
+meas tran fall_s trig v(xtop.xcore.tap7) val=$&half rise=10 targ v(xtop.xcore.tap8) val=$&half fall=10
+meas tran line_s trig v(xtop.xcore.tap0) val=$&half rise=10 targ v(xtop.xcore.tap16) val=$&half rise=10
+echo "trap 1e-3: c8 fall $&fall_s s, line $&line_s s"
 quit
 .endc
 .end

@@ -32,16 +32,17 @@ xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias ear
 save v(xtop.xcore.tap0) v(xtop.xcore.tap16) v(vdd)
 * Each tran makes a new plot, so figures carried from run to run are kept in variables.
 set worst = 0
-* fast and slow range, codes 0 to 63 and 63 to 0
+* fast and slow range, codes 63 to 0 and 0 to 63
 foreach p 5e-9 20e-9
-  foreach up 1 0
-    let is_fast = $p < 1e-8
-    let down_v = 1 - $up
-    set down = $&down_v
+  foreach old 1 0
+    let fast_v = (20e-9 - $p) / 15e-9
+    set is_fast = $&fast_v
+    let new_v = 1 - $old
+    set new = $&new_v
     alterparam period = $p
-    alterparam fast = $&is_fast
-    alterparam code_old = $up
-    alterparam code_new = $down
+    alterparam fast = $is_fast
+    alterparam code_old = $old
+    alterparam code_new = $new
     reset
 
     * first rising and falling edges of tap0 launched 200 ns or more after the step
@@ -49,7 +50,8 @@ foreach p 5e-9 20e-9
     let kfall_v = ceil((220e-9 - 2.1e-9 - $p / 2) / $p) + 1
     set krise = $&krise_v
     set kfall = $&kfall_v
-    let stop = 2e-9 + ($krise + 1) * $p
+    * the line may be slower than a period after the step
+    let stop = 2e-9 + ($krise + 2.5) * $p
     tran 50p $&stop
     let half_v = v(vdd)[0] / 2
     set half = $&half_v
@@ -59,15 +61,22 @@ foreach p 5e-9 20e-9
     set step_fall = $&step_fall
 
     * final value: the same edges at the new code, from its own operating point
-    alterparam code_old = $down
+    alterparam code_old = $new
+    * The delay moves by about 2% over the first tens of ns after any operating point, while
+    * the kicks on vp and vn reach their periodic level, so the final value is taken from edges
+    * launched 60 ns or more after the start.
     reset
-    let stop = 2e-9 + 4.6 * $p
+    let krise_v = ceil((60e-9 - 2.1e-9) / $p) + 1
+    let kfall_v = ceil((60e-9 - 2.1e-9 - $p / 2) / $p) + 1
+    set krise = $&krise_v
+    set kfall = $&kfall_v
+    let stop = 2e-9 + ($krise + 2.5) * $p
     tran 50p $&stop
-    meas tran final_rise trig v(xtop.xcore.tap0) val=$half rise=3 targ v(xtop.xcore.tap16) val=$half rise=3
-    meas tran final_fall trig v(xtop.xcore.tap0) val=$half fall=2 targ v(xtop.xcore.tap16) val=$half fall=2
+    meas tran final_rise trig v(xtop.xcore.tap0) val=$half rise=$krise targ v(xtop.xcore.tap16) val=$half rise=$krise
+    meas tran final_fall trig v(xtop.xcore.tap0) val=$half fall=$kfall targ v(xtop.xcore.tap16) val=$half fall=$kfall
     let error_rise = abs($step_rise - final_rise) / final_rise * 100
     let error_fall = abs($step_fall - final_fall) / final_fall * 100
-    echo "period $p, code step up $up: error rise $&error_rise %, fall $&error_fall %"
+    echo "period $p, from code $old x 63: error rise $&error_rise %, fall $&error_fall %"
     let worst_v = $worst
     if error_rise > worst_v
       let worst_v = error_rise

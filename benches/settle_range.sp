@@ -48,7 +48,8 @@ foreach up 1 0
     let kfall_v = ceil((220e-9 - 2.1e-9 - $p / 2) / $p) + 1
     set krise = $&krise_v
     set kfall = $&kfall_v
-    let stop = 2e-9 + ($krise + 1) * $p
+    * the line may be slower than a period after the step
+    let stop = 2e-9 + ($krise + 2.5) * $p
     tran 50p $&stop
     let half_v = v(vdd)[0] / 2
     set half = $&half_v
@@ -59,11 +60,18 @@ foreach up 1 0
 
     * final value: the same edges in the new range, from its own operating point
     alterparam fast_old = $up
+    * The delay moves by about 2% over the first tens of ns after any operating point, while
+    * the kicks on vp and vn reach their periodic level, so the final value is taken from edges
+    * launched 60 ns or more after the start.
     reset
-    let stop = 2e-9 + 4.6 * $p
+    let krise_v = ceil((60e-9 - 2.1e-9) / $p) + 1
+    let kfall_v = ceil((60e-9 - 2.1e-9 - $p / 2) / $p) + 1
+    set krise = $&krise_v
+    set kfall = $&kfall_v
+    let stop = 2e-9 + ($krise + 2.5) * $p
     tran 50p $&stop
-    meas tran final_rise trig v(xtop.xcore.tap0) val=$half rise=3 targ v(xtop.xcore.tap16) val=$half rise=3
-    meas tran final_fall trig v(xtop.xcore.tap0) val=$half fall=2 targ v(xtop.xcore.tap16) val=$half fall=2
+    meas tran final_rise trig v(xtop.xcore.tap0) val=$half rise=$krise targ v(xtop.xcore.tap16) val=$half rise=$krise
+    meas tran final_fall trig v(xtop.xcore.tap0) val=$half fall=$kfall targ v(xtop.xcore.tap16) val=$half fall=$kfall
     let error_rise = abs($step_rise - final_rise) / final_rise * 100
     let error_fall = abs($step_fall - final_fall) / final_fall * 100
     echo "period $p, to fast range $up: error rise $&error_rise %, fall $&error_fall %"

@@ -1,4 +1,4 @@
-wharf-taps stage delay, 5 ns range, code 40
+wharf-taps stage delay, 5 ns range, code 48
 .include ../spice/wt_line.spice
 .include ../spice/wt_top.spice
 
@@ -11,14 +11,14 @@ rsource vdd ibias 10meg
 vref ref_source 0 pulse(0 {vdd} 2n 30p 30p 2.47n 5n)
 rref ref_source ref 1k
 
-* static controls: fast range, code 40, reference path off, sampling clock held
+* static controls: fast range, code 48, reference path off, sampling clock held
 rrange range vdd 1k
 rcal cal_en 0 1k
 rrst rst_n vdd 1k
 rsample sample 0 1k
 rt5 trim5 vdd 1k
-rt4 trim4 0 1k
-rt3 trim3 vdd 1k
+rt4 trim4 vdd 1k
+rt3 trim3 0 1k
 rt2 trim2 0 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k
@@ -28,13 +28,14 @@ xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias ear
 
 .options method=gear reltol=1e-4
 .save v(xtop.xcore.tap0) v(xtop.xcore.tap7) v(xtop.xcore.tap8) v(xtop.xcore.tap16)
-.tran 50p 19n
+.tran 50p 27n
 
-* c8 falls on tap7's second rising edge and rises on its second falling edge
-.meas tran fall_s trig v(xtop.xcore.tap7) val={vdd/2} rise=2 targ v(xtop.xcore.tap8) val={vdd/2} fall=2
-.meas tran rise_s trig v(xtop.xcore.tap7) val={vdd/2} fall=2 targ v(xtop.xcore.tap8) val={vdd/2} rise=2
-.meas tran line_r_s trig v(xtop.xcore.tap0) val={vdd/2} rise=2 targ v(xtop.xcore.tap16) val={vdd/2} rise=2
-.meas tran line_f_s trig v(xtop.xcore.tap0) val={vdd/2} fall=2 targ v(xtop.xcore.tap16) val={vdd/2} fall=2
+* fourth edges, after the kicks on vp and vn have reached their periodic level; c8 falls on
+* tap7's rising edge and rises on its falling edge
+.meas tran fall_s trig v(xtop.xcore.tap7) val={vdd/2} rise=4 targ v(xtop.xcore.tap8) val={vdd/2} fall=4
+.meas tran rise_s trig v(xtop.xcore.tap7) val={vdd/2} fall=4 targ v(xtop.xcore.tap8) val={vdd/2} rise=4
+.meas tran line_r_s trig v(xtop.xcore.tap0) val={vdd/2} rise=4 targ v(xtop.xcore.tap16) val={vdd/2} rise=4
+.meas tran line_f_s trig v(xtop.xcore.tap0) val={vdd/2} fall=4 targ v(xtop.xcore.tap16) val={vdd/2} fall=4
 .meas tran fall_ps param='fall_s*1e12'
 .meas tran rise_ps param='rise_s*1e12'
 .meas tran mean_stage_ps param='(line_r_s+line_f_s)/32*1e12'

@@ -1,11 +1,13 @@
 * wt_bias: cascode input mirror, vp diode, PMOS copy and vn diode with four range legs
 
-* PMOS leg: eight devices of 3.6u/0.36u in series
+* PMOS leg: seven devices of 3.6u/0.36u in series under a copy of the cell's switch
 * A stack of short devices keeps the limiter's halo threshold, and 0.36u a device (against the
 * limiter's 0.24u) makes up for the diode running at a larger Vds than the limiter, so the leg
-* current scales 4:1 like a limiter's. The stack length (8 x 0.36u) sets the limiter/leg current
-* ratio, about 7.5 at tt, and gives 10.4 um2 of gate for matching.
-.subckt wt_bias_pleg d g s b
+* current scales 4:1 like a limiter's. The stack length (7 x 0.36u) sets the limiter/leg current
+* ratio, about 5.4 at tt, and gives 9.1 um2 of gate for matching. The switch at the rail is the
+* cell's switch scaled by that ratio, so vp carries the same drop that the cell's switch
+* takes from its limiter.
+.subckt wt_bias_pleg d g s b on
 xm1 d g n1 b sg13_lv_pmos w=3.6u l=0.36u ng=3
 xm2 n1 g n2 b sg13_lv_pmos w=3.6u l=0.36u ng=3
 xm3 n2 g n3 b sg13_lv_pmos w=3.6u l=0.36u ng=3
@@ -13,13 +15,13 @@ xm4 n3 g n4 b sg13_lv_pmos w=3.6u l=0.36u ng=3
 xm5 n4 g n5 b sg13_lv_pmos w=3.6u l=0.36u ng=3
 xm6 n5 g n6 b sg13_lv_pmos w=3.6u l=0.36u ng=3
 xm7 n6 g n7 b sg13_lv_pmos w=3.6u l=0.36u ng=3
-xm8 n7 g s b sg13_lv_pmos w=3.6u l=0.36u ng=3
+xsw n7 on s b sg13_lv_pmos w=0.74u l=0.13u ng=1
 .ends wt_bias_pleg
 
-* NMOS leg: thirteen devices of 1.5u/0.68u in series
-* Same argument as the PMOS leg against the 0.6u/0.4u limiter. The stack length (13 x 0.68u)
-* sets the ratio, about 7.3 at tt, and gives 13.3 um2 of gate for matching.
-.subckt wt_bias_nleg d g s b
+* NMOS leg: twelve devices of 1.5u/0.68u in series over a copy of the cell's switch
+* Same argument as the PMOS leg against the 0.6u/0.4u limiter. The stack length (12 x 0.68u)
+* sets the ratio, about 5.5 at tt, and gives 12.2 um2 of gate for matching.
+.subckt wt_bias_nleg d g s b on
 xm1 d g n1 b sg13_lv_nmos w=1.5u l=0.68u ng=2
 xm2 n1 g n2 b sg13_lv_nmos w=1.5u l=0.68u ng=2
 xm3 n2 g n3 b sg13_lv_nmos w=1.5u l=0.68u ng=2
@@ -32,7 +34,7 @@ xm9 n8 g n9 b sg13_lv_nmos w=1.5u l=0.68u ng=2
 xm10 n9 g n10 b sg13_lv_nmos w=1.5u l=0.68u ng=2
 xm11 n10 g n11 b sg13_lv_nmos w=1.5u l=0.68u ng=2
 xm12 n11 g n12 b sg13_lv_nmos w=1.5u l=0.68u ng=2
-xm13 n12 g s b sg13_lv_nmos w=1.5u l=0.68u ng=2
+xsw n12 on s b sg13_lv_nmos w=0.36u l=0.13u ng=1
 .ends wt_bias_nleg
 
 .subckt wt_bias ibias vbn vcn vp vn range vdd vss
@@ -55,22 +57,22 @@ xmcas vbn vcn mid vss sg13_lv_nmos w=40u l=4u ng=4
 xrfilt ibias vcn vss rppd w=0.5u l=8u b=0
 
 * vp diode, leg 0 always on
-xpd0 vp vp vdd vdd wt_bias_pleg
-xpd1 vp gp vdd vdd wt_bias_pleg
-xpd2 vp gp vdd vdd wt_bias_pleg
-xpd3 vp gp vdd vdd wt_bias_pleg
+xpd0 vp vp vdd vdd vss wt_bias_pleg
+xpd1 vp gp vdd vdd vss wt_bias_pleg
+xpd2 vp gp vdd vdd vss wt_bias_pleg
+xpd3 vp gp vdd vdd vss wt_bias_pleg
 
 * PMOS copy into the vn diode, legs switched with the vp legs
-xpc0 vn vp vdd vdd wt_bias_pleg
-xpc1 vn gp vdd vdd wt_bias_pleg
-xpc2 vn gp vdd vdd wt_bias_pleg
-xpc3 vn gp vdd vdd wt_bias_pleg
+xpc0 vn vp vdd vdd vss wt_bias_pleg
+xpc1 vn gp vdd vdd vss wt_bias_pleg
+xpc2 vn gp vdd vdd vss wt_bias_pleg
+xpc3 vn gp vdd vdd vss wt_bias_pleg
 
 * vn diode, leg 0 always on
-xnd0 vn vn vss vss wt_bias_nleg
-xnd1 vn gn vss vss wt_bias_nleg
-xnd2 vn gn vss vss wt_bias_nleg
-xnd3 vn gn vss vss wt_bias_nleg
+xnd0 vn vn vss vss vdd wt_bias_nleg
+xnd1 vn gn vss vss vdd wt_bias_nleg
+xnd2 vn gn vss vss vdd wt_bias_nleg
+xnd3 vn gn vss vss vdd wt_bias_nleg
 
 * gate switches of legs 1 to 3, closed in the slow range
 xtgpn vp slow gp vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -5,16 +5,18 @@
 .subckt wt_osi in out vp vn vdd vss
 
 * switching pair at the rails
-* 1.0u/0.13u: on-resistance well under the limiter's, gate load small for the stage before
-xps np in vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
-* 0.5u/0.13u: same on-resistance argument, NMOS being twice as strong
-xns nn in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* 4u/0.13u in two fingers: a switch this strong drops little of the limiter's Vgs, so the
+* delay follows the limiter current closely enough for the 4:1 range step. Two fingers share
+* the drain and halve the junction on np, whose charge the idle limiter dumps into the output.
+xps np in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* 2u/0.13u in two fingers: the same argument for the NMOS side
+xns nn in vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 
 * current limiters next to the output
-* 2.4u/0.24u: about 40 uA at lock in the fast range with vp near 0.5 V; longer L slows the
-* output through the limiter's own channel charge
+* 2.4u/0.24u: about 40 uA at lock in the fast range with vp near 0.47 V. A larger gate carries
+* more channel charge, which the output must swing at every edge.
 xpl out vp np vdd sg13_lv_pmos w=2.4u l=0.24u ng=1
-* 0.6u/0.4u: matches the PMOS limiter's current with vn near 0.72 V
+* 0.6u/0.4u: the PMOS limiter's current with vn near 0.74 V, 0.24 um2 for matching
 xnl out vn nn vss sg13_lv_nmos w=0.6u l=0.4u ng=1
 
 .ends wt_osi

@@ -243,6 +243,7 @@ module tb_wt_cal;
         end_case("range change in the middle of a search");
 
         $display("wt_cal: %0d passed, %0d failed", cases_passed, cases_failed);
+        $display("failures = %0d", cases_failed);
         if (cases_failed == 0) begin
             $display("test-sar PASS");
             $finish;

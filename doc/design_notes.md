@@ -30,9 +30,52 @@ not cancel. Each leg is now a series stack of short devices (PMOS 8 x 3.6u/0.36u
 13 x 1.5u/0.68u), whose unit length was chosen so that the ratio comes out near 4.0 over the trim
 range. The stacks also give the leg the gate area that matching needs (10.4 and 13.3 um2).
 
+## The delay rose only 2.5 times for the 4:1 range step
+
+The first cell (switches 1.0u and 0.5u) took 0.32 ns a stage at 40 uA a limiter and 0.79 ns at
+10 uA, with the bias held by ideal diode copies of the limiters (scratch runs at tt). With the
+bias and DAC in place, the slow range spanned 18.3 ns at code 0 and 10.2 ns at code 63, so it could
+not reach 20 ns at all. A probe in series with one NMOS limiter showed 30 uA during the output ramp
+against 40 uA of bias, and 9.2 uA against 10 uA in the slow range. The switch in series with the
+limiter's source takes more of its Vgs at the larger current, and the idle limiter dumps the charge
+of its source node into the output at every edge. Both cost the fast range more than the slow one.
+
+The switches are now 4u and 2u in two fingers each, and every bias leg carries a copy of the cell's
+switch scaled by the leg ratio, so vp and vn carry the same drop. With ideal diode copies the ratio
+of slow to fast stage delay rose from 2.45 to 3.13. Larger switches gave 3.34 at six times the
+first width, but needed 55 uA a limiter for 312.5 ps. With the bias and DAC in place the line spans
+8.47 to 4.66 ns in the fast range and 29.3 to 14.3 ns in the slow range over the codes at tt, which
+puts the lock codes near 50 and 27. At ss_cold the fast range reads 5.50 ns at code 63, so the
+current is still to be re-centred over the corners.
+
+## Bias legs retuned for the stronger switch
+
+With the replica switch in each leg, stacks of 9 and 15 devices gave 45 uA a limiter at code 32,
+because a longer stack needs more gate voltage for the same leg current and so raises the limiter
+current. The stacks are now 7 (PMOS) and 12 (NMOS) devices, which give 35.6 and 37.3 uA at code 32
+and range ratios from 3.84 to 4.01 at tt.
+
+## The delay moves for tens of ns after any operating point
+
+A line started from its operating point at a fixed code ran 1.8% slower on its first edge than
+15 ns later, and crept by another 0.3% over the next 200 ns. The limiters' source nodes float
+between edges and kick vn and vp through their gate capacitance, and the operating point does not
+hold the periodic level of those nodes. A settling bench that took its final value from the third
+edge after an operating point read 1.1% where the settled line had moved 0.2%. The settling
+benches now take the final value from edges launched 60 ns or more after the start, and the stage
+bench measures the fourth edges.
+
+## The calibration run passed the 30-minute limit
+
+The first calibration run (gear, reltol 1e-3, with five other runs on the machine) had not
+finished after the 30 minutes that signoff allows a run. The rate deck (benches/rate.sp, 100 ns of
+wt_top at code 48, tt) then read the line's delay at 4.991 ns with gear at 1e-4, 5.029 ns with gear
+at 1e-3 and 4.997 ns with the trapezoidal method at 1e-3. The long benches now run the trapezoidal
+method at 1e-3, and a calibration at tt takes about 21 minutes of CPU.
+
 ## The PMOS copy leaves saturation at ss_cold, code 63
 
-At ss_cold and code 63 the NMOS range ratio reads 3.68 against 4.0. The NMOS limiter needs vn near
+With the first cell, at ss_cold and code 63 the NMOS range ratio read 3.68 against 4.0. The NMOS limiter needs vn near
 0.82 V there, so the PMOS copy that feeds the vn diode has only 0.26 V across it while its
 overdrive is about 0.35 V. The rule that vn stays below 0.9 V is not enough at 1.08 V. The fix is
 still open: a wider NMOS limiter and legs would lower vn. The row bias_ratio stays on the pending

@@ -1,0 +1,101 @@
+# wharf-taps
+
+wharf-taps is a calibrated 16-tap delay line, a hard macro on IHP SG13G2 (sg13_lv devices, 1.08 to
+1.32 V, -20 to 85 C) for the time-to-digital converter of an all-digital synthesizer. Sixteen
+output-split inverter stages span one reference period, 5 ns against a 200 MHz reference or 20 ns
+against 50 MHz, after a 6-bit successive-approximation trim of their bias current.
+
+```
+ ibias 10 uA        trim[5:0]                 range
+    |                  |                        |
+ +--v--------+ vbn +---v-----------+ into vp +--v-------------------+
+ | wt_bias   |---->| wt_dac        |-------->| wt_bias              |--> vp, vn to every cell
+ | cascode   | vcn | 55 + code     |         | vp and vn diodes,    |
+ | input     |     | units steered |         | four legs each, 4:1  |
+ +-----------+     +---------------+         +----------------------+
+
+ ref -+-> nand -> c0 -tap0-> c1 -tap1-> ... -> c16 -tap16-> c17 -tap17--+
+      |                       |                  |                      | inp
+      |                       v                  v                      v
+      |                     q[0]     ...       q[15]  (sg13g2_dfrbpq_1) +------------+
+      |                                                                 | wt_arbiter |--> early
+      +-> nand(cal_en) -> r1 -> r2 -rep-------------------------------->| StrongARM  |
+                                                                  inm   +------------+
+
+ wt_cal (SystemVerilog, clocked by ref): early -> search -> trim[5:0], cal_en, done
+```
+
+The cell's switching pair sits at the rails and its current limiters next to the output, so each
+edge ramps from the rail at the limiter current. wt_cal compares tap17 of one reference edge with
+rep of the next through the arbiter and sets the trim code bit by bit, waiting 200 ns after each
+step. The design and its budgets are explained in `doc/`, and the faults found in the plan are in
+`doc/design_review.rst`.
+
+## Results
+
+Every figure below comes from the schematic (transistors with estimated wire loads, nothing is
+drawn yet), from the run named beside it. The limits are the specification's, and the rows marked
+pending are listed in `signoff/pending` with their reasons.
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on these machines (`signoff help`). It
+judges the benches against the locked limits in `signoff/wharf_taps.limits.toml`. Only a last line
+of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is on the pending
+list, and the project is not signed off while any row stands there.
+
+## Getting started
+
+On a fresh machine, from a clone of this repository:
+
+```
+make setup calibrate    # a 5 ns calibration at the typical corner; prints the code and total_ns
+make setup check        # the project's tests, then signoff run on each configuration
+```
+
+`bash .ci/run` runs the second command, which is what CI runs. `make setup` installs the Python
+packages that the benches and tests import (numpy, scipy, pytest) and checks that ngspice, Icarus,
+Verilator and signoff are on the path.
+
+## Ports of wt_top
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| ibias | input | 10 uA sourced into the pin |
+| ref | input | reference clock, line input and arbiter timing |
+| sample | input | clock of the tap flip-flops |
+| rst_n | input | flip-flop reset, active low |
+| range | input | 1 selects the 5 ns range, 0 the 20 ns range |
+| trim5 to trim0 | input | trim code, from wt_cal |
+| cal_en | input | enables the reference path and the arbiter |
+| early | output | 1 when tap17 led rep |
+| q0 to q15 | output | taps 1 to 16 as sampled |
+
+wt_core is the same macro with one supply pin for each part, for the power bench.
+
+## Calibration
+
+Set range and ref first, then raise start. wt_cal starts at code 32 and tests one bit every 40
+reference cycles in the 5 ns range or every 10 in the 20 ns range, so a search takes 280 or 70
+cycles (1.4 us) and ends with done. start is taken as a rising edge after reset, after done and
+after every range change, so a start left high never restarts a search. After done wt_cal gates its
+own clock off.
+
+## Simulation time
+
+SIMULATION_TIME
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a block (wt_line is typed out by scripts/gen_line.py) |
+| rtl/ | wt_cal, and in rtl/sim the models that only simulation uses |
+| benches/ | ngspice decks and the calibration bench |
+| wtmodel/ | edge timing of waveforms |
+| tests/ | pytest cases, the Icarus testbench of wt_cal and the d_cosim bit-order check |
+| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| doc/ | design review, design notes |
