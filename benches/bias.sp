@@ -5,8 +5,9 @@ bias: wt_bias and wt_dac under 20 wt_osi gate loads, limiter replicas at vdd/2
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* 10 uA into ibias from vdd, 10 MOhm source impedance
-iibias vdd ibias 10u
+* 10 uA reference with 10 MOhm source impedance; like a real source it runs out of
+* compliance at the supply, which keeps the operating-point search away from 100 V at ibias
+bref vdd ibias i=10u*tanh((v(vdd)-v(ibias))/0.1)
 ribias vdd ibias 10meg
 
 * trim and range through 1k

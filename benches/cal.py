@@ -61,8 +61,9 @@ def write_deck(path, setting, header, netlist, cells):
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 
-* 10 uA reference with 10 MOhm source impedance
-iref vdd ibias 10u
+* 10 uA reference with 10 MOhm source impedance; like a real source it runs out of
+* compliance at the supply, which keeps the operating-point search away from 100 V at ibias
+bref vdd ibias i=10u*tanh((v(vdd)-v(ibias))/0.1)
 rsource vdd ibias 10meg
 
 * control inputs through 1 kOhm with 30 ps edges
@@ -79,6 +80,8 @@ rsample sample 0 1k
 xcal ref rst_n start range early {trims} cal_en done vdd vss wt_cal_dig
 xtop ref sample rst_n range cal_en {trims} ibias early {q} vdd vss wt_top
 
+* a hint for the operating point, which some mismatch draws miss without it
+.nodeset v(ibias)=0.5 v(xtop.xcore.vbn)=0.32 v(xtop.xcore.vp)=0.48 v(xtop.xcore.vn)=0.74
 .options method=trap reltol=1e-3
 .control
 save {' '.join(PROBES)}

@@ -11,7 +11,9 @@ varb vdd_arb 0 {vdd}
 vss vss 0 0
 
 * the reference current is taken from the bias supply, so its power counts
-iref vdd_bias ibias 10u
+* 10 uA reference with 10 MOhm source impedance; like a real source it runs out of
+* compliance at the supply, which keeps the operating-point search away from 100 V at ibias
+bref vdd_bias ibias i=10u*tanh((v(vdd_bias)-v(ibias))/0.1)
 rsource vdd_bias ibias 10meg
 
 vref ref_source 0 pulse(0 {vdd} 2n 30p 30p 2.47n 5n)
@@ -34,6 +36,8 @@ xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias ear
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vdd_line vdd_ff vdd_bias vdd_io vdd_arb vss wt_core
 
+* a hint for the operating point, which some mismatch draws miss without it
+.nodeset v(ibias)=0.5 v(xtop.vbn)=0.32 v(xtop.vp)=0.48 v(xtop.vn)=0.74
 .options method=trap reltol=1e-3
 .save i(vline) i(vff) i(vbias) i(vio) i(varb)
 .tran 50p 150n

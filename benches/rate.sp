@@ -4,7 +4,9 @@ wharf-taps simulation rate, 100 ns of the macro in the 5 ns range at code 48
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-iref vdd ibias 10u
+* 10 uA reference with 10 MOhm source impedance; like a real source it runs out of
+* compliance at the supply, which keeps the operating-point search away from 100 V at ibias
+bref vdd ibias i=10u*tanh((v(vdd)-v(ibias))/0.1)
 rsource vdd ibias 10meg
 
 * as during a calibration: reference path and arbiter running, sampling clock held
@@ -24,6 +26,8 @@ rt0 trim0 0 1k
 xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias early
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss wt_top
 
+* a hint for the operating point, which some mismatch draws miss without it
+.nodeset v(ibias)=0.5 v(xtop.xcore.vbn)=0.32 v(xtop.xcore.vp)=0.48 v(xtop.xcore.vn)=0.74
 .control
 save v(xtop.xcore.tap0) v(xtop.xcore.tap7) v(xtop.xcore.tap8) v(xtop.xcore.tap16) v(vdd)
 

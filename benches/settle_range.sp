@@ -4,13 +4,17 @@ wharf-taps settling after a range step, both ways, at code 40
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-iref vdd ibias 10u
+* 10 uA reference with 10 MOhm source impedance; like a real source it runs out of
+* compliance at the supply, which keeps the operating-point search away from 100 V at ibias
+bref vdd ibias i=10u*tanh((v(vdd)-v(ibias))/0.1)
 rsource vdd ibias 10meg
 
-* stepped settings are 0 or 1; each step starts from the operating point at the old range, and
-* ref runs at the new range's period throughout
-.param period=5n fast_old=0 fast_new=1
-vref ref_source 0 pulse(0 {vdd} 2n 30p 30p {period/2-30p} {period})
+* Each step starts from the operating point at the old range. ref runs 20 ns of pulses at the
+* old range's period and then the new one's, as a user sets range and ref together; the two
+* sources in series each give only their own pulses.
+.param period_old=20n period_new=5n fast_old=0 fast_new=1
+vref_old ref_middle 0 pulse(0 {vdd} 2n 30p 30p {period_old/2-30p} {period_old} {20n/period_old})
+vref_new ref_source ref_middle pulse(0 {vdd} 22n 30p 30p {period_new/2-30p} {period_new})
 rref ref_source ref 1k
 rt5 trim5 vdd 1k
 rt4 trim4 0 1k
@@ -18,7 +22,7 @@ rt3 trim3 vdd 1k
 rt2 trim2 0 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k
-vrange range_source 0 pwl(0 {vdd*fast_old} 20n {vdd*fast_old} 20.03n {vdd*fast_new})
+vrange range_source 0 pwl(0 {vdd*fast_old} 22n {vdd*fast_old} 22.03n {vdd*fast_new})
 rrange range_source range 1k
 rcal cal_en 0 1k
 rrst rst_n vdd 1k
@@ -27,6 +31,8 @@ rsample sample 0 1k
 xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias early
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss wt_top
 
+* a hint for the operating point, which some mismatch draws miss without it
+.nodeset v(ibias)=0.5 v(xtop.xcore.vbn)=0.32 v(xtop.xcore.vp)=0.48 v(xtop.xcore.vn)=0.74
 .options method=trap reltol=1e-3
 .control
 save v(xtop.xcore.tap0) v(xtop.xcore.tap16) v(vdd)
@@ -38,31 +44,16 @@ foreach up 1 0
     set down = $&down_v
     let p_v = 20e-9 - 15e-9 * $up
     set p = $&p_v
-    alterparam period = $p
-    alterparam fast_old = $down
-    alterparam fast_new = $up
-    reset
+    let p_old_v = 5e-9 + 15e-9 * $up
+    set p_old = $&p_old_v
 
-    * first rising and falling edges of tap0 launched 200 ns or more after the step
-    let krise_v = ceil((220e-9 - 2.1e-9) / $p) + 1
-    let kfall_v = ceil((220e-9 - 2.1e-9 - $p / 2) / $p) + 1
-    set krise = $&krise_v
-    set kfall = $&kfall_v
-    * the line may be slower than a period after the step
-    let stop = 2e-9 + ($krise + 2.5) * $p
-    tran 50p $&stop
-    let half_v = v(vdd)[0] / 2
-    set half = $&half_v
-    meas tran step_rise trig v(xtop.xcore.tap0) val=$half rise=$krise targ v(xtop.xcore.tap16) val=$half rise=$krise
-    meas tran step_fall trig v(xtop.xcore.tap0) val=$half fall=$kfall targ v(xtop.xcore.tap16) val=$half fall=$kfall
-    set step_rise = $&step_rise
-    set step_fall = $&step_fall
-
-    * final value: the same edges in the new range, from its own operating point
+    * Final value first: the new range from its own operating point. The delay moves by about
+    * 2% over the first tens of ns after any operating point, while the kicks on vp and vn reach
+    * their periodic level, so it is taken from edges launched 60 ns or more after the start.
+    alterparam period_old = $p
+    alterparam period_new = $p
     alterparam fast_old = $up
-    * The delay moves by about 2% over the first tens of ns after any operating point, while
-    * the kicks on vp and vn reach their periodic level, so the final value is taken from edges
-    * launched 60 ns or more after the start.
+    alterparam fast_new = $up
     reset
     let krise_v = ceil((60e-9 - 2.1e-9) / $p) + 1
     let kfall_v = ceil((60e-9 - 2.1e-9 - $p / 2) / $p) + 1
@@ -70,10 +61,30 @@ foreach up 1 0
     set kfall = $&kfall_v
     let stop = 2e-9 + ($krise + 2.5) * $p
     tran 50p $&stop
+    let half_v = v(vdd)[0] / 2
+    set half = $&half_v
     meas tran final_rise trig v(xtop.xcore.tap0) val=$half rise=$krise targ v(xtop.xcore.tap16) val=$half rise=$krise
     meas tran final_fall trig v(xtop.xcore.tap0) val=$half fall=$kfall targ v(xtop.xcore.tap16) val=$half fall=$kfall
-    let error_rise = abs($step_rise - final_rise) / final_rise * 100
-    let error_fall = abs($step_fall - final_fall) / final_fall * 100
+    set final_rise = $&final_rise
+    set final_fall = $&final_fall
+
+    * The step, from the operating point at the old range. Pulses sent just after the change
+    * can die in the still slow line, so tap16's edge is found near the final delay after its
+    * tap0 edge rather than by counting.
+    alterparam period_old = $p_old
+    alterparam fast_old = $down
+    reset
+    let stop = 222e-9 + 2.5 * $p
+    tran 50p $&stop
+    meas tran tap0_rise when v(xtop.xcore.tap0)=$half rise=1 td=221.9e-9
+    let after_v = tap0_rise + $final_rise - $p / 2
+    meas tran tap16_rise when v(xtop.xcore.tap16)=$half rise=1 td=$&after_v
+    let start_v = 221.9e-9 + $p / 2
+    meas tran tap0_fall when v(xtop.xcore.tap0)=$half fall=1 td=$&start_v
+    let after_v = tap0_fall + $final_fall - $p / 2
+    meas tran tap16_fall when v(xtop.xcore.tap16)=$half fall=1 td=$&after_v
+    let error_rise = abs(tap16_rise - tap0_rise - $final_rise) / $final_rise * 100
+    let error_fall = abs(tap16_fall - tap0_fall - $final_fall) / $final_fall * 100
     echo "period $p, to fast range $up: error rise $&error_rise %, fall $&error_fall %"
     let worst_v = $worst
     if error_rise > worst_v

@@ -5,7 +5,9 @@ startup: bias and DAC with the supply ramped from 0 V and every node at 0, code 
 vdd vdd 0 pwl(0 {vdd*rampfrom} 1u {vdd})
 vss vss 0 0
 
-iibias vdd ibias 10u
+* 10 uA reference with 10 MOhm source impedance; like a real source it runs out of
+* compliance at the supply, which keeps the operating-point search away from 100 V at ibias
+bref vdd ibias i=10u*tanh((v(vdd)-v(ibias))/0.1)
 ribias vdd ibias 10meg
 
 * code 32, fast range, from the rails through 1k

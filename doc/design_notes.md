@@ -100,3 +100,27 @@ and 0.64 V in the slow range at tt. The sampling level now differs between the r
 With rst_n held low from time zero, the Verilator model inside d_cosim saw no falling edge and did
 not reset, so in the slow range its gated clock never woke. The library is built with
 `--x-initial-edge`, which makes the initial low level act as an edge.
+
+## The slow-range search never started
+
+The first slow-range calibration ended with trim still at 32 and no done. The start synchroniser
+leaves reset high, so that a start held high through reset is not taken as an edge, and the bench
+raised start one reference cycle after reset. The synchroniser never saw start low, which is the
+behaviour that the start rule asks for. The bench now raises start four and a half reference
+cycles after reset, and the calibration procedure asks for start to be low for at least four
+reference cycles after reset and after a range change.
+
+## Pulses died in the slow line after a range change
+
+A range step from slow to fast read a delay of 10.35 ns against 5.34 ns, because pulses sent at
+the new 200 MHz rate just after the change died in the line, which was still slow, and tap16 then
+had one edge fewer than tap0. The range bench now runs ref at the old period until the change, as
+a user would, and finds tap16's edge near the final delay after its tap0 edge instead of by
+counting edges.
+
+## Mismatch draws lost the operating point
+
+Two of 40 mismatch draws of the stage bench failed to find an operating point. During gmin and
+source stepping the ideal 10 uA source pushed ibias far above the supply. The benches now feed
+ibias from a 10 uA source whose compliance ends at the supply, as a real source's does, and give
+the operating point a nodeset on the bias nodes.
