@@ -86,7 +86,22 @@ own clock off.
 
 ## Simulation time
 
-SIMULATION_TIME
+Each bench run is one ngspice thread. We timed 100 ns of wt_top in the 5 ns range at code 48 and
+tt, with the reference path running and the sampling clock held (`benches/rate.sp`, run with
+`signoff sim` through a configuration that adds it as a bench), on the 8-core machine with other
+runs beside it:
+
+| Method | CPU for 100 ns | Line delay |
+|---|---|---|
+| gear, reltol 1e-4 | 138 s | 4.991 ns |
+| gear, reltol 1e-3 | 61.5 s | 5.029 ns |
+| trapezoidal, reltol 1e-3 | 73.5 s | 4.997 ns |
+
+The trapezoidal method at 1e-3 reads the delay within 0.12% of gear at 1e-4 in about half the
+time, so the calibration, settling and power benches use it. The stage, arbiter and bias benches,
+which resolve picoseconds, stay at gear and 1e-4. CPU time of each bench run at tt:
+
+CPU_TABLE
 
 ## Layout of the repository
 

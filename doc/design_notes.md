@@ -120,7 +120,10 @@ counting edges.
 
 ## Mismatch draws lost the operating point
 
-Two of 40 mismatch draws of the stage bench failed to find an operating point. During gmin and
-source stepping the ideal 10 uA source pushed ibias far above the supply. The benches now feed
-ibias from a 10 uA source whose compliance ends at the supply, as a real source's does, and give
-the operating point a nodeset on the bias nodes.
+One or two of 40 mismatch draws of the stage bench failed to find an operating point, and
+ngspice's fallback to a transient operating point stopped at 'timestep too small'. The benches now
+feed ibias from a 10 uA source whose compliance ends at the supply, as a real source's does, and
+give the operating point a nodeset on the bias nodes, but two draws still failed. The limiters'
+source nodes float between edges and reach their level only through leakage. A path of 1 TOhm
+from every node to ground (rshunt, in the sign-off configuration) fixed both draws, and moved c8's
+delay by 0.002% in a draw that had converged without it.
