@@ -45,30 +45,12 @@ foreach p 5e-9 20e-9
     set new = $&new_v
     alterparam period = $p
     alterparam fast = $is_fast
-    alterparam code_old = $old
-    alterparam code_new = $new
-    reset
 
-    * first rising and falling edges of tap0 launched 200 ns or more after the step
-    let krise_v = ceil((220e-9 - 2.1e-9) / $p) + 1
-    let kfall_v = ceil((220e-9 - 2.1e-9 - $p / 2) / $p) + 1
-    set krise = $&krise_v
-    set kfall = $&kfall_v
-    * the line may be slower than a period after the step
-    let stop = 2e-9 + ($krise + 2.5) * $p
-    tran 50p $&stop
-    let half_v = v(vdd)[0] / 2
-    set half = $&half_v
-    meas tran step_rise trig v(xtop.xcore.tap0) val=$half rise=$krise targ v(xtop.xcore.tap16) val=$half rise=$krise
-    meas tran step_fall trig v(xtop.xcore.tap0) val=$half fall=$kfall targ v(xtop.xcore.tap16) val=$half fall=$kfall
-    set step_rise = $&step_rise
-    set step_fall = $&step_fall
-
-    * final value: the same edges at the new code, from its own operating point
+    * Final value first: the new code from its own operating point. The delay moves by about
+    * 2% over the first tens of ns after any operating point, while the kicks on vp and vn reach
+    * their periodic level, so it is taken from edges launched 60 ns or more after the start.
     alterparam code_old = $new
-    * The delay moves by about 2% over the first tens of ns after any operating point, while
-    * the kicks on vp and vn reach their periodic level, so the final value is taken from edges
-    * launched 60 ns or more after the start.
+    alterparam code_new = $new
     reset
     let krise_v = ceil((60e-9 - 2.1e-9) / $p) + 1
     let kfall_v = ceil((60e-9 - 2.1e-9 - $p / 2) / $p) + 1
@@ -76,10 +58,29 @@ foreach p 5e-9 20e-9
     set kfall = $&kfall_v
     let stop = 2e-9 + ($krise + 2.5) * $p
     tran 50p $&stop
+    let half_v = v(vdd)[0] / 2
+    set half = $&half_v
     meas tran final_rise trig v(xtop.xcore.tap0) val=$half rise=$krise targ v(xtop.xcore.tap16) val=$half rise=$krise
     meas tran final_fall trig v(xtop.xcore.tap0) val=$half fall=$kfall targ v(xtop.xcore.tap16) val=$half fall=$kfall
-    let error_rise = abs($step_rise - final_rise) / final_rise * 100
-    let error_fall = abs($step_fall - final_fall) / final_fall * 100
+    set final_rise = $&final_rise
+    set final_fall = $&final_fall
+
+    * The step, from the operating point at the old code. A pulse sent while the current drops
+    * can die in the slowing line, so tap16's edge is found near the final delay after the tap0
+    * edge launched 200 ns after the step rather than by counting.
+    alterparam code_old = $old
+    reset
+    let stop = 222e-9 + 1.5 * $p + 1.1 * $final_rise
+    tran 50p $&stop
+    meas tran tap0_rise when v(xtop.xcore.tap0)=$half rise=1 td=221.9e-9
+    let after_v = tap0_rise + $final_rise - $p / 2
+    meas tran tap16_rise when v(xtop.xcore.tap16)=$half rise=1 td=$&after_v
+    let start_v = tap0_rise
+    meas tran tap0_fall when v(xtop.xcore.tap0)=$half fall=1 td=$&start_v
+    let after_v = tap0_fall + $final_fall - $p / 2
+    meas tran tap16_fall when v(xtop.xcore.tap16)=$half fall=1 td=$&after_v
+    let error_rise = abs(tap16_rise - tap0_rise - $final_rise) / $final_rise * 100
+    let error_fall = abs(tap16_fall - tap0_fall - $final_fall) / $final_fall * 100
     echo "period $p, from code $old x 63: error rise $&error_rise %, fall $&error_fall %"
     let worst_v = $worst
     if error_rise > worst_v

@@ -37,7 +37,33 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 drawn yet), from the run named beside it. The limits are the specification's, and the rows marked
 pending are listed in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+The figures are from `signoff run signoff/wharf_taps.toml` in CI on a clean clone, at tt
+(1.2 V, 25 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C), except settle_code at ss_cold,
+which is from `signoff sim signoff/wharf_taps.toml settle_code --corner ss_cold` after its edge
+pairing was mended.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_tt, calibrated total, 5 ns range | 4.85 to 5.15 ns | 4.997 (code 48) | | | met |
+| cal_fast, calibrated total, 5 ns range | 4.85 to 5.15 ns | 4.997 (code 48) | 5.351 (code 63) | 4.994 (code 43) | pending |
+| cal_slow, calibrated total, 20 ns range | 19.4 to 20.6 ns | 20.178 (code 25) | 20.127 (code 32) | 20.111 (code 34) | met |
+| stage_sigma_fall, 40 mismatch samples | 0.03 | 0.0346 | | | pending |
+| stage_sigma_rise, 40 mismatch samples | 0.03 | 0.0169 | | | met |
+| arb_fast, decision offset | -10 to 10 ps | -6.5 | -24.1 | -2.8 | pending |
+| arb_slow, decision offset | -10 to 10 ps | -15.8 | -119.5 | -45.2 | pending |
+| settle_code, error 200 ns after a full-scale step | 1% | 0.038 | 2.4 | 0.050 | pending |
+| settle_range, error 200 ns after a range step | 1% | 0.126 | 0.622 | 0.133 | met |
+| power, 5 ns range, 200 MHz | 360 uW | 299.0 | | | met |
+| bias_ratio (own row), limiter current ratio | 4.0 within 5% | 4.1% | 8.3% | 5.5% | pending |
+| startup (own row), currents after a supply ramp | 1% | 0.0006% | 0.0024% | 0.0016% | met |
+| sar_bench, Icarus bench failures | 0 | 0 | | | met |
+| inl, jitter, model_fast, model_slow | | not built | | | pending |
+| sar_reset, sar_route, sar_setup, sar_hold | | not built | | | pending |
+
+The power at tt divides into 112 uW for the line, 117 uW for the tap flip-flops, 29.8 uW for bias
+and DAC (the 10 uA input counted from vdd), 36.8 uW for the input buffers and gates and 3.3 uW for
+the idle arbiter and its dummy. That CI run ended SIGNOFF FAIL, because arb_fast and settle_code
+missed at ss_cold and were not yet on the pending list. Both are listed now.
 
 ## Sign-off
 
@@ -78,7 +104,8 @@ wt_core is the same macro with one supply pin for each part, for the power bench
 
 ## Calibration
 
-Set range and ref first, then raise start. wt_cal starts at code 32 and tests one bit every 40
+Set range and ref first, then raise start, after holding it low for at least four reference
+cycles after reset or a range change, so that its synchroniser has seen it low. wt_cal starts at code 32 and tests one bit every 40
 reference cycles in the 5 ns range or every 10 in the 20 ns range, so a search takes 280 or 70
 cycles (1.4 us) and ends with done. start is taken as a rising edge after reset, after done and
 after every range change, so a start left high never restarts a search. After done wt_cal gates its
@@ -101,7 +128,19 @@ The trapezoidal method at 1e-3 reads the delay within 0.12% of gear at 1e-4 in a
 time, so the calibration, settling and power benches use it. The stage, arbiter and bias benches,
 which resolve picoseconds, stay at gear and 1e-4. CPU time of each bench run at tt:
 
-CPU_TABLE
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cal_fast (1.56 us with wt_cal) | 1119 s | 1070 s | 1140 s |
+| cal_slow (1.8 us with wt_cal) | 744 s | 757 s | 764 s |
+| settle_code | about 11 min | | |
+| settle_range | about 5.5 min | | |
+| arb_fast, arb_slow | about 4.5 and 9.5 min | | |
+| stage, each of 40 samples | about 72 s | | |
+| power | 87 s | | |
+| bias, startup | under 15 s | | |
+
+The calibration figures are the benches' own `cpu_s`, the others the wall time of each run in the
+CI run beside seven others. The whole CI run took 29.5 minutes on 8 cores.
 
 ## Layout of the repository
 

@@ -127,3 +127,11 @@ give the operating point a nodeset on the bias nodes, but two draws still failed
 source nodes float between edges and reach their level only through leakage. A path of 1 TOhm
 from every node to ground (rshunt, in the sign-off configuration) fixed both draws, and moved c8's
 delay by 0.002% in a draw that had converged without it.
+
+## The code-step bench counted a lost edge at ss_cold
+
+At ss_cold the step from code 63 to 0 in the 20 ns range first read 69%, because a pulse sent
+while the current fell died in the slowing line and the edge count of tap16 slipped by one. The
+code-step bench now takes its final value first and finds tap16's edge near that delay after its
+tap0 edge, as the range-step bench does. It then reads 2.4% for that step (still over the 1%
+limit, and on the pending list) and 0.04% at tt.
