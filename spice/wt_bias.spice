@@ -4,9 +4,9 @@
 * A stack of short devices keeps the limiter's halo threshold, and 0.36u a device (against the
 * limiter's 0.24u) makes up for the diode running at a larger Vds than the limiter, so the leg
 * current scales 4:1 like a limiter's. The stack length (7 x 0.36u) sets the limiter/leg current
-* ratio, about 5.4 at tt, and gives 9.1 um2 of gate for matching. The switch at the rail is the
-* cell's switch scaled by that ratio, so vp carries the same drop that the cell's switch
-* takes from its limiter.
+* ratio, 6.4 at code 32 and tt in the bias bench, and gives 9.1 um2 of gate for matching. The
+* switch at the rail is about the cell's switch scaled by that ratio, so vp carries about the
+* drop that the cell's switch takes from its limiter.
 .subckt wt_bias_pleg d g s b on
 xm1 d g n1 b sg13_lv_pmos w=3.6u l=0.36u ng=3
 xm2 n1 g n2 b sg13_lv_pmos w=3.6u l=0.36u ng=3
@@ -20,7 +20,7 @@ xsw n7 on s b sg13_lv_pmos w=0.74u l=0.13u ng=1
 
 * NMOS leg: twelve devices of 1.5u/0.68u in series over a copy of the cell's switch
 * Same argument as the PMOS leg against the 0.6u/0.4u limiter. The stack length (12 x 0.68u)
-* sets the ratio, about 5.5 at tt, and gives 12.2 um2 of gate for matching.
+* sets the ratio, 6.7 at code 32 and tt in the bias bench, and gives 12.2 um2 of gate.
 .subckt wt_bias_nleg d g s b on
 xm1 d g n1 b sg13_lv_nmos w=1.5u l=0.68u ng=2
 xm2 n1 g n2 b sg13_lv_nmos w=1.5u l=0.68u ng=2

@@ -13,10 +13,10 @@ xps np in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xns nn in vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 
 * current limiters next to the output
-* 2.4u/0.24u: about 40 uA at lock in the fast range with vp near 0.47 V. A larger gate carries
+* 2.4u/0.24u: about 42 uA at lock in the fast range with vp near 0.46 V. A larger gate carries
 * more channel charge, which the output must swing at every edge.
 xpl out vp np vdd sg13_lv_pmos w=2.4u l=0.24u ng=1
-* 0.6u/0.4u: the PMOS limiter's current with vn near 0.74 V, 0.24 um2 for matching
+* 0.6u/0.4u: the PMOS limiter's current with vn near 0.77 V, 0.24 um2 for matching
 xnl out vn nn vss sg13_lv_nmos w=0.6u l=0.4u ng=1
 
 .ends wt_osi
