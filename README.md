@@ -37,10 +37,8 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 drawn yet), from the run named beside it. The limits are the specification's, and the rows marked
 pending are listed in `signoff/pending` with their reasons.
 
-The figures are from `signoff run signoff/wharf_taps.toml` in CI on a clean clone, at tt
-(1.2 V, 25 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C), except settle_code at ss_cold,
-which is from `signoff sim signoff/wharf_taps.toml settle_code --corner ss_cold` after its edge
-pairing was mended.
+The figures are from `bash .ci/run` (which runs `signoff run signoff/wharf_taps.toml`) on a clean
+clone, at tt (1.2 V, 25 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -51,7 +49,7 @@ pairing was mended.
 | stage_sigma_rise, 40 mismatch samples | 0.03 | 0.0169 | | | met |
 | arb_fast, decision offset | -10 to 10 ps | -6.5 | -24.1 | -2.8 | pending |
 | arb_slow, decision offset | -10 to 10 ps | -15.8 | -119.5 | -45.2 | pending |
-| settle_code, error 200 ns after a full-scale step | 1% | 0.038 | 2.4 | 0.050 | pending |
+| settle_code, error 200 ns after a full-scale step | 1% | 0.037 | 2.38 | 0.050 | pending |
 | settle_range, error 200 ns after a range step | 1% | 0.126 | 0.622 | 0.133 | met |
 | power, 5 ns range, 200 MHz | 360 uW | 299.0 | | | met |
 | bias_ratio (own row), limiter current ratio | 4.0 within 5% | 4.1% | 8.3% | 5.5% | pending |
@@ -62,8 +60,7 @@ pairing was mended.
 
 The power at tt divides into 112 uW for the line, 117 uW for the tap flip-flops, 29.8 uW for bias
 and DAC (the 10 uA input counted from vdd), 36.8 uW for the input buffers and gates and 3.3 uW for
-the idle arbiter and its dummy. That CI run ended SIGNOFF FAIL, because arb_fast and settle_code
-missed at ss_cold and were not yet on the pending list. Both are listed now.
+the idle arbiter and its dummy. The run's verdict is SIGNOFF OPEN.
 
 ## Sign-off
 
@@ -140,7 +137,7 @@ which resolve picoseconds, stay at gear and 1e-4. CPU time of each bench run at 
 | bias, startup | under 15 s | | |
 
 The calibration figures are the benches' own `cpu_s`, the others the wall time of each run in the
-CI run beside seven others. The whole CI run took 29.5 minutes on 8 cores.
+CI run beside seven others. The whole CI run took 33 minutes on 8 cores.
 
 ## Layout of the repository
 
