@@ -45,7 +45,8 @@ xff14 q13 sampleb tap14 rstb vdd_ff vss sg13g2_dfrbpq_1
 xff15 q14 sampleb tap15 rstb vdd_ff vss sg13g2_dfrbpq_1
 xff16 q15 sampleb tap16 rstb vdd_ff vss sg13g2_dfrbpq_1
 
-* dummy flip-flops on tap0 and r1o give c1 and r2 the same load as every later stage
+* dummy flip-flops on tap0 and r1o load c0 and r1 like every later stage, so c1 and r2 see the
+* same input ramp
 xdff0 nc_d0 zero tap0 zero vdd_ff vss sg13g2_dfrbpq_1
 xdffr nc_dr zero r1o zero vdd_ff vss sg13g2_dfrbpq_1
 
