@@ -49,8 +49,9 @@ xinvf fast slow vdd vss sg13g2_inv_1
 * and a drop of about 0.17 V holds the bottom device near 0.2 V of Vds, close to the DAC units'
 * lowest drain voltage. The cascode itself gets only 60 to 140 mV of Vds.
 xrset ibias vbn vss rppd w=0.5u l=35u b=0
-* 0.3u/16u fingers, 156 of them: the DAC unit, 10 uA against 64 nA a unit
-xmin mid vbn vss vss sg13_lv_nmos w=46.8u l=16u ng=156
+* 0.3u/16u fingers, 130 of them: the DAC unit, 10 uA against 77 nA a unit. The finger count
+* centres the limiter current, so every lock code lies between 8 and 59 at the three corners.
+xmin mid vbn vss vss sg13_lv_nmos w=39u l=16u ng=130
 * wide, so its Vgs stays below vcn by more than the bottom device needs
 xmcas vbn vcn mid vss sg13_lv_nmos w=40u l=4u ng=4
 * no DC current, a filter between the pin and the cascode gates
@@ -75,11 +76,14 @@ xnd2 vn gn vss vss vdd wt_bias_nleg
 xnd3 vn gn vss vss vdd wt_bias_nleg
 
 * gate switches of legs 1 to 3, closed in the slow range
-xtgpn vp slow gp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xtgpp vp fast gp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* 4u: at ss_cold vp and vn sit near mid-supply, where both devices of a small gate switch have
+* little overdrive. With 0.5u switches the leg gates lagged vp and vn by tens of ns after a code
+* step, and the diodes overshot (vp 0.46 to 0.60 to 0.525 V over 100 ns).
+xtgpn vp slow gp vss sg13_lv_nmos w=4u l=0.13u ng=1
+xtgpp vp fast gp vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xpullp gp slow vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xtgnn vn slow gn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xtgnp vn fast gn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xtgnn vn slow gn vss sg13_lv_nmos w=4u l=0.13u ng=1
+xtgnp vn fast gn vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xpulln gn fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * estimated wire loads until drawn
