@@ -1,7 +1,8 @@
 // Trim search for the delay line. A rising edge of start runs a 6-bit successive approximation
-// from code 32, holding each trial code for 200 ns of ref (40 cycles fast, 10 slow) and clearing
-// the bit under test when the synchronised early is high, then waits once more and raises done.
-// The block runs on a gated copy of clk that stops after done until start or range moves.
+// from code 32, holding each trial code for 44 cycles of ref in the fast range or 14 in the slow
+// range and clearing the bit under test when the synchronised early is high, then waits once more
+// and raises done. The block runs on a gated copy of clk that stops after done until start or
+// range moves.
 
 module wt_cal (
     input  logic       clk,
@@ -14,8 +15,13 @@ module wt_cal (
     output logic       done
 );
 
-    localparam logic [5:0] WAIT_FAST = 6'd40;
-    localparam logic [5:0] WAIT_SLOW = 6'd10;
+    // Cycles a trial code is held
+    // The early that decides a bit comes from the tap17 edge launched four cycles before the
+    // decision. The arbiter fires on rep just after the next ref edge, and three more edges carry
+    // early through the two synchroniser stages into trim. 44 and 14 cycles therefore launch that
+    // edge 200 ns after the code changed, when the bias has settled.
+    localparam logic [5:0] WAIT_FAST = 6'd44;
+    localparam logic [5:0] WAIT_SLOW = 6'd14;
     localparam logic [2:0] LAST_STEP = 3'd6;
 
     logic       gclk;

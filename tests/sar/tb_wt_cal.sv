@@ -32,25 +32,60 @@ module tb_wt_cal;
         #(period_ps - period_ps / 2) clk = 1'b0;
     end
 
-    int cycle = 0;
-    int gated_edges = 0;
-
-    always @(posedge clk) cycle++;
-    always @(posedge dut.gclk) gated_edges++;
-
     // Line model
-    // The line delay falls linearly with the code. The arbiter decides at every ref edge while
-    // cal_en is high and holds its last decision otherwise.
+    // The line delay falls linearly with the code. An edge is launched at every ref edge while
+    // cal_en is high, and the arbiter compares it one period later with the code that was on trim
+    // at its launch. The bias settles 200 ns after a code change or the start of a search, and an
+    // edge launched before that gives an unknown early, which turns trim unknown if a decision
+    // takes it. Otherwise the arbiter holds its last decision.
     int line_base_ps = 7000;
     int line_slope_ps = 50;
+    int settle_cycles = 40;
 
     function automatic int line_delay(input logic [5:0] code);
         return line_base_ps - line_slope_ps * code;
     endfunction
 
-    always @(posedge clk)
-        if (cal_en)
-            early <= #100 (line_delay(trim) < period_ps);
+    int cycle = 0;
+    int gated_edges = 0;
+    logic [5:0] applied_code = 6'd32;
+    int applied_cycle = 0;
+    logic cal_en_before = 1'b0;
+    logic launched = 1'b0;
+    logic [5:0] launch_code;
+    int launch_age;
+    logic [5:0] early_code = 6'd0;
+    int early_age = -1;
+
+    // early as sampled at the last eight ref edges, with the code and settling age of its edge
+    logic [5:0] sampled_code[0:7];
+    int sampled_age[0:7];
+
+    always @(posedge clk) begin
+        cycle++;
+        sampled_code[cycle % 8] = early_code;
+        sampled_age[cycle % 8] = early_age;
+    end
+
+    always @(posedge dut.gclk) gated_edges++;
+
+    always @(posedge clk) begin
+        #1;
+        if (trim !== applied_code || (cal_en === 1'b1 && cal_en_before !== 1'b1)) begin
+            applied_code = trim;
+            applied_cycle = cycle;
+        end
+        cal_en_before = cal_en;
+
+        if (launched && cal_en === 1'b1) begin
+            early <= #99 launch_age >= settle_cycles ? line_delay(launch_code) < period_ps : 1'bx;
+            early_code <= #99 launch_code;
+            early_age <= #99 launch_age;
+        end
+        launched = cal_en === 1'b1;
+        launch_code = trim;
+        launch_age = cycle - applied_cycle;
+    end
 
     // Checks
     int cases_passed = 0;
@@ -82,6 +117,7 @@ module tb_wt_cal;
     task automatic set_range(input logic fast);
         range = fast;
         period_ps = fast ? 5000 : 20000;
+        settle_cycles = 200000 / period_ps;
     endtask
 
     task automatic set_line(input int base_ps, input int slope_ps);
@@ -107,11 +143,15 @@ module tb_wt_cal;
     endtask
 
     // One search from a start edge, with every change of trim, cal_en and done checked against
-    // the cycle it must happen on.
+    // the cycle it must happen on. The early that decides at cycle c passed two synchroniser
+    // stages, so it was sampled at cycle c - 2, and its edge must have been launched with the
+    // trial code at least 200 ns after that code was applied.
     task automatic search(input int wait_cycles, input logic [5:0] final_code);
         int first;
         int timeout;
+        int elapsed;
         logic [5:0] last_trim;
+        logic [5:0] trial;
 
         start_edge();
         timeout = 0;
@@ -124,19 +164,29 @@ module tb_wt_cal;
         check(trim === 6'd32, "search did not start at code 32");
         first = cycle;
         last_trim = trim;
+        trial = trim;
 
         while (done !== 1'b1 && cycle - first <= 8 * wait_cycles) begin
             cycles(1);
+            elapsed = cycle - first;
             if (trim !== last_trim) begin
-                check((cycle - first) % wait_cycles == 0,
-                      $sformatf("trim moved %0d cycles into the search", cycle - first));
+                check(elapsed % wait_cycles == 0,
+                      $sformatf("trim moved %0d cycles into the search", elapsed));
                 last_trim = trim;
             end
-            if ((cycle - first) % wait_cycles == 0 && cycle - first < 7 * wait_cycles)
-                check(trim === expected_code((cycle - first) / wait_cycles),
+            if (elapsed % wait_cycles == 0 && elapsed > 0 && elapsed < 7 * wait_cycles) begin
+                check(sampled_code[(cycle - 2) % 8] === trial,
+                      $sformatf("decision on code %0d took early from an edge of code %0d",
+                                trial, sampled_code[(cycle - 2) % 8]));
+                check(sampled_age[(cycle - 2) % 8] >= settle_cycles,
+                      $sformatf("decision on code %0d from an edge launched %0d cycles after it",
+                                trial, sampled_age[(cycle - 2) % 8]));
+                trial = trim;
+            end
+            if (elapsed % wait_cycles == 0 && elapsed < 7 * wait_cycles)
+                check(trim === expected_code(elapsed / wait_cycles),
                       $sformatf("trim %0d after %0d waits, expected %0d", trim,
-                                (cycle - first) / wait_cycles,
-                                expected_code((cycle - first) / wait_cycles)));
+                                elapsed / wait_cycles, expected_code(elapsed / wait_cycles)));
             if (done !== 1'b1)
                 check(cal_en === 1'b1, "cal_en fell before done");
         end
@@ -186,16 +236,16 @@ module tb_wt_cal;
         // Fast range
         set_range(1'b1);
         set_line(7000, 50);
-        search(40, 6'd40);
+        search(44, 6'd40);
         hold_after_done(400, 6'd40);
         end_case("fast range, lock at code 40, start held across done");
 
         set_line(4000, 10);
-        search(40, 6'd0);
+        search(44, 6'd0);
         end_case("fast range, line too fast at every code");
 
         set_line(9000, 10);
-        search(40, 6'd63);
+        search(44, 6'd63);
         end_case("fast range, line too slow at every code");
 
         // Slow range
@@ -203,16 +253,16 @@ module tb_wt_cal;
         cycles(10);
         check(done === 1'b0 && cal_en === 1'b0, "range change did not clear done");
         set_line(26000, 200);
-        search(10, 6'd30);
+        search(14, 6'd30);
         hold_after_done(100, 6'd30);
         end_case("slow range, lock at code 30, start held across done");
 
         set_line(15000, 100);
-        search(10, 6'd0);
+        search(14, 6'd0);
         end_case("slow range, line too fast at every code");
 
         set_line(30000, 100);
-        search(10, 6'd63);
+        search(14, 6'd63);
         end_case("slow range, line too slow at every code");
 
         // Range change with start held high after done
@@ -224,7 +274,7 @@ module tb_wt_cal;
             cycles(1);
             check(cal_en === 1'b0 && done === 1'b0, "search ran without a start edge");
         end
-        search(40, 6'd40);
+        search(44, 6'd40);
         end_case("range change after done with start held high");
 
         // Range change in the middle of a search
@@ -239,7 +289,7 @@ module tb_wt_cal;
             check(cal_en === 1'b0 && done === 1'b0, "search ran without a start edge");
         end
         set_line(26000, 200);
-        search(10, 6'd30);
+        search(14, 6'd30);
         end_case("range change in the middle of a search");
 
         $display("wt_cal: %0d passed, %0d failed", cases_passed, cases_failed);

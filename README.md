@@ -27,8 +27,8 @@ against 50 MHz, after a 6-bit successive-approximation trim of their bias curren
 
 The cell's switching pair sits at the rails and its current limiters next to the output, so each
 edge ramps from the rail at the limiter current. wt_cal compares tap17 of one reference edge with
-rep of the next through the arbiter and sets the trim code bit by bit, waiting 200 ns after each
-step. The design and its budgets are explained in `doc/`, and the faults found in the plan are in
+rep of the next through the arbiter and sets the trim code bit by bit, judging each code by an
+edge launched 200 ns after the code was applied. The design and its budgets are explained in `doc/`, and the faults found in the plan are in
 `doc/design_review.rst`.
 
 ## Results
@@ -102,11 +102,14 @@ wt_core is the same macro with one supply pin for each part, for the power bench
 ## Calibration
 
 Set range and ref first, then raise start, after holding it low for at least four reference
-cycles after reset or a range change, so that its synchroniser has seen it low. wt_cal starts at code 32 and tests one bit every 40
-reference cycles in the 5 ns range or every 10 in the 20 ns range, so a search takes 280 or 70
-cycles (1.4 us) and ends with done. start is taken as a rising edge after reset, after done and
-after every range change, so a start left high never restarts a search. After done wt_cal gates its
-own clock off.
+cycles after reset or a range change, so that its synchroniser has seen it low. wt_cal starts at
+code 32 and tests one bit every 44 reference cycles in the 5 ns range or every 14 in the 20 ns
+range. The early that decides a bit comes from the line edge launched four cycles before the
+decision (the arbiter fires one period after the launch, and early then passes two synchroniser
+stages), so that edge leaves the line input 200 ns after the code changed, when the bias has
+settled. A search takes 7 waits, 308 or 98 cycles (1.54 or 1.96 us), and ends with done. start is
+taken as a rising edge after reset, after done and after every range change, so a start left high
+never restarts a search. After done wt_cal gates its own clock off.
 
 ## Simulation time
 
