@@ -11,9 +11,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from wtmodel.edges import WaveformError, calibrated_total, crossings, read_table  # noqa: E402
 
+# The search takes start's edge at the third reference edge after start rises (50 and 150 ns),
+# and done rises 7 waits of 44 or 14 cycles later (1590 and 2110 ns). The run stops 12 periods
+# after done, which leaves the 8 edge pairs that the calibrated total needs two periods to spare.
+# The print step caps ngspice's time step, and the trapezoidal method at reltol 1e-3 needs the
+# cap. 100 ps moved the line's delay by 1.4% in the fast range but by 0.05% in the slow range,
+# whose edges are four times slower.
 RANGES = {
-    "fast": {"period": 5e-9, "range": 1, "stop": 1.56e-6},
-    "slow": {"period": 20e-9, "range": 0, "stop": 1.8e-6},
+    "fast": {"period": 5e-9, "range": 1, "stop": 1.65e-6, "step": 50e-12},
+    "slow": {"period": 20e-9, "range": 0, "stop": 2.35e-6, "step": 100e-12},
 }
 TRIM = [f"trim{bit}" for bit in range(5, -1, -1)]
 PROBES = ["v(xtop.xcore.tap0)", "v(xtop.xcore.tap16)", "v(done)"] + [f"v({name})" for name in TRIM]
@@ -82,10 +88,10 @@ xtop ref sample rst_n range cal_en {trims} ibias early {q} vdd vss wt_top
 
 * a hint for the operating point, which some mismatch draws miss without it
 .nodeset v(ibias)=0.5 v(xtop.xcore.vbn)=0.32 v(xtop.xcore.vp)=0.48 v(xtop.xcore.vn)=0.74
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 klu
 .control
 save {' '.join(PROBES)}
-tran 50p {setting['stop']:.6g}
+tran {setting['step']:.6g} {setting['stop']:.6g}
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt {' '.join(PROBES)}
