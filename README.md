@@ -126,12 +126,14 @@ runs beside it:
 
 The trapezoidal method at 1e-3 reads the delay within 0.12% of gear at 1e-4 in about half the
 time, so the calibration, settling and power benches use it. The stage, arbiter and bias benches,
-which resolve picoseconds, stay at gear and 1e-4. CPU time of each bench run at tt:
+which resolve picoseconds, stay at gear and 1e-4. The calibration benches also use the KLU solver,
+and the 20 ns range a print step of 100 ps against 50 ps, which moved the line's delay by 0.05%
+(doc/design_notes.md). CPU time of each bench run:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cal_fast (1.56 us with wt_cal) | 1119 s | 1070 s | 1140 s |
-| cal_slow (1.8 us with wt_cal) | 744 s | 757 s | 764 s |
+| cal_fast (1.65 us with wt_cal) | 1261 s | not rerun | not rerun |
+| cal_slow (2.35 us with wt_cal) | 736 s | not rerun | not rerun |
 | settle_code | about 11 min | | |
 | settle_range | about 5.5 min | | |
 | arb_fast, arb_slow | about 4.5 and 9.5 min | | |
@@ -139,8 +141,10 @@ which resolve picoseconds, stay at gear and 1e-4. CPU time of each bench run at 
 | power | 87 s | | |
 | bias, startup | under 15 s | | |
 
-The calibration figures are the benches' own `cpu_s`, the others the wall time of each run in the
-CI run beside seven others. The whole CI run took 33 minutes on 8 cores.
+The calibration figures are the benches' own `cpu_s` from single runs at tt with about eight other
+runs on the machine, and the other corners have not been run with the present search and settings.
+The other figures are the wall time of each run in the CI run beside seven others. The whole CI run
+took 33 minutes on 8 cores.
 
 ## Layout of the repository
 

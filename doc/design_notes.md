@@ -73,6 +73,47 @@ wt_top at code 48, tt) then read the line's delay at 4.991 ns with gear at 1e-4,
 at 1e-3 and 4.997 ns with the trapezoidal method at 1e-3. The long benches now run the trapezoidal
 method at 1e-3, and a calibration at tt takes about 21 minutes of CPU.
 
+## Where a calibration run spends its CPU
+
+We ran wt_top at a fixed code with the calibration deck's stimuli and options (cal_en high, the
+sampling clock held), 150 ns in the fast range at code 48 and 400 ns in the slow range at code 25,
+at tt, as a scratch command bench through `signoff sim`. The delay is tap0 to tap16 at mid-supply,
+averaged over the last 8 rising and 8 falling edges, and we took a change only if it moved that
+delay by less than 0.1%. With the deck's settings (trapezoidal, reltol 1e-3, print step 50 ps,
+default solver) device evaluation took 59 of the fast run's 68 s and the matrix factor 6 s. The
+CPU time of one iteration varied by 40% with the other runs on the machine, so the table gives
+ngspice's iteration count as well.
+
+| Change | Fast range delay | Iterations | Slow range delay | Iterations |
+|---|---|---|---|---|
+| none (deck's settings) | 5.0057 ns | 15872 | 20.184 ns | 30849 |
+| KLU solver | +0.000% | 15879 | with 100 ps, as 100 ps alone | 20135 |
+| print step 100 ps | +1.42% | 13424 | +0.051% | 20144 |
+| print step 200 ps | +3.06% | 13901 | +0.27% | 17373 |
+| largest step 2 ns, print step 50 ps | +2.45% | 32660 | +4.8% | 18727 |
+| print step 25 ps | -0.49% | 24290 | -0.016% | 52611 |
+| trtol 14 | +0.017% | 15713 | -0.006% | 30636 |
+| reltol 2e-3 | +0.015% | 15489 | | |
+| vntol 1e-5 | +0.000% | 15730 | | |
+| abstol 1e-10 | +0.000% | 15857 | | |
+
+In the fast range the print step's cap, and not the trapezoidal method's own error control, holds
+the delay. At 100 ps the steps grow to about 70 ps and the delay moves by 1.4%, so the fast range
+keeps 50 ps. The slow range's edges are four times slower, and there 100 ps moves the delay by
+0.05% with a third fewer iterations. The tolerances change the iteration count by 2.5% at most, and
+the deck already saves only its ten probes. KLU takes the same steps as the default solver and
+factors the matrix in 2.4 s against 5.9 s, or 2.9 s against 13.8 s with the machine full, where
+the default solver slows down most.
+
+The calibration deck now uses KLU in both ranges and a 100 ps print step in the slow range. Side
+by side on the full machine, the fixed-code runs took 83 s against 105 s (fast) and 104 s against
+185 s (slow). A whole calibration at tt then took 1261 s in the fast range (1.65 us) and 736 s in
+the slow range (2.35 us), beside about eight other runs.
+
+Note that the fast range's delay at a 25 ps print step reads 0.49% below the one at 50 ps, so the
+fast calibration's total carries an error of at least that size from the time step. Removing it
+would about double the run's CPU, and it has not been done.
+
 ## The PMOS copy leaves saturation at ss_cold, code 63
 
 With the first cell, at ss_cold and code 63 the NMOS range ratio read 3.68 against 4.0. The NMOS limiter needs vn near
