@@ -14,6 +14,7 @@ from wtmodel.edges import WaveformError, calibrated_total, crossings, read_table
 # The search takes start's edge at the third reference edge after start rises (50 and 150 ns),
 # and done rises 7 waits of 44 or 14 cycles later (1590 and 2110 ns). The run stops 12 periods
 # after done, which leaves the 8 edge pairs that the calibrated total needs two periods to spare.
+#
 # The print step caps ngspice's time step, and the trapezoidal method at reltol 1e-3 needs the
 # cap. 100 ps moved the line's delay by 1.4% in the fast range but by 0.05% in the slow range,
 # whose edges are four times slower.

@@ -28,8 +28,8 @@ against 50 MHz, after a 6-bit successive-approximation trim of their bias curren
 The cell's switching pair sits at the rails and its current limiters next to the output, so each
 edge ramps from the rail at the limiter current. wt_cal compares tap17 of one reference edge with
 rep of the next through the arbiter and sets the trim code bit by bit, judging each code by an
-edge launched 200 ns after the code was applied. The design and its budgets are explained in `doc/`, and the faults found in the plan are in
-`doc/design_review.rst`.
+edge launched 200 ns after the code was applied. The design and its budgets are explained in
+`doc/`, and the faults found in the plan are in `doc/design_review.rst`.
 
 ## Results
 
