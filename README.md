@@ -27,9 +27,9 @@ against 50 MHz, after a 6-bit successive-approximation trim of their bias curren
 
 The cell's switching pair sits at the rails and its current limiters next to the output, so each
 edge ramps from the rail at the limiter current. wt_cal compares tap17 of one reference edge with
-rep of the next through the arbiter and sets the trim code bit by bit, waiting 200 ns after each
-step. The design and its budgets are explained in `doc/`, and the faults found in the plan are in
-`doc/design_review.rst`.
+rep of the next through the arbiter and sets the trim code bit by bit, judging each code by an
+edge launched 200 ns after the code was applied. The design and its budgets are explained in
+`doc/`, and the faults found in the plan are in `doc/design_review.rst`.
 
 ## Results
 
@@ -102,11 +102,14 @@ wt_core is the same macro with one supply pin for each part, for the power bench
 ## Calibration
 
 Set range and ref first, then raise start, after holding it low for at least four reference
-cycles after reset or a range change, so that its synchroniser has seen it low. wt_cal starts at code 32 and tests one bit every 40
-reference cycles in the 5 ns range or every 10 in the 20 ns range, so a search takes 280 or 70
-cycles (1.4 us) and ends with done. start is taken as a rising edge after reset, after done and
-after every range change, so a start left high never restarts a search. After done wt_cal gates its
-own clock off.
+cycles after reset or a range change, so that its synchroniser has seen it low. wt_cal starts at
+code 32 and tests one bit every 44 reference cycles in the 5 ns range or every 14 in the 20 ns
+range. The early that decides a bit comes from the line edge launched four cycles before the
+decision (the arbiter fires one period after the launch, and early then passes two synchroniser
+stages), so that edge leaves the line input 200 ns after the code changed, when the bias has
+settled. A search takes 7 waits, 308 or 98 cycles (1.54 or 1.96 us), and ends with done. start is
+taken as a rising edge after reset, after done and after every range change, so a start left high
+never restarts a search. After done wt_cal gates its own clock off.
 
 ## Simulation time
 
@@ -123,12 +126,14 @@ runs beside it:
 
 The trapezoidal method at 1e-3 reads the delay within 0.12% of gear at 1e-4 in about half the
 time, so the calibration, settling and power benches use it. The stage, arbiter and bias benches,
-which resolve picoseconds, stay at gear and 1e-4. CPU time of each bench run at tt:
+which resolve picoseconds, stay at gear and 1e-4. The calibration benches also use the KLU solver,
+and the 20 ns range a print step of 100 ps against 50 ps, which moved the line's delay by 0.05%
+(doc/design_notes.md). CPU time of each bench run:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cal_fast (1.56 us with wt_cal) | 1119 s | 1070 s | 1140 s |
-| cal_slow (1.8 us with wt_cal) | 744 s | 757 s | 764 s |
+| cal_fast (1.65 us with wt_cal) | 1261 s | not rerun | not rerun |
+| cal_slow (2.35 us with wt_cal) | 736 s | not rerun | not rerun |
 | settle_code | about 11 min | | |
 | settle_range | about 5.5 min | | |
 | arb_fast, arb_slow | about 4.5 and 9.5 min | | |
@@ -136,8 +141,10 @@ which resolve picoseconds, stay at gear and 1e-4. CPU time of each bench run at 
 | power | 87 s | | |
 | bias, startup | under 15 s | | |
 
-The calibration figures are the benches' own `cpu_s`, the others the wall time of each run in the
-CI run beside seven others. The whole CI run took 33 minutes on 8 cores.
+The calibration figures are the benches' own `cpu_s` from single runs at tt with about eight other
+runs on the machine, and the other corners have not been run with the present search and settings.
+The other figures are the wall time of each run in the CI run beside seven others. The whole CI run
+took 33 minutes on 8 cores.
 
 ## Layout of the repository
 
