@@ -19,7 +19,7 @@ xbrst rstb rst_n vdd_io vss sg13g2_buf_2
 xtie one vdd_io vss sg13g2_tiehi
 xtie_off zero vdd_io vss sg13g2_tielo
 
-* input gates, identical for c0 and r1
+* input gates, identical for cs and rs
 xg0 g0 refb one vdd_io vss sg13g2_nand2_1
 xgr gr refb cal_en vdd_io vss sg13g2_nand2_1
 

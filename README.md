@@ -14,13 +14,13 @@ against 50 MHz, after a 6-bit successive-approximation trim of their bias curren
  | input     |     | units steered |         | four legs each, 4:1  |
  +-----------+     +---------------+         +----------------------+
 
- ref -+-> nand -> c0 -tap0-> c1 -tap1-> ... -> c16 -tap16-> c17 -tap17--+
-      |                       |                  |                      | inp
-      |                       v                  v                      v
-      |                     q[0]     ...       q[15]  (sg13g2_dfrbpq_1) +------------+
-      |                                                                 | wt_arbiter |--> early
-      +-> nand(cal_en) -> r1 -> r2 -rep-------------------------------->| StrongARM  |
-                                                                  inm   +------------+
+ ref -+-> nand -> cs -> c0 -tap0-> c1 -tap1-> ... -> c16 -tap16-> c17 -tap17--+
+      |                             |                  |                      | inp
+      |                             v                  v                      v
+      |                           q[0]     ...       q[15]  (sg13g2_dfrbpq_1) +------------+
+      |                                                                       | wt_arbiter |--> early
+      +-> nand(cal_en) -> rs -> r1 -> r2 -rep-------------------------------->| StrongARM  |
+                                                                        inm   +------------+
 
  wt_cal (SystemVerilog, clocked by ref): early -> search -> trim[5:0], cal_en, done
 ```
