@@ -50,16 +50,17 @@ foreach up 1 0
     * Final value first: the new range from its own operating point. The delay moves by about
     * 2% over the first tens of ns after any operating point, while the kicks on vp and vn reach
     * their periodic level, so it is taken from edges launched 60 ns or more after the start.
+    * tap0 falls on a rising ref edge and rises on a falling one.
     alterparam period_old = $p
     alterparam period_new = $p
     alterparam fast_old = $up
     alterparam fast_new = $up
     reset
-    let krise_v = ceil((60e-9 - 2.1e-9) / $p) + 1
-    let kfall_v = ceil((60e-9 - 2.1e-9 - $p / 2) / $p) + 1
-    set krise = $&krise_v
+    let kfall_v = ceil((60e-9 - 2.1e-9) / $p) + 1
+    let krise_v = ceil((60e-9 - 2.1e-9 - $p / 2) / $p) + 1
     set kfall = $&kfall_v
-    let stop = 2e-9 + ($krise + 2.5) * $p
+    set krise = $&krise_v
+    let stop = 2e-9 + ($kfall + 2.5) * $p
     tran 50p $&stop
     let half_v = v(vdd)[0] / 2
     set half = $&half_v
@@ -76,13 +77,13 @@ foreach up 1 0
     reset
     let stop = 222e-9 + 2.5 * $p
     tran 50p $&stop
-    meas tran tap0_rise when v(xtop.xcore.tap0)=$half rise=1 td=221.9e-9
-    let after_v = tap0_rise + $final_rise - $p / 2
-    meas tran tap16_rise when v(xtop.xcore.tap16)=$half rise=1 td=$&after_v
-    let start_v = 221.9e-9 + $p / 2
-    meas tran tap0_fall when v(xtop.xcore.tap0)=$half fall=1 td=$&start_v
+    meas tran tap0_fall when v(xtop.xcore.tap0)=$half fall=1 td=221.9e-9
     let after_v = tap0_fall + $final_fall - $p / 2
     meas tran tap16_fall when v(xtop.xcore.tap16)=$half fall=1 td=$&after_v
+    let start_v = 221.9e-9 + $p / 2
+    meas tran tap0_rise when v(xtop.xcore.tap0)=$half rise=1 td=$&start_v
+    let after_v = tap0_rise + $final_rise - $p / 2
+    meas tran tap16_rise when v(xtop.xcore.tap16)=$half rise=1 td=$&after_v
     let error_rise = abs(tap16_rise - tap0_rise - $final_rise) / $final_rise * 100
     let error_fall = abs(tap16_fall - tap0_fall - $final_fall) / $final_fall * 100
     echo "period $p, to fast range $up: error rise $&error_rise %, fall $&error_fall %"

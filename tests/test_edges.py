@@ -44,6 +44,16 @@ def test_rise_and_fall_kept_apart():
     assert total == pytest.approx(5.05e-9, rel=1e-3)
 
 
+def test_taps_that_idle_high():
+    t = np.arange(0, 120e-9, 5e-12)
+    start = 1.2 - square(t, 1e-9)
+    end = 1.2 - square(t, 1e-9 + 4.9e-9)
+    total, rise, fall = calibrated_total(t, start, end, 0.6, after=50e-9)
+    assert total == pytest.approx(4.9e-9, rel=1e-3)
+    assert rise == pytest.approx(4.9e-9, rel=1e-3)
+    assert fall == pytest.approx(4.9e-9, rel=1e-3)
+
+
 def test_swapped_nodes_fail():
     t = np.arange(0, 120e-9, 5e-12)
     early = square(t, 1e-9)
