@@ -47,8 +47,11 @@ xff16 q15 sampleb tap16 rstb vdd_ff vss sg13g2_dfrbpq_1
 
 * dummy flip-flops on tap0 and r1o load c0 and r1 like every later stage, so c1 and r2 see the
 * same input ramp
-xdff0 nc_d0 zero tap0 zero vdd_ff vss sg13g2_dfrbpq_1
-xdffr nc_dr zero r1o zero vdd_ff vss sg13g2_dfrbpq_1
+* Their reset is held off like the tap flip-flops'. A flip-flop in reset holds its D input's NAND
+* stage still, so its D pin loads less, and r2 then ran about 13 ps faster than c17 at tt in the
+* 20 ns range.
+xdff0 nc_d0 zero tap0 one vdd_ff vss sg13g2_dfrbpq_1
+xdffr nc_dr zero r1o one vdd_ff vss sg13g2_dfrbpq_1
 
 * estimated wire loads of the clock and reset trees
 cwsample sampleb vss 10f
