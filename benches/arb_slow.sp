@@ -1,15 +1,11 @@
 wharf-taps arbiter offset, 20 ns range
+.param code=28
 .param spacing=20e-9
-.csparam period_guess=20e-9 read_after=8e-9
+* first guess of the line delay, the latch's time after rep's edge B, and a time step that
+* scales with the ramps
+.csparam period_guess=20e-9 latch_time=4e-9 time_step=40e-12
 
-* static controls: 20 ns range, code 28
 rrange range 0 1k
-rt5 trim5 0 1k
-rt4 trim4 vdd 1k
-rt3 trim3 vdd 1k
-rt2 trim2 vdd 1k
-rt1 trim1 0 1k
-rt0 trim0 0 1k
 
 .include arb_common.inc
 .end
