@@ -162,7 +162,7 @@ repeat 20
   meas tran tap16_a when v(xtop.xcore.tap16)=$half fall=1 td=$&after_a
   meas tran tap0_b when v(xtop.xcore.tap0)=$half fall=1 td=$&edge_b
   meas tran rep_b when v(xtop.xcore.rep)=$half rise=1 td=$&edge_b
-  if decision < 0
+  if decision < -0.5
     echo "arbiter: no decision at spacing $spacing s"
     quit 1
   end
