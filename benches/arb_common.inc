@@ -257,6 +257,15 @@ repeat 20
     end
   end
 
+  * A first trial that lands far from the centre would make a wide bracket, so it is dropped.
+  if $side > 2.5
+    let distance_v = abs($spacing - $centre)
+    if distance_v > $width
+      set have_low = 0
+      set have_high = 0
+    end
+  end
+
   * wider bracket, as far as 400 ps
   if $widen > 0.5
     if $widened > 1.5
