@@ -135,3 +135,27 @@ while the current fell died in the slowing line and the edge count of tap16 slip
 code-step bench now takes its final value first and finds tap16's edge near that delay after its
 tap0 edge, as the range-step bench does. It then reads 2.4% for that step (still over the 1%
 limit, and on the pending list) and 0.04% at tt.
+
+## The arbiter offset after the shaping cells
+
+With cs and rs in place, arb_fast still read -6.6 ps at tt and arb_slow -15.3 ps. Three causes
+were found, two in the bench and one in the circuit.
+
+The bench launched edge A straight from the operating point, so c17 made its compared edge as its
+first one, while r2 made edge B half a spacing after its previous edge. A cell's first edge is
+slow (see above). The bench now lets ref fall half a spacing before edge A, and arb_fast at tt
+moved from -6.6 to -1.2 ps.
+
+The dummy flip-flops on tap0 and r1o had their reset tied on. In reset the D input's NAND stage
+does not switch, so the D pin loads r1o less than the live flip-flop loads tap16, and r2 ran about
+13 ps faster than c17 in the 20 ns range (-15.3 ps, of which -2.0 ps was the latch). With the
+dummies out of reset, arb_slow reads -0.2 ps at tt and -0.7 ps at ss_cold (-119.5 ps in the
+first circuit), and arb_fast 0.7 and -0.3 ps.
+
+In the 20 ns range rep also crossed mid-supply upward again just after a falling crossing, so the
+bench now takes every edge as the first crossing after a window start instead of counting
+crossings from time zero. A cell's delay also depends on the time since its previous edge, and the
+line delay fell by 0.14 ps for every ps that the spacing grew, so a bracket centred on the line's
+delay at the period missed the flip by about 50 ps. The bench now centres the bracket where a
+line through the leads of two runs crosses zero. A time step of 40 ps in the 20 ns range read the
+offset within 0.1 ps of 10 ps and halved the CPU time.
