@@ -54,10 +54,10 @@ xload19 inhigh out19 vp vn vdd vss wt_osi
 xload20 inhigh out20 vp vn vdd vss wt_osi
 
 * limiter replicas behind a switch of the cell's size, drain held at vdd/2 by the ammeter source
-xreplp drainp vp replp_source vdd sg13_lv_pmos w=2.4u l=0.24u ng=1
+xreplp drainp vp replp_source vdd sg13_lv_pmos w=4.8u l=0.24u ng=1
 xreplp_switch replp_source vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 vammp drainp 0 {vdd/2}
-xrepln drainn vn repln_source vss sg13_lv_nmos w=0.6u l=0.4u ng=1
+xrepln drainn vn repln_source vss sg13_lv_nmos w=1u l=0.4u ng=1
 xrepln_switch repln_source vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 vammn drainn 0 {vdd/2}
 
@@ -114,6 +114,19 @@ foreach c 0 32 63
   if $c = 63
     echo "vp_c63 = $vpfast"
     echo "vn_c63 = $vnfast"
+  end
+  destroy all
+
+  * headroom of the PMOS copy at the top code, fast range: its drain-end device leaves
+  * saturation first
+  if $c = 63
+    alterparam fastrange=1
+    reset
+    op
+    let copy_vds = @n.xbias.xpc0.xm1.nsg13_lv_pmos[vds]
+    let copy_vdsat = @n.xbias.xpc0.xm1.nsg13_lv_pmos[vdss]
+    let copy_margin = copy_vds - copy_vdsat
+    echo "copy_margin_c63 = $&copy_margin"
   end
   destroy all
 end

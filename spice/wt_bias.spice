@@ -1,39 +1,39 @@
 * wt_bias: cascode input mirror, vp diode, PMOS copy and vn diode with four range legs
 
-* PMOS leg: seven devices of 3.6u/0.36u in series under a copy of the cell's switch
+* PMOS leg: seven devices of 7.2u/0.36u in series under a copy of the cell's switch
 * A stack of short devices keeps the limiter's halo threshold, and 0.36u a device (against the
 * limiter's 0.24u) makes up for the diode running at a larger Vds than the limiter, so the leg
 * current scales 4:1 like a limiter's. The stack length (7 x 0.36u) sets the limiter/leg current
-* ratio, 6.4 at code 32 and tt in the bias bench, and gives 9.1 um2 of gate for matching. The
-* switch at the rail is about the cell's switch scaled by that ratio, so vp carries about the
-* drop that the cell's switch takes from its limiter.
+* ratio, about 7 as W/L goes, and gives 18.1 um2 of gate for matching. The switch at the rail is
+* about the cell's switch scaled by that ratio, so vp carries about the drop that the cell's
+* switch takes from its limiter.
 .subckt wt_bias_pleg d g s b on
-xm1 d g n1 b sg13_lv_pmos w=3.6u l=0.36u ng=3
-xm2 n1 g n2 b sg13_lv_pmos w=3.6u l=0.36u ng=3
-xm3 n2 g n3 b sg13_lv_pmos w=3.6u l=0.36u ng=3
-xm4 n3 g n4 b sg13_lv_pmos w=3.6u l=0.36u ng=3
-xm5 n4 g n5 b sg13_lv_pmos w=3.6u l=0.36u ng=3
-xm6 n5 g n6 b sg13_lv_pmos w=3.6u l=0.36u ng=3
-xm7 n6 g n7 b sg13_lv_pmos w=3.6u l=0.36u ng=3
+xm1 d g n1 b sg13_lv_pmos w=7.2u l=0.36u ng=3
+xm2 n1 g n2 b sg13_lv_pmos w=7.2u l=0.36u ng=3
+xm3 n2 g n3 b sg13_lv_pmos w=7.2u l=0.36u ng=3
+xm4 n3 g n4 b sg13_lv_pmos w=7.2u l=0.36u ng=3
+xm5 n4 g n5 b sg13_lv_pmos w=7.2u l=0.36u ng=3
+xm6 n5 g n6 b sg13_lv_pmos w=7.2u l=0.36u ng=3
+xm7 n6 g n7 b sg13_lv_pmos w=7.2u l=0.36u ng=3
 xsw n7 on s b sg13_lv_pmos w=0.74u l=0.13u ng=1
 .ends wt_bias_pleg
 
-* NMOS leg: twelve devices of 1.5u/0.68u in series over a copy of the cell's switch
-* Same argument as the PMOS leg against the 0.6u/0.4u limiter. The stack length (12 x 0.68u)
-* sets the ratio, 6.7 at code 32 and tt in the bias bench, and gives 12.2 um2 of gate.
+* NMOS leg: twelve devices of 2.5u/0.68u in series over a copy of the cell's switch
+* Same argument as the PMOS leg against the 1u/0.4u limiter. The stack length (12 x 0.68u)
+* sets the ratio, about 8 as W/L goes, and gives 20.4 um2 of gate.
 .subckt wt_bias_nleg d g s b on
-xm1 d g n1 b sg13_lv_nmos w=1.5u l=0.68u ng=2
-xm2 n1 g n2 b sg13_lv_nmos w=1.5u l=0.68u ng=2
-xm3 n2 g n3 b sg13_lv_nmos w=1.5u l=0.68u ng=2
-xm4 n3 g n4 b sg13_lv_nmos w=1.5u l=0.68u ng=2
-xm5 n4 g n5 b sg13_lv_nmos w=1.5u l=0.68u ng=2
-xm6 n5 g n6 b sg13_lv_nmos w=1.5u l=0.68u ng=2
-xm7 n6 g n7 b sg13_lv_nmos w=1.5u l=0.68u ng=2
-xm8 n7 g n8 b sg13_lv_nmos w=1.5u l=0.68u ng=2
-xm9 n8 g n9 b sg13_lv_nmos w=1.5u l=0.68u ng=2
-xm10 n9 g n10 b sg13_lv_nmos w=1.5u l=0.68u ng=2
-xm11 n10 g n11 b sg13_lv_nmos w=1.5u l=0.68u ng=2
-xm12 n11 g n12 b sg13_lv_nmos w=1.5u l=0.68u ng=2
+xm1 d g n1 b sg13_lv_nmos w=2.5u l=0.68u ng=2
+xm2 n1 g n2 b sg13_lv_nmos w=2.5u l=0.68u ng=2
+xm3 n2 g n3 b sg13_lv_nmos w=2.5u l=0.68u ng=2
+xm4 n3 g n4 b sg13_lv_nmos w=2.5u l=0.68u ng=2
+xm5 n4 g n5 b sg13_lv_nmos w=2.5u l=0.68u ng=2
+xm6 n5 g n6 b sg13_lv_nmos w=2.5u l=0.68u ng=2
+xm7 n6 g n7 b sg13_lv_nmos w=2.5u l=0.68u ng=2
+xm8 n7 g n8 b sg13_lv_nmos w=2.5u l=0.68u ng=2
+xm9 n8 g n9 b sg13_lv_nmos w=2.5u l=0.68u ng=2
+xm10 n9 g n10 b sg13_lv_nmos w=2.5u l=0.68u ng=2
+xm11 n10 g n11 b sg13_lv_nmos w=2.5u l=0.68u ng=2
+xm12 n11 g n12 b sg13_lv_nmos w=2.5u l=0.68u ng=2
 xsw n12 on s b sg13_lv_nmos w=0.36u l=0.13u ng=1
 .ends wt_bias_nleg
 
@@ -49,9 +49,9 @@ xinvf fast slow vdd vss sg13g2_inv_1
 * and a drop of about 0.17 V holds the bottom device near 0.2 V of Vds, close to the DAC units'
 * lowest drain voltage. The cascode itself gets only 60 to 140 mV of Vds.
 xrset ibias vbn vss rppd w=0.5u l=35u b=0
-* 0.3u/16u fingers, 130 of them: the DAC unit, 10 uA against 77 nA a unit. The finger count
+* 0.3u/16u fingers, 112 of them: the DAC unit, 10 uA against 89 nA a unit. The finger count
 * centres the limiter current, so every lock code lies between 8 and 59 at the three corners.
-xmin mid vbn vss vss sg13_lv_nmos w=39u l=16u ng=130
+xmin mid vbn vss vss sg13_lv_nmos w=33.6u l=16u ng=112
 * wide, so its Vgs stays below vcn by more than the bottom device needs
 xmcas vbn vcn mid vss sg13_lv_nmos w=40u l=4u ng=4
 * no DC current, a filter between the pin and the cascode gates

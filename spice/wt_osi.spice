@@ -13,10 +13,13 @@ xps np in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xns nn in vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 
 * current limiters next to the output
-* 2.4u/0.24u: about 42 uA at lock in the fast range with vp near 0.46 V. A larger gate carries
-* more channel charge, which the output must swing at every edge.
-xpl out vp np vdd sg13_lv_pmos w=2.4u l=0.24u ng=1
-* 0.6u/0.4u: the PMOS limiter's current with vn near 0.77 V, 0.24 um2 for matching
-xnl out vn nn vss sg13_lv_nmos w=0.6u l=0.4u ng=1
+* 4.8u/0.24u: about 52 uA at lock in the fast range with vp near 0.5 V. Its overdrive is low
+* enough that the PMOS copy in the bias still carries the trim current at ss_cold and code 63,
+* where vn reaches 0.8 V. A larger gate carries more channel charge, which the output must swing
+* at every edge.
+xpl out vp np vdd sg13_lv_pmos w=4.8u l=0.24u ng=1
+* 1u/0.4u: the PMOS limiter's current with vn near 0.7 V. Wider or longer limiters matched
+* better but slowed the fast range more than the trim window allows.
+xnl out vn nn vss sg13_lv_nmos w=1u l=0.4u ng=1
 
 .ends wt_osi
