@@ -2,9 +2,10 @@
 
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(CONFIGS))
+CORES ?= $(shell nproc)
 
-.PHONY: setup calibrate test check signoff clean
+.PHONY: setup calibrate test check signoff crossings clean
 
 include Makefile.cal
 
@@ -28,6 +29,16 @@ signoff: cal-so
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
+
+# Each block's shortest bench at the crossings of the supply, temperature and passive ranges that
+# the sign-off corners leave out. Not part of CI; the figures are kept in doc/crossings.md.
+CROSSING_BENCHES := bias startup stage arb_fast arb_slow cal_fast cal_slow
+
+crossings: cal-so
+	mkdir -p build
+	signoff sim signoff/crossings/wharf_taps_crossings.toml $(CROSSING_BENCHES) -j $(CORES) \
+		--samples 0 --out build/crossings > build/crossings.log 2>&1; \
+		status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

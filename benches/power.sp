@@ -26,11 +26,11 @@ rrange range vdd_io 1k
 rcal cal_en 0 1k
 rrst rst_n vdd_io 1k
 rt5 trim5 vdd_io 1k
-rt4 trim4 vdd_io 1k
+rt4 trim4 0 1k
 rt3 trim3 0 1k
 rt2 trim2 0 1k
-rt1 trim1 0 1k
-rt0 trim0 0 1k
+rt1 trim1 vdd_io 1k
+rt0 trim0 vdd_io 1k
 
 xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias early
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15

@@ -92,3 +92,58 @@ that is on the pending list.
      - vcn and vbn come from the one input branch, through a kit resistor between them, so no
        zero-current state is stable.
      - The project row startup (supply ramped from zero at every corner).
+   * - R10
+     - arb_slow at ss_cold, -119.5 ps (first circuit), and arb_fast -24.1 ps there. r1 was driven
+       by the sharp edge of its gate and c16 by a line ramp, so r2 ran faster than c17.
+     - serious
+     - Shaping cells cs and rs, driven by identical gates, so every cell of the reference path has
+       the input ramp and load of its twin. The dummy flip-flops on tap0 and r1o are out of reset,
+       because a flip-flop held in reset loads its D pin less.
+     - arb_fast and arb_slow at every corner; the bench prints the latch's own part beside the
+       offset.
+   * - R11
+     - Slow range, a code change at one ref edge and the decision ten cycles later. The compared
+       edge had left the line input about 120 ns after the change.
+     - serious
+     - Each wait is 44 cycles (5 ns range) or 14 (20 ns range), so the deciding edge is launched
+       200 ns after the code changed.
+     - sar_bench (the age of the deciding edge and the cycle counts), cal_fast and cal_slow,
+       settle_code.
+   * - R12
+     - ss_cold, 5 ns range, code 63. The PMOS copy had 0.26 V across it against about 0.35 V of
+       overdrive, and centring the current makes it worse.
+     - serious
+     - Limiters of 4.8u/0.24u and 1u/0.4u, with the bias legs scaled alike. vn at ss_cold and code
+       63 is 0.80 V, not the 0.64 V aimed at. The copy's drain-end device is 52 mV short of
+       saturation there, and the range ratio holds within 4.0%.
+     - bias_ratio at every corner (the bias bench prints the copy's margin and vp at code 63), and
+       the crossing runs.
+   * - R13
+     - The current is set by ibias, so the C V over I part of the delay grows with the supply, and
+       the needed current spread over 1.7 to 1.8 times against the 1.81 that codes 8 to 59 span.
+     - serious
+     - The input mirror has 112 fingers, which centres the needed current on the window. Stronger
+       switches and larger limiters, tried to shrink the span in the cell, slowed the fast range
+       more than they helped (doc/design_notes.md).
+     - lock_fast and lock_slow (final codes of cal_fast and cal_slow, 8 to 59), and the crossing
+       runs (no code at 0 or 63).
+   * - R14
+     - The first circuit's runs added up to about 246 CPU minutes, and one cal_fast run took more
+       than 27 minutes beside one other run, against a 30-minute run limit.
+     - serious
+     - The calibration decks use KLU and a 100 ps step in the 20 ns range, the arbiter bisection
+       starts from a narrow bracket and stops at 2.5 ps, and the long benches set `minutes` with
+       room for a slower machine.
+     - The CPU time of each bench in the README, and the CI wall time.
+   * - R15
+     - Larger limiters on c0, r1, c17 and r2 alone would give r2 another input ramp than c17, the
+       mechanism of R10.
+     - serious
+     - Every cell is the one wt_osi, so any limiter change reaches all cells alike.
+     - The model's spread of the calibrated delay in both ranges (not built yet).
+   * - R16
+     - power at tt. The input buffers measured 36.8 uW against 15 uW budgeted, because their supply
+       also drives the sampling clock buffer.
+     - minor
+     - The power table carries the measured shares.
+     - power.

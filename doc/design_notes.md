@@ -200,3 +200,54 @@ line delay fell by 0.14 ps for every ps that the spacing grew, so a bracket cent
 delay at the period missed the flip by about 50 ps. The bench now centres the bracket where a
 line through the leads of two runs crosses zero. A time step of 40 ps in the 20 ns range read the
 offset within 0.1 ps of 10 ps and halved the CPU time.
+
+## The bias overshot after a code step in the 20 ns range
+
+settle_code read 2.4% at ss_cold for the step from code 63 to 0 in the 20 ns range. A scratch deck
+with the bias bench's circuit (wt_bias, wt_dac and 20 cell loads) and the code stepped from 63 to
+0 at ss_cold showed the cause: vp rose from 0.46 V to 0.60 V within 20 ns, then fell back to its
+final 0.525 V over the next 80 ns, and the PMOS limiter current was still 49.6% of the step away
+from its final value 50 ns after the step. In the 20 ns range legs 1 to 3 of each diode take their
+gates through transmission gates, and with vp and vn near mid-supply at 1.08 V both 0.5u devices
+of each gate had almost no overdrive. The leg gates lagged the diode node by tens of ns, so the
+diode's own feedback was late and overshot. The gate switches are now 4u, and in the same deck the
+error 200 ns after the step fell from 0.16% to 0.006% of the step (PMOS side), with no overshoot.
+The 5 ns range, which uses leg 0 alone, settled to 0.03% before and after.
+
+Switching legs 1 to 3 by their series switch instead, with their gates tied to the diode node,
+settled the 20 ns range as well, but in the 5 ns range the idle stacks, now floating on vp and vn,
+left a tail of 0.3% at 400 ns through their leakage. That variant was not kept.
+
+## Stronger switches and larger limiters slowed the fast range
+
+Every run in this note is a scratch deck with a short line (gate, cs and nine cells with their
+tap flip-flops) under the real bias and DAC, at codes 0, 32 and 63 in both ranges, fitted to a
+fixed delay plus a part that falls as one over the limiter current.
+
+The fast range needs more current, relative to the slow one, than the 4:1 step gives, because
+about 75 ps (tt) to 100 ps (ss_cold) of each 312.5 ps stage does not scale with the current. Doubling
+both switches (8u and 4u) left that part where it was and raised the part that scales by half,
+because the switch gates are the largest load on each tap. Larger NMOS limiters were tried for
+the stage spread as well:
+
+| NMOS limiter (PMOS limiter) | limiter current for 312.5 ps a stage, tt | why not kept |
+|---|---|---|
+| 0.6u/0.4u (2.4u/0.24u), first circuit | 42 uA | PMOS copy out of saturation at code 63 |
+| 2.4u/0.8u (3.6u/0.36u) | 86 uA | the fixed part of the delay doubled |
+| 1u/0.6u (2.4u/0.24u) | 48 uA | bias legs would need new lengths for 4:1 |
+| 1.6u/0.8u (2.4u/0.24u) | 56 uA | needed current spread 1.84 times, past the window |
+| 0.8u/0.4u (3.6u/0.24u) | 47 uA | bias_ratio 6.3% at ss_cold once centred |
+| 1u/0.4u (4.8u/0.24u), kept | 52 uA | |
+
+The kept limiters lower vn and vp's overdrive for the PMOS copy at code 63 (bias_ratio 4.0% at
+ss_cold, 8.3% in the first circuit), and cost about 11% more current at lock. By the kit's
+mismatch figures they match no better than the first circuit's NMOS limiter, because their higher
+gm/Id eats what the area gives, so stage_sigma_fall stays on the pending list.
+
+## Centring the current
+
+With the first circuit's cell the lock codes at tt were 48 (5 ns) and 25 (20 ns), and ss_cold's
+5 ns range needed more than code 63. The needed current spreads over about 1.65 times across the
+three corners (most at ss_cold in the 5 ns range, least at tt in the 20 ns range), and codes 8 to
+59 span 1.81 times. The input mirror now has 112 fingers against the DAC's unit finger, which
+puts the short-line estimate of the lock codes between 11 (tt, 20 ns) and 54 (ss_cold, 5 ns).
