@@ -192,9 +192,30 @@ repeat 20
     quit 1
   end
 
-  * The latch must have resolved 0.5 ns before early is read, and early must sit at a rail.
+  let lead_v = tap16_a - tap0_b
+  let latch_v = tap17_a - rep_b
+  set lead = $&lead_v
+  set latch = $&latch_v
+
+  * The latch must have resolved 0.5 ns before early is read, and early must sit at a rail. A
+  * bisection trial inside the bracket can land so close to the flip that the latch is still
+  * near metastable then (ss_cold, 5 ns range, less than a ps of lead), so that trial is taken
+  * as the flip itself.
   let latch_diff = abs(latch_p - latch_m)
   if latch_diff < 1.6 * $half
+    if $side > 1.5
+      if $side < 2.5
+        echo "spacing $spacing s: latch undecided, taken as the flip, tap16 - tap0 $lead s"
+        set low = $spacing
+        set high = $spacing
+        set lead_low = $lead
+        set lead_high = $lead
+        set latch_low = $latch
+        set latch_high = $latch
+        set finished = 1
+        break
+      end
+    end
     echo "arbiter: latch unresolved at spacing $spacing s, latp - latm $&latch_diff V"
     quit 1
   end
@@ -202,11 +223,6 @@ repeat 20
     echo "arbiter: early at $&decision V at spacing $spacing s"
     quit 1
   end
-
-  let lead_v = tap16_a - tap0_b
-  let latch_v = tap17_a - rep_b
-  set lead = $&lead_v
-  set latch = $&latch_v
   echo "spacing $spacing s: early $&decision V, tap16 - tap0 $lead s, tap17 - rep $latch s"
 
   * centre from the first two runs

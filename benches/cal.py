@@ -89,7 +89,7 @@ xtop ref sample rst_n range cal_en {trims} ibias early {q} vdd vss wt_top
 
 * a hint for the operating point, which some mismatch draws miss without it
 .nodeset v(ibias)=0.5 v(xtop.xcore.vbn)=0.32 v(xtop.xcore.vp)=0.48 v(xtop.xcore.vn)=0.74
-.options method=trap reltol=1e-3 klu
+.options method=trap reltol=1e-3
 .control
 save {' '.join(PROBES)}
 tran {setting['step']:.6g} {setting['stop']:.6g}

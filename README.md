@@ -126,9 +126,9 @@ runs beside it:
 
 The trapezoidal method at 1e-3 reads the delay within 0.12% of gear at 1e-4 in about half the
 time, so the calibration, settling and power benches use it. The stage, arbiter and bias benches,
-which resolve picoseconds, stay at gear and 1e-4. The calibration benches also use the KLU solver,
-and the 20 ns range a print step of 100 ps against 50 ps, which moved the line's delay by 0.05%
-(doc/design_notes.md). CPU time of each bench run:
+which resolve picoseconds, stay at gear and 1e-4. The calibration bench uses a print step of
+100 ps in the 20 ns range against 50 ps in the 5 ns range, which moved the slow line's delay by
+0.05% (doc/design_notes.md). CPU time of each bench run:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -105,10 +105,13 @@ the deck already saves only its ten probes. KLU takes the same steps as the defa
 factors the matrix in 2.4 s against 5.9 s, or 2.9 s against 13.8 s with the machine full, where
 the default solver slows down most.
 
-The calibration deck now uses KLU in both ranges and a 100 ps print step in the slow range. Side
-by side on the full machine, the fixed-code runs took 83 s against 105 s (fast) and 104 s against
-185 s (slow). A whole calibration at tt then took 1261 s in the fast range (1.65 us) and 736 s in
-the slow range (2.35 us), beside about eight other runs.
+The calibration deck first took KLU in both ranges and a 100 ps print step in the slow range.
+Side by side on the full machine, the fixed-code runs took 83 s against 105 s (fast) and 104 s
+against 185 s (slow). In the first sign-off run with these settings, cal_slow at ff_hot stopped at
+193 ns with 'timestep too small' (time step 1.25e-22 s). The same deck, rerun by hand to 400 ns,
+stopped at the same point with KLU and a 100 ps step, and ran on without KLU, and with KLU at a
+50 ps step. KLU saves only the matrix factor, about a tenth of a run, so it was dropped, and the
+slow range keeps its 100 ps print step.
 
 Note that the fast range's delay at a 25 ps print step reads 0.49% below the one at 50 ps, so the
 fast calibration's total carries an error of at least that size from the time step. Removing it
@@ -118,9 +121,9 @@ would about double the run's CPU, and it has not been done.
 
 With the first cell, at ss_cold and code 63 the NMOS range ratio read 3.68 against 4.0. The NMOS limiter needs vn near
 0.82 V there, so the PMOS copy that feeds the vn diode has only 0.26 V across it while its
-overdrive is about 0.35 V. The rule that vn stays below 0.9 V is not enough at 1.08 V. The fix is
-still open: a wider NMOS limiter and legs would lower vn. The row bias_ratio stays on the pending
-list until then.
+overdrive is about 0.35 V. The rule that vn stays below 0.9 V is not enough at 1.08 V. Wider
+limiters on both sides, with their legs, now lower vn and the PMOS overdrive together (see the
+note on larger limiters below).
 
 ## The arbiter's SR latch added hysteresis
 
