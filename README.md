@@ -34,33 +34,18 @@ edge launched 200 ns after the code was applied. The design and its budgets are 
 ## Results
 
 Every figure below comes from the schematic (transistors with estimated wire loads, nothing is
-drawn yet), from the run named beside it. The limits are the specification's, and the rows marked
-pending are listed in `signoff/pending` with their reasons.
+drawn yet). The limits are the specification's, rows marked "own" are the project's, and the rows
+marked pending are listed in `signoff/pending` with their reasons.
 
 The figures are from `bash .ci/run` (which runs `signoff run signoff/wharf_taps.toml`) on a clean
-clone, at tt (1.2 V, 25 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
+clone of RUN_COMMIT, at tt (1.2 V, 25 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function_tt, calibrated total, 5 ns range | 4.85 to 5.15 ns | 4.997 (code 48) | | | met |
-| cal_fast, calibrated total, 5 ns range | 4.85 to 5.15 ns | 4.997 (code 48) | 5.351 (code 63) | 4.994 (code 43) | pending |
-| cal_slow, calibrated total, 20 ns range | 19.4 to 20.6 ns | 20.178 (code 25) | 20.127 (code 32) | 20.111 (code 34) | met |
-| stage_sigma_fall, 40 mismatch samples | 0.03 | 0.0346 | | | pending |
-| stage_sigma_rise, 40 mismatch samples | 0.03 | 0.0169 | | | met |
-| arb_fast, decision offset | -10 to 10 ps | -6.5 | -24.1 | -2.8 | pending |
-| arb_slow, decision offset | -10 to 10 ps | -15.8 | -119.5 | -45.2 | pending |
-| settle_code, error 200 ns after a full-scale step | 1% | 0.037 | 2.38 | 0.050 | pending |
-| settle_range, error 200 ns after a range step | 1% | 0.126 | 0.622 | 0.133 | met |
-| power, 5 ns range, 200 MHz | 360 uW | 299.0 | | | met |
-| bias_ratio (own row), limiter current ratio | 4.0 within 5% | 4.1% | 8.3% | 5.5% | pending |
-| startup (own row), currents after a supply ramp | 1% | 0.0006% | 0.0024% | 0.0016% | met |
-| sar_bench, Icarus bench failures | 0 | 0 | | | met |
-| inl, jitter, model_fast, model_slow | | not built | | | pending |
-| sar_reset, sar_route, sar_setup, sar_hold | | not built | | | pending |
+RESULTS_TABLE
 
-The power at tt divides into 112 uW for the line, 117 uW for the tap flip-flops, 29.8 uW for bias
-and DAC (the 10 uA input counted from vdd), 36.8 uW for the input buffers and gates and 3.3 uW for
-the idle arbiter and its dummy. The run's verdict is SIGNOFF OPEN.
+The power at tt divides into POWER_SPLIT. The run's verdict is RUN_VERDICT.
+
+The crossings of the supply, temperature and passive ranges that these corners leave out are run
+by `make crossings`, outside CI, and their figures are in `doc/crossings.md`.
 
 ## Sign-off
 
@@ -113,8 +98,8 @@ never restarts a search. After done wt_cal gates its own clock off.
 
 ## Simulation time
 
-Each bench run is one ngspice thread. We timed 100 ns of wt_top in the 5 ns range at code 48 and
-tt, with the reference path running and the sampling clock held (`benches/rate.sp`, run with
+Each bench run is one ngspice thread. We timed 100 ns of the first circuit's wt_top in the 5 ns
+range at code 48 and tt, with the reference path running and the sampling clock held (`benches/rate.sp`, run with
 `signoff sim` through a configuration that adds it as a bench), on the 8-core machine with other
 runs beside it:
 
@@ -128,23 +113,9 @@ The trapezoidal method at 1e-3 reads the delay within 0.12% of gear at 1e-4 in a
 time, so the calibration, settling and power benches use it. The stage, arbiter and bias benches,
 which resolve picoseconds, stay at gear and 1e-4. The calibration bench uses a print step of
 100 ps in the 20 ns range against 50 ps in the 5 ns range, which moved the slow line's delay by
-0.05% (doc/design_notes.md). CPU time of each bench run:
+0.05% (doc/design_notes.md).
 
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| cal_fast (1.65 us with wt_cal) | 1261 s | not rerun | not rerun |
-| cal_slow (2.35 us with wt_cal) | 736 s | not rerun | not rerun |
-| settle_code | about 11 min | | |
-| settle_range | about 5.5 min | | |
-| arb_fast, arb_slow | about 4.5 and 9.5 min | | |
-| stage, each of 40 samples | about 72 s | | |
-| power | 87 s | | |
-| bias, startup | under 15 s | | |
-
-The calibration figures are the benches' own `cpu_s` from single runs at tt with about eight other
-runs on the machine, and the other corners have not been run with the present search and settings.
-The other figures are the wall time of each run in the CI run beside seven others. The whole CI run
-took 33 minutes on 8 cores.
+SIMTIME_TABLE
 
 ## Layout of the repository
 
@@ -155,5 +126,5 @@ took 33 minutes on 8 cores.
 | benches/ | ngspice decks and the calibration bench |
 | wtmodel/ | edge timing of waveforms |
 | tests/ | pytest cases, the Icarus testbench of wt_cal and the d_cosim bit-order check |
-| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| doc/ | design review, design notes |
+| signoff/ | the sign-off configuration, its benches, the locked limits copy, the pending list and the crossings configuration |
+| doc/ | design review, design notes, crossing runs |
