@@ -254,3 +254,14 @@ With the first circuit's cell the lock codes at tt were 48 (5 ns) and 25 (20 ns)
 three corners (most at ss_cold in the 5 ns range, least at tt in the 20 ns range), and codes 8 to
 59 span 1.81 times. The input mirror now has 112 fingers against the DAC's unit finger, which
 puts the short-line estimate of the lock codes between 11 (tt, 20 ns) and 54 (ss_cold, 5 ns).
+
+## The range ratio at the fast, hot, low-supply crossing
+
+The crossing runs (doc/crossings.md) hold every figure but one: at ff, 85 C and 1.08 V the bias
+bench reads a range-ratio error of 6.3% against the 5% of the project's row, because the PMOS copy
+is 64 mV short of saturation at code 63 (vn 0.75 V, vp 0.43 V). The fast process needs little
+gate drive, so vn is low there, but the low supply leaves the copy only 0.33 V, and the fast
+corner's mirror gain puts more current through it at code 63 than at any sign-off corner. The
+line locks at code 24 there in the 5 ns range, where the ratio is not at stake. Wider limiters
+would buy the margin at the cost of more current at lock, which is what limits the window (see
+the note on larger limiters), so the case stays on the pending list for now.
