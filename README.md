@@ -38,11 +38,31 @@ drawn yet). The limits are the specification's, rows marked "own" are the projec
 marked pending are listed in `signoff/pending` with their reasons.
 
 The figures are from `bash .ci/run` (which runs `signoff run signoff/wharf_taps.toml`) on a clean
-clone of RUN_COMMIT, at tt (1.2 V, 25 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
+clone of 6733453, at tt (1.2 V, 25 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_tt, calibrated total, 5 ns range | 4.85 to 5.15 ns | 5.009 (code 35) |  |  | met |
+| cal_fast, calibrated total, 5 ns range | 4.85 to 5.15 ns | 5.009 (code 35) | 4.998 (code 54) | 5.000 (code 28) | met |
+| cal_slow, calibrated total, 20 ns range | 19.4 to 20.6 ns | 20.132 (code 12) | 20.058 (code 21) | 20.055 (code 18) | met |
+| lock_fast (own), final code, 5 ns range | 8 to 59 | 35 | 54 | 28 | met |
+| lock_slow (own), final code, 20 ns range | 8 to 59 | 12 | 21 | 18 | met |
+| stage_sigma_fall, sigma over mean, 40 mismatch samples | 0.03 | 0.0253 |  |  | met |
+| stage_sigma_rise, sigma over mean, 40 mismatch samples | 0.03 | 0.0139 |  |  | met |
+| arb_fast, decision offset (latch part) | -10 to 10 ps | 0.03 (-0.02) | -0.49 (-0.10) | 0.71 (0.54) | met |
+| arb_slow, decision offset (latch part) | -10 to 10 ps | -1.02 (0.00) | -2.12 (-1.09) | -1.78 (-0.24) | met |
+| settle_code, error 200 ns after a full-scale step | 1% | 0.212 | 0.322 | 0.258 | met |
+| settle_range, error 200 ns after a range step | 1% | 0.103 | 0.082 | 0.110 | met |
+| power, 5 ns range, 200 MHz, uW | 360 uW | 332.7 |  |  | met |
+| bias_ratio (own), limiter current ratio, error | 4.0 within 5% | 2.74% | 4.02% | 4.40% | met |
+| startup (own), currents after a supply ramp, error | 1% | 0.0010% | 0.0036% | 0.0025% | met |
+| sar_bench, Icarus bench failures | 0 | 0 |  |  | met |
+| inl, jitter, model_fast, model_slow | | not built | | | pending |
+| sar_reset, sar_route, sar_setup, sar_hold | | not built | | | pending |
 
-The power at tt divides into POWER_SPLIT. The run's verdict is RUN_VERDICT.
+The power at tt divides into 136.8 uW for the line, 120.6 uW for the tap flip-flops, 35.4 uW for
+bias and DAC (the 10 uA input counted from vdd), 36.8 uW for the input buffers, gates and dummy
+flip-flops' inputs and 3.2 uW for the idle arbiter and its dummy. The run's verdict is SIGNOFF OPEN.
 
 The crossings of the supply, temperature and passive ranges that these corners leave out are run
 by `make crossings`, outside CI, and their figures are in `doc/crossings.md`.
@@ -115,7 +135,21 @@ which resolve picoseconds, stay at gear and 1e-4. The calibration bench uses a p
 100 ps in the 20 ns range against 50 ps in the 5 ns range, which moved the slow line's delay by
 0.05% (doc/design_notes.md).
 
-SIMTIME_TABLE
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cal_fast (1.65 us with wt_cal), CPU | 1386 s | 1371 s | 1477 s |
+| cal_slow (2.35 us with wt_cal), CPU | 839 s | 795 s | 939 s |
+| settle_code, wall | 10.5 min | 10.1 min | 11.0 min |
+| settle_range, wall | 6.3 min | 5.4 min | 5.5 min |
+| arb_fast, wall | 2.9 min | 2.6 min | 3.6 min |
+| arb_slow, wall | 3.2 min | 4.1 min | 3.1 min |
+| power, wall | 1.6 min | | |
+| bias, wall | 0.2 min | 0.2 min | 0.2 min |
+| startup, wall | 0.1 min | 0.1 min | 0.1 min |
+| stage, wall of each of 40 samples | 52 s | | |
+
+The calibration figures are the benches' own `cpu_s`. The others are the wall time of each run in
+the same CI run, beside seven others on 8 cores. The whole CI run took 31 minutes.
 
 ## Layout of the repository
 
