@@ -88,7 +88,7 @@ set line_delay = $&line_delay
 let read_after_v = rep_a - edge_a + $latch_time
 set read_after = $&read_after_v
 
-* The lead, tap16 of edge A minus tap0 of edge B, falls faster than the spacing grows, because
+* tap16 of edge A minus tap0 of edge B (its lead) falls faster than the spacing grows, because
 * a cell's delay depends on the time since its previous edge (the line delay fell by 0.14 ps a
 * ps of spacing at tt in the 20 ns range). The first trial goes where the first run's lead would
 * reach zero at a slope of one, and the bracket is centred where the line through the two
