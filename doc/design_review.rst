@@ -51,7 +51,7 @@ that is on the pending list.
        ramps where the NMOS pair had almost no overdrive.
      - serious
      - The squarer's first inverter trips at a voltage, about 0.7 V, on the rising ramp.
-     - arb_slow at ss_cold, and the run at the slow and cold crossing (not built yet).
+     - arb_slow at ss_cold, and arb_slow at the ss_cold_typ crossing (doc/crossings.md).
    * - R6
      - Range set to slow while ref still runs at 200 MHz. Every decision aliased and the search
        ended with an arbitrary code and done high.
