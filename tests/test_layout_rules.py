@@ -74,6 +74,34 @@ def test_lu_b_needs_a_contact_on_the_tie(tmp_path):
     assert code == 1 and counts["LU.b"] == 1
 
 
+def kit_devices(folder, tap_x):
+    tech = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
+    os.environ["KLAYOUT_PATH"] = str(tech)
+    sys.path[:0] = [str(tech / "python"), str(tech / "python/pycell4klayout-api/source/python")]
+    import sg13g2_pycell_lib  # noqa: F401
+
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("TOP")
+    nmos = layout.create_cell("nmos", "SG13_dev", {"w": "2u", "l": "0.13u", "ng": "2"})
+    tap = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
+    top.insert(db.DCellInstArray(nmos.cell_index(), db.DTrans()))
+    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(tap_x, 0))))
+    path = folder / "kit.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_lu_b_kit_nmos_beside_a_ptap1(tmp_path):
+    code, counts, _ = run(kit_devices(tmp_path, -10))
+    assert code == 0 and counts["LU.b"] == 0
+
+
+def test_lu_b_kit_nmos_far_from_a_ptap1(tmp_path):
+    code, counts, _ = run(kit_devices(tmp_path, -30))
+    assert code == 1 and counts["LU.b"] == 1
+
+
 def test_lu_b_fails_without_activ(tmp_path):
     code, _, output = run(draw(tmp_path, lines(METAL1, (0, 0, 1, 5)), tie=False))
     assert code == 1 and "LU.b: cannot check" in output
