@@ -5,7 +5,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(CONFIGS))
 CORES ?= $(shell nproc)
 
-.PHONY: setup calibrate test check signoff crossings clean
+# drawn blocks, one klayout.db script each; the GDS is built here and never committed
+DRAWN := wt_line wt_bias
+GDS := $(DRAWN:%=build/gds/%.gds)
+
+.PHONY: setup calibrate test check signoff crossings gds rules layout-png clean
 
 include Makefile.cal
 
@@ -16,15 +20,31 @@ setup:
 	@for tool in make g++; do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
 	  if [ -n "$$missing" ]; then apt-get update && apt-get install -y --no-install-recommends $$missing; fi
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check klayout
 
 # main job: a 5 ns calibration at the typical corner
-calibrate: cal-so
+calibrate: cal-so $(GDS)
 	signoff sim signoff/wharf_taps.toml cal_fast --corner tt
 
-test: test-sar test-cosim-order
+test: test-sar test-cosim-order rules
 	$(PYTHON) -m pytest -q tests
 
-signoff: cal-so
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(PYTHON) $< $@
+
+# LU.b and the wide-metal spaces, measured on the built GDS
+rules: $(GDS)
+	$(PYTHON) scripts/layout_rules.py $(GDS)
+
+# the layout pictures in doc/
+layout-png: $(GDS)
+	for cell in $(DRAWN); do $(PYTHON) scripts/layout_png.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
+
+signoff: cal-so $(GDS)
 	@cat signoff/pending
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
@@ -34,7 +54,7 @@ check: test signoff
 # the sign-off corners leave out. Not part of CI; the figures are kept in doc/crossings.md.
 CROSSING_BENCHES := bias startup stage arb_fast arb_slow cal_fast cal_slow
 
-crossings: cal-so
+crossings: cal-so $(GDS)
 	mkdir -p build
 	signoff sim signoff/crossings/wharf_taps_crossings.toml $(CROSSING_BENCHES) -j $(CORES) \
 		--samples 0 --out build/crossings > build/crossings.log 2>&1; \

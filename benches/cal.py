@@ -61,7 +61,6 @@ def write_deck(path, setting, header, netlist, cells):
 .include {header}
 .include {netlist}
 .include {cells}
-.include {ROOT}/spice/wt_line.spice
 .include {ROOT}/spice/wt_top.spice
 .include {ROOT}/spice/wt_cal_dig.spice
 
