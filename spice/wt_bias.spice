@@ -86,8 +86,4 @@ xtgnn vn slow gn vss sg13_lv_nmos w=4u l=0.13u ng=1
 xtgnp vn fast gn vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xpulln gn fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* estimated wire loads until drawn
-cwirep vp vss 20f
-cwiren vn vss 20f
-
 .ends wt_bias

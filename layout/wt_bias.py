@@ -1,0 +1,389 @@
+"""Layout of wt_bias from the kit's PCells: usage python3 layout/wt_bias.py build/gds/wt_bias.gds"""
+
+import os
+import sys
+
+tech = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
+os.environ["KLAYOUT_PATH"] = tech
+sys.path[:0] = [tech + "/python", tech + "/python/pycell4klayout-api/source/python"]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "m3pin": (30, 2), "m3label": (30, 25),
+}
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("wt_bias")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(name, x, y, half):
+    box(name, x - half, y - half, x + half, y + half)
+
+
+# PCells, one variant each
+cache = {}
+
+
+def pcell(kind, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in cache:
+        cache[key] = layout.create_cell(kind, "SG13_dev", params)
+    return cache[key]
+
+
+def extent(cell, name):
+    return db.Region(cell.begin_shapes_rec(layer[name])).bbox()
+
+
+# Channel: one Metal3 bus a net at the block's left edge, every row runs to it
+NETS = ["vdd", "vss", "vp", "vn", "gp", "gn", "slow", "fast", "range", "vbn", "vcn", "mid", "ibias"]
+BUS_PITCH = 600
+ARRAY_X = len(NETS) * BUS_PITCH + 1500
+bus_x = {net: ARRAY_X - 1500 - BUS_PITCH * n for n, net in enumerate(NETS)}
+bus_span = {}
+
+
+def via2_at(net, y):
+    x = bus_x[net]
+    square("via2", x, y, 95)
+    low, high = bus_span.get(net, (y, y))
+    bus_span[net] = (min(low, y), max(high, y))
+
+
+def m1_to_bus(net, y, x_from):
+    x = bus_x[net]
+    box("m1", x - 200, y - 130, x_from, y + 130)
+    square("via1", x, y, 95)
+    square("m2", x, y, 195)
+    via2_at(net, y)
+
+
+def m2_to_bus(net, y, x_from):
+    x = bus_x[net]
+    box("m2", x - 200, y - 100, x_from, y + 100)
+    via2_at(net, y)
+
+
+# Rows of devices
+# Every strip of the bottom net (and every strip and gate of a dummy) drops to a Metal1 bar under
+# the row. Other nets join on Metal2 tracks over the active area. The first gate group runs to the
+# channel on Metal1 above the row, a second one on a Metal2 track above that.
+GAP = 600
+
+
+class Row:
+    def __init__(self, y, items, tracks, bottom=None, extra=0, pmos=False):
+        self.y = y
+        self.items = items
+        self.tracks = tracks
+        self.bottom = bottom
+        self.extra = extra
+        self.pmos = pmos
+
+    def height(self):
+        w = max(item["cell_h"] for item in self.items)
+        upper = self.upper_y(w) + 100 if self.groups_count() > 1 else self.gate_y(w) + 195
+        return upper - (self.bottom_y() - 195)
+
+    def gate_y(self, w):
+        return w + 330 + self.extra
+
+    def upper_y(self, w):
+        return self.gate_y(w) + 520
+
+    def bottom_y(self):
+        return -330 - self.extra
+
+    def groups_count(self):
+        count, last = 0, None
+        for item in self.items:
+            if not item.get("dummy") and item["gate"] != last:
+                count, last = count + 1, item["gate"]
+        return count
+
+    def draw(self):
+        y0 = self.y
+        x = ARRAY_X
+        strips = []
+        fingers = []
+        for item in self.items:
+            cell = item["cell"]
+            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y0)))
+            active = extent(cell, "activ")
+            metal = sorted({(s.bbox().center().x) for s in cell.each_shape(layer["m1"]) if s.bbox().height() >= active.height() - 5})
+            assert len(metal) == len(item["nets"]), (item, metal)
+            for sx, net in zip(metal, item["nets"]):
+                strips.append((x + sx, "dummy" if item.get("dummy") else net))
+            polys = sorted({(s.bbox().left, s.bbox().right) for s in cell.each_shape(layer["poly"])})
+            for left, right in polys:
+                fingers.append((x + left, x + right, item))
+            item["x"] = x
+            x += active.width() + GAP
+        self.right = x - GAP
+        w = max(item["cell_h"] for item in self.items)
+        yg, yb, yu = y0 + self.gate_y(w), y0 + self.bottom_y(), y0 + self.upper_y(w)
+
+        # bottom bar: bottom net and dummies
+        dropped = [sx for sx, net in strips if net in ("dummy", self.bottom)]
+        dummy_fingers = [f for f in fingers if f[2].get("dummy")]
+        if dropped:
+            for sx in dropped:
+                box("m1", sx - 80, yb, sx + 80, y0)
+            for left, right, item in dummy_fingers:
+                centre = (left + right) // 2
+                box("poly", min(left, centre - 150), yb - 150, max(right, centre + 150), y0 - 180)
+                square("cont", (left + right) // 2, yb, 80)
+            x_left = min(dropped) - 80
+            box("m1", x_left, yb - 130, max(dropped) + 80, yb + 130)
+            m1_to_bus(self.bottom, yb, x_left)
+
+        # gate groups above the row; a dummy splits a group
+        groups = []
+        previous = None
+        for left, right, item in fingers:
+            if item.get("dummy"):
+                previous = None
+                continue
+            if groups and previous is not None and groups[-1][0] == item["gate"]:
+                groups[-1][2] = right
+            else:
+                groups.append([item["gate"], left, right, item, None])
+            previous = item
+        assert len(groups) <= 2, [g[0] for g in groups]
+        for n, (net, left, right, item, _) in enumerate(groups):
+            if right - left < 300:
+                centre = (left + right) // 2
+                left, right = centre - 150, centre + 150
+            box("poly", left, y0 + w + 180, right, yg + 150)
+            for f_left, f_right, f_item in fingers:
+                if f_item is item or (not f_item.get("dummy") and left <= f_left and f_right <= right):
+                    if f_item["cell_h"] < w:
+                        box("poly", f_left, y0 + f_item["cell_h"] + 180, f_right, y0 + w + 180)
+            for f_left, f_right, f_item in fingers:
+                if f_item.get("dummy") or f_left < left or f_right > right:
+                    continue
+                square("cont", (f_left + f_right) // 2, yg, 80)
+            centre = (left + right) // 2
+            box("m1", min(left, centre - 200), yg - 130, max(right, centre + 200), yg + 130)
+            if n == 0:
+                m1_to_bus(net, yg, left)
+            else:
+                square("via1", centre, yg, 95)
+                box("m2", centre - 100, yg - 145, centre + 100, yu + 100)
+                m2_to_bus(net, yu, centre + 100)
+
+        # Metal2 tracks
+        spans = {}
+        for sx, net in strips:
+            if net in ("dummy", self.bottom):
+                continue
+            spans.setdefault(net, []).append(sx)
+        intervals = []
+        for net, xs in spans.items():
+            left = bus_x[net] - 200 if net in bus_x else min(xs) - 150
+            intervals.append((left, max(xs) + 150, net, xs))
+        ends = [None] * len(self.tracks)
+        for left, right, net, xs in sorted(intervals):
+            for t, end in enumerate(ends):
+                if end is None or end + 210 <= left:
+                    ends[t] = right
+                    break
+            else:
+                raise RuntimeError(f"no track for {net} at y {y0}")
+            ty = y0 + self.tracks[t]
+            for sx in xs:
+                box("m1", sx - 105, ty - 215, sx + 105, ty + 215)
+                box("m1", sx - 80, y0, sx + 80, ty)
+                square("via1", sx, ty, 95)
+            if net in bus_x:
+                m2_to_bus(net, ty, right)
+            else:
+                box("m2", left, ty - 100, right, ty + 100)
+
+        # pSD over the whole pmos row, gate bars included
+        if self.pmos:
+            box("psd", ARRAY_X - 180, y0 + min(-300, self.bottom_y() - 330), self.right + 180, y0 + max(w + 300, self.gate_y(w) + 330))
+
+
+def device(kind, w, l, ng, nets, gate, dummy=False):
+    cell = pcell(kind, w=w, l=l, ng=str(ng))
+    return {"cell": cell, "cell_h": extent(cell, "activ").height(), "nets": nets, "gate": gate, "dummy": dummy}
+
+
+def stack_nets(count, ng, first, last, prefix):
+    """Strip nets of a series stack: device k runs from node k-1 to node k."""
+    nodes = [first] + [f"{prefix}{k}" for k in range(1, count)] + [last]
+    nets = []
+    for k in range(count):
+        nets.append([nodes[k] if s % 2 == 0 else nodes[k + 1] for s in range(ng + 1)])
+    return nets
+
+
+def pleg(name, drain, gate, supply="vdd", off="vss", dummy=False):
+    items = [device("pmos", "7.2u", "0.36u", 3, [supply] * 4, supply, dummy=True)]
+    for nets in stack_nets(7, 3, drain, f"{name}_n7", f"{name}_n"):
+        items.append(device("pmos", "7.2u", "0.36u", 3, nets, gate, dummy))
+    items.append(device("pmos", "0.74u", "0.13u", 1, [f"{name}_n7", supply], off, dummy))
+    items.append(device("pmos", "7.2u", "0.36u", 3, [supply] * 4, supply, dummy=True))
+    if dummy:
+        for item in items:
+            item["nets"] = [supply] * len(item["nets"])
+            item["dummy"] = True
+    return items
+
+
+def nleg(name, drain, gate, supply="vss", on="vdd", dummy=False):
+    items = [device("nmos", "2.5u", "0.68u", 2, [supply] * 3, supply, dummy=True)]
+    for nets in stack_nets(12, 2, drain, f"{name}_n12", f"{name}_n"):
+        items.append(device("nmos", "2.5u", "0.68u", 2, nets, gate, dummy))
+    items.append(device("nmos", "0.36u", "0.13u", 1, [f"{name}_n12", supply], on, dummy))
+    items.append(device("nmos", "2.5u", "0.68u", 2, [supply] * 3, supply, dummy=True))
+    if dummy:
+        for item in items:
+            item["nets"] = [supply] * len(item["nets"])
+            item["dummy"] = True
+    return items
+
+
+def ptap(y, length, net="vss"):
+    cell = pcell("ptap1", w=f"{length / 1000:.3f}u", l="0.5u")
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(ARRAY_X, y)))
+    m1_to_bus(net, y + 250, ARRAY_X + 230)
+    return y + 500
+
+
+def ntap(y, length, net="vdd"):
+    cell = pcell("ntap1", w=f"{length / 1000:.3f}u", l="1u")
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(ARRAY_X, y)))
+    m1_to_bus(net, y + 500, ARRAY_X + 230)
+    return y + 1000
+
+
+def stack_rows(y, rows, pitch_extra=250):
+    placed = []
+    for items, kwargs in rows:
+        row = Row(0, items, **kwargs)
+        row.y = y - (row.bottom_y() - 195)
+        row.draw()
+        placed.append(row)
+        y += row.height() + pitch_extra
+    return y, placed
+
+
+# Floorplan, from the bottom up
+y = 0
+
+# resistors, lying along x
+resistors = [("xrset", "35u", "vbn", "ibias"), ("xrfilt", "8u", "vcn", "ibias")]
+for name, length, left_net, right_net in resistors:
+    cell = pcell("rppd", w="0.5u", l=length, b="0")
+    body = int(float(length[:-1]) * 1000)
+    # R90 puts the far head (y = l + 130..430) at x = -(l + 430)..-(l + 130)
+    x0 = ARRAY_X + body + 1500
+    yc = y + 1000
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R90, db.Vector(x0, yc - 250))))
+    left_head = x0 - body - 280
+    right_head = x0 - (-280)
+    m1_to_bus(left_net, yc, left_head)
+    square("via1", right_head, yc, 95)
+    box("m2", right_head - 100, yc - 145, right_head + 100, yc + 900)
+    m2_to_bus(right_net, yc + 800, right_head + 100)
+    y = yc + 2000
+
+# input mirror: 14 rows of 8 fingers, a dummy finger at each end
+y = ptap(y + 1000, 170000)
+mirror_rows = []
+for r in range(14):
+    items = [device("nmos", "0.3u", "16u", 1, ["vss"] * 2, "vss", dummy=True),
+             device("nmos", "2.4u", "16u", 8, ["vss" if s % 2 == 0 else "mid" for s in range(9)], "vbn"),
+             device("nmos", "0.3u", "16u", 1, ["vss"] * 2, "vss", dummy=True)]
+    mirror_rows.append((items, {"tracks": [150], "bottom": "vss", "extra": 60}))
+y, _ = stack_rows(y + 400, mirror_rows)
+y = ptap(y + 200, 170000)
+
+# cascode
+cascode = [device("nmos", "40u", "4u", 4, ["mid", "vbn", "mid", "vbn", "mid"], "vcn")]
+y, _ = stack_rows(y + 600, [(cascode, {"tracks": [2000, 4000, 6000, 8000]})])
+
+# range decode: two kit inverters, one above the other
+inverter = layout.create_cell("sg13g2_inv_1")
+stdcells = db.Layout()
+stdcells.read(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+inverter.copy_tree(stdcells.cell("sg13g2_inv_1"))
+y += 2000
+for input_net, output_net in [("range", "slow"), ("slow", "fast")]:
+    top.insert(db.CellInstArray(inverter.cell_index(), db.Trans(ARRAY_X, y)))
+    m1_to_bus("vss", y, ARRAY_X)
+    m1_to_bus("vdd", y + 3780, ARRAY_X)
+    square("via1", ARRAY_X + 465, y + 1685, 95)
+    m2_to_bus(input_net, y + 1685, ARRAY_X + 620)
+    square("via1", ARRAY_X + 970, y + 2600, 95)
+    m2_to_bus(output_net, y + 2600, ARRAY_X + 1120)
+    y += 6000
+
+# NMOS switches and vn diode legs
+y = ptap(y + 1000, 50000)
+switches_n = [
+    ([device("nmos", "4u", "0.13u", 1, ["vp", "gp"], "slow")], {"tracks": [600, 1800]}),
+    ([device("nmos", "4u", "0.13u", 1, ["vn", "gn"], "slow")], {"tracks": [600, 1800]}),
+    ([device("nmos", "0.5u", "0.13u", 1, ["gn", "vss"], "fast")], {"tracks": [250], "bottom": "vss", "extra": 60}),
+]
+y, _ = stack_rows(y + 400, switches_n)
+y = ptap(y + 200, 50000)
+nrows = [(nleg("dn", "vss", "vss", dummy=True), {"tracks": [200, 620, 1040], "bottom": "vss"})]
+for name, gate in [("xnd2", "gn"), ("xnd0", "vn"), ("xnd1", "gn"), ("xnd3", "gn")]:
+    nrows.append((nleg(name, "vn", gate), {"tracks": [200, 620, 1040], "bottom": "vss"}))
+nrows.append((nleg("dn", "vss", "vss", dummy=True), {"tracks": [200, 620, 1040], "bottom": "vss"}))
+y, _ = stack_rows(y + 400, nrows)
+y = ptap(y + 200, 50000)
+
+# PMOS legs: vp diode (d) and copy (c) in one array, d c c d d c c d by row, leg 0 of each
+# side by side in the middle
+y += 3000
+nwell_bottom = y
+y = ntap(y, 40000)
+order = [("xpd1", "vp", "gp"), ("xpc1", "vn", "gp"), ("xpc0", "vn", "vp"), ("xpd0", "vp", "vp"),
+         ("xpd2", "vp", "gp"), ("xpc2", "vn", "gp"), ("xpc3", "vn", "gp"), ("xpd3", "vp", "gp")]
+ptracks = {"tracks": [400, 1000, 1600, 2200], "bottom": "vdd", "pmos": True}
+prows = [(pleg("dp", "vdd", "vdd", dummy=True), ptracks)]
+prows += [(pleg(name, drain, gate), ptracks) for name, drain, gate in order[:4]]
+y, _ = stack_rows(y + 600, prows)
+y = ntap(y + 600, 40000)
+prows = [(pleg(name, drain, gate), ptracks) for name, drain, gate in order[4:]]
+prows += [(pleg("dp", "vdd", "vdd", dummy=True), ptracks)]
+y, _ = stack_rows(y + 600, prows)
+y = ntap(y + 600, 40000)
+
+# PMOS switches
+switches_p = [
+    ([device("pmos", "4u", "0.13u", 1, ["vp", "gp"], "fast")], {"tracks": [600, 1800], "pmos": True}),
+    ([device("pmos", "4u", "0.13u", 1, ["vn", "gn"], "fast")], {"tracks": [600, 1800], "pmos": True}),
+    ([device("pmos", "0.5u", "0.13u", 1, ["gp", "vdd"], "slow")], {"tracks": [250], "bottom": "vdd", "extra": 60, "pmos": True}),
+]
+y, _ = stack_rows(y + 600, switches_p)
+y = ntap(y + 600, 40000)
+box("nwell", ARRAY_X - 1000, nwell_bottom - 1000, ARRAY_X + 41000, y + 1000)
+
+# buses and port labels
+for net, (low, high) in bus_span.items():
+    x = bus_x[net]
+    box("m3", x - 150, low - 250, x + 150, high + 250)
+for net in ["ibias", "vbn", "vcn", "vp", "vn", "range", "vdd", "vss"]:
+    low, high = bus_span[net]
+    x, yl = bus_x[net], (low + high) // 20 * 10
+    box("m3pin", x - 150, yl - 150, x + 150, yl + 150)
+    top.shapes(layer["m3label"]).insert(db.Text(net, x, yl))
+
+os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+layout.write(sys.argv[1])
+print(f"{sys.argv[1]}: {top.bbox().width() / 1000:.1f} x {top.bbox().height() / 1000:.1f} um")
