@@ -61,11 +61,19 @@ xrepln drainn vn repln_source vss sg13_lv_nmos w=1u l=0.4u ng=1
 xrepln_switch repln_source vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 vammn drainn 0 {vdd/2}
 
+* copy of the PMOS copy's drain-end device (xpc0.xm1), its terminals set from the bias's
+* operating point; device probes inside wt_bias fail on the extracted netlist
+xcopy_replica copy_d copy_g copy_s copy_b sg13_lv_pmos w=7.2u l=0.36u ng=3
+vcopy_d copy_d 0 0
+vcopy_g copy_g 0 0
+vcopy_s copy_s 0 0
+vcopy_b copy_b 0 0
+
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save i(vammp) i(vammn) v(vp) v(vn)
+save i(vammp) i(vammn) v(vp) v(vn) v(vdd) v(xbias.xpc0.n1)
 
 * one settled transient a point, values at its last step (300 ns)
 set worst = 0
@@ -123,8 +131,17 @@ foreach c 0 32 63
     alterparam fastrange=1
     reset
     op
-    let copy_vds = @n.xbias.xpc0.xm1.nsg13_lv_pmos[vds]
-    let copy_vdsat = @n.xbias.xpc0.xm1.nsg13_lv_pmos[vdss]
+    let copy_d = v(vn)
+    let copy_g = v(vp)
+    let copy_s = v(xbias.xpc0.n1)
+    let copy_b = v(vdd)
+    alter vcopy_d dc = $&copy_d
+    alter vcopy_g dc = $&copy_g
+    alter vcopy_s dc = $&copy_s
+    alter vcopy_b dc = $&copy_b
+    op
+    let copy_vds = @n.xcopy_replica.nsg13_lv_pmos[vds]
+    let copy_vdsat = @n.xcopy_replica.nsg13_lv_pmos[vdss]
     let copy_margin = copy_vds - copy_vdsat
     echo "copy_margin_c63 = $&copy_margin"
   end

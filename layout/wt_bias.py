@@ -13,7 +13,7 @@ import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "m3pin": (30, 2), "m3label": (30, 25),
+    "via3": (49, 0), "m4": (50, 0), "m3pin": (30, 2), "m3label": (30, 25),
 }
 
 layout = db.Layout()
@@ -45,23 +45,28 @@ def extent(cell, name):
     return db.Region(cell.begin_shapes_rec(layer[name])).bbox()
 
 
-# Channel: one Metal3 bus a net at the block's left edge, every row runs to it
-NETS = ["vdd", "vss", "vp", "vn", "gp", "gn", "slow", "fast", "range", "vbn", "vcn", "mid", "ibias"]
+# Channels: one Metal3 bus a net at the left edge of each column, every row runs to its own.
+# Buses of a net in both columns are joined by a Metal4 strap over the block.
 BUS_PITCH = 600
-ARRAY_X = len(NETS) * BUS_PITCH + 1500
-bus_x = {net: ARRAY_X - 1500 - BUS_PITCH * n for n, net in enumerate(NETS)}
-bus_span = {}
+
+
+class Channel:
+    def __init__(self, x, nets):
+        self.nets = nets
+        self.array_x = x + len(nets) * BUS_PITCH + 1500
+        self.bus_x = {net: self.array_x - 1500 - BUS_PITCH * n for n, net in enumerate(nets)}
+        self.span = {}
 
 
 def via2_at(net, y):
-    x = bus_x[net]
+    x = ch.bus_x[net]
     square("via2", x, y, 95)
-    low, high = bus_span.get(net, (y, y))
-    bus_span[net] = (min(low, y), max(high, y))
+    low, high = ch.span.get(net, (y, y))
+    ch.span[net] = (min(low, y), max(high, y))
 
 
 def m1_to_bus(net, y, x_from):
-    x = bus_x[net]
+    x = ch.bus_x[net]
     box("m1", x - 200, y - 130, x_from, y + 130)
     square("via1", x, y, 95)
     square("m2", x, y, 195)
@@ -69,7 +74,7 @@ def m1_to_bus(net, y, x_from):
 
 
 def m2_to_bus(net, y, x_from):
-    x = bus_x[net]
+    x = ch.bus_x[net]
     box("m2", x - 200, y - 100, x_from, y + 100)
     via2_at(net, y)
 
@@ -113,7 +118,7 @@ class Row:
 
     def draw(self):
         y0 = self.y
-        x = ARRAY_X
+        x = ch.array_x
         strips = []
         fingers = []
         for item in self.items:
@@ -190,7 +195,7 @@ class Row:
             spans.setdefault(net, []).append(sx)
         intervals = []
         for net, xs in spans.items():
-            left = bus_x[net] - 200 if net in bus_x else min(xs) - 150
+            left = ch.bus_x[net] - 200 if net in ch.bus_x else min(xs) - 150
             intervals.append((left, max(xs) + 150, net, xs))
         ends = [None] * len(self.tracks)
         for left, right, net, xs in sorted(intervals):
@@ -205,14 +210,14 @@ class Row:
                 box("m1", sx - 105, ty - 215, sx + 105, ty + 215)
                 box("m1", sx - 80, y0, sx + 80, ty)
                 square("via1", sx, ty, 95)
-            if net in bus_x:
+            if net in ch.bus_x:
                 m2_to_bus(net, ty, right)
             else:
                 box("m2", left, ty - 100, right, ty + 100)
 
         # pSD over the whole pmos row, gate bars included
         if self.pmos:
-            box("psd", ARRAY_X - 180, y0 + min(-300, self.bottom_y() - 330), self.right + 180, y0 + max(w + 300, self.gate_y(w) + 330))
+            box("psd", ch.array_x - 180, y0 + min(-300, self.bottom_y() - 330), self.right + 180, y0 + max(w + 300, self.gate_y(w) + 330))
 
 
 def device(kind, w, l, ng, nets, gate, dummy=False):
@@ -257,15 +262,15 @@ def nleg(name, drain, gate, supply="vss", on="vdd", dummy=False):
 
 def ptap(y, length, net="vss"):
     cell = pcell("ptap1", w=f"{length / 1000:.3f}u", l="0.5u")
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(ARRAY_X, y)))
-    m1_to_bus(net, y + 250, ARRAY_X + 230)
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(ch.array_x, y)))
+    m1_to_bus(net, y + 250, ch.array_x + 230)
     return y + 500
 
 
 def ntap(y, length, net="vdd"):
     cell = pcell("ntap1", w=f"{length / 1000:.3f}u", l="1u")
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(ARRAY_X, y)))
-    m1_to_bus(net, y + 500, ARRAY_X + 230)
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(ch.array_x, y)))
+    m1_to_bus(net, y + 500, ch.array_x + 230)
     return y + 1000
 
 
@@ -280,59 +285,9 @@ def stack_rows(y, rows, pitch_extra=250):
     return y, placed
 
 
-# Floorplan, from the bottom up
-y = 0
-
-# resistors, lying along x
-resistors = [("xrset", "35u", "vbn", "ibias"), ("xrfilt", "8u", "vcn", "ibias")]
-for name, length, left_net, right_net in resistors:
-    cell = pcell("rppd", w="0.5u", l=length, b="0")
-    body = int(float(length[:-1]) * 1000)
-    # R90 puts the far head (y = l + 130..430) at x = -(l + 430)..-(l + 130)
-    x0 = ARRAY_X + body + 1500
-    yc = y + 1000
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R90, db.Vector(x0, yc - 250))))
-    left_head = x0 - body - 280
-    right_head = x0 - (-280)
-    m1_to_bus(left_net, yc, left_head)
-    square("via1", right_head, yc, 95)
-    box("m2", right_head - 100, yc - 145, right_head + 100, yc + 900)
-    m2_to_bus(right_net, yc + 800, right_head + 100)
-    y = yc + 2000
-
-# input mirror: 14 rows of 8 fingers, a dummy finger at each end
-y = ptap(y + 1000, 170000)
-mirror_rows = []
-for r in range(14):
-    items = [device("nmos", "0.3u", "16u", 1, ["vss"] * 2, "vss", dummy=True),
-             device("nmos", "2.4u", "16u", 8, ["vss" if s % 2 == 0 else "mid" for s in range(9)], "vbn"),
-             device("nmos", "0.3u", "16u", 1, ["vss"] * 2, "vss", dummy=True)]
-    mirror_rows.append((items, {"tracks": [150], "bottom": "vss", "extra": 60}))
-y, _ = stack_rows(y + 400, mirror_rows)
-y = ptap(y + 200, 170000)
-
-# cascode
-cascode = [device("nmos", "40u", "4u", 4, ["mid", "vbn", "mid", "vbn", "mid"], "vcn")]
-y, _ = stack_rows(y + 600, [(cascode, {"tracks": [2000, 4000, 6000, 8000]})])
-
-# range decode: two kit inverters, one above the other
-inverter = layout.create_cell("sg13g2_inv_1")
-stdcells = db.Layout()
-stdcells.read(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
-inverter.copy_tree(stdcells.cell("sg13g2_inv_1"))
-y += 2000
-for input_net, output_net in [("range", "slow"), ("slow", "fast")]:
-    top.insert(db.CellInstArray(inverter.cell_index(), db.Trans(ARRAY_X, y)))
-    m1_to_bus("vss", y, ARRAY_X)
-    m1_to_bus("vdd", y + 3780, ARRAY_X)
-    square("via1", ARRAY_X + 465, y + 1685, 95)
-    m2_to_bus(input_net, y + 1685, ARRAY_X + 620)
-    square("via1", ARRAY_X + 970, y + 2600, 95)
-    m2_to_bus(output_net, y + 2600, ARRAY_X + 1120)
-    y += 6000
-
-# NMOS switches and vn diode legs
-y = ptap(y + 1000, 50000)
+# Left column: vn diode legs and switches, then the vp diode and copy legs
+ch = left = Channel(0, ["vdd", "vss", "vp", "vn", "gp", "gn", "slow", "fast"])
+y = ptap(0, 50000)
 switches_n = [
     ([device("nmos", "4u", "0.13u", 1, ["vp", "gp"], "slow")], {"tracks": [600, 1800]}),
     ([device("nmos", "4u", "0.13u", 1, ["vn", "gn"], "slow")], {"tracks": [600, 1800]}),
@@ -340,15 +295,16 @@ switches_n = [
 ]
 y, _ = stack_rows(y + 400, switches_n)
 y = ptap(y + 200, 50000)
-nrows = [(nleg("dn", "vss", "vss", dummy=True), {"tracks": [200, 620, 1040], "bottom": "vss"})]
+ntracks = {"tracks": [200, 620, 1040], "bottom": "vss"}
+nrows = [(nleg("dn", "vss", "vss", dummy=True), ntracks)]
 for name, gate in [("xnd2", "gn"), ("xnd0", "vn"), ("xnd1", "gn"), ("xnd3", "gn")]:
-    nrows.append((nleg(name, "vn", gate), {"tracks": [200, 620, 1040], "bottom": "vss"}))
-nrows.append((nleg("dn", "vss", "vss", dummy=True), {"tracks": [200, 620, 1040], "bottom": "vss"}))
+    nrows.append((nleg(name, "vn", gate), ntracks))
+nrows.append((nleg("dn", "vss", "vss", dummy=True), ntracks))
 y, _ = stack_rows(y + 400, nrows)
 y = ptap(y + 200, 50000)
 
-# PMOS legs: vp diode (d) and copy (c) in one array, d c c d d c c d by row, leg 0 of each
-# side by side in the middle
+# vp diode (d) and copy (c) in one array, d c c d d c c d by row, leg 0 of each side by side
+# in the middle
 y += 3000
 nwell_bottom = y
 y = ntap(y, 40000)
@@ -363,8 +319,6 @@ prows = [(pleg(name, drain, gate), ptracks) for name, drain, gate in order[4:]]
 prows += [(pleg("dp", "vdd", "vdd", dummy=True), ptracks)]
 y, _ = stack_rows(y + 600, prows)
 y = ntap(y + 600, 40000)
-
-# PMOS switches
 switches_p = [
     ([device("pmos", "4u", "0.13u", 1, ["vp", "gp"], "fast")], {"tracks": [600, 1800], "pmos": True}),
     ([device("pmos", "4u", "0.13u", 1, ["vn", "gn"], "fast")], {"tracks": [600, 1800], "pmos": True}),
@@ -372,15 +326,77 @@ switches_p = [
 ]
 y, _ = stack_rows(y + 600, switches_p)
 y = ntap(y + 600, 40000)
-box("nwell", ARRAY_X - 1000, nwell_bottom - 1000, ARRAY_X + 41000, y + 1000)
+box("nwell", left.array_x - 1000, nwell_bottom - 1000, left.array_x + 41000, y + 1000)
+left_top = y + 1000
 
-# buses and port labels
-for net, (low, high) in bus_span.items():
-    x = bus_x[net]
-    box("m3", x - 150, low - 250, x + 150, high + 250)
-for net in ["ibias", "vbn", "vcn", "vp", "vn", "range", "vdd", "vss"]:
-    low, high = bus_span[net]
-    x, yl = bus_x[net], (low + high) // 20 * 10
+# Right column: input mirror, cascode, resistors and the range decode
+ch = right = Channel(left.array_x + 51000, ["vss", "vdd", "mid", "vbn", "vcn", "ibias", "range", "slow", "fast"])
+
+# 112 fingers in 28 rows of 4, a dummy finger at each row end, substrate ties every 9 or 10 rows
+mirror_length = 2 * 16680 + 4 * 16380 + 2 * GAP
+y = ptap(0, mirror_length)
+for count in (9, 10, 9):
+    mirror_rows = []
+    for r in range(count):
+        items = [device("nmos", "0.3u", "16u", 1, ["vss"] * 2, "vss", dummy=True),
+                 device("nmos", "1.2u", "16u", 4, ["vss" if s % 2 == 0 else "mid" for s in range(5)], "vbn"),
+                 device("nmos", "0.3u", "16u", 1, ["vss"] * 2, "vss", dummy=True)]
+        mirror_rows.append((items, {"tracks": [150], "bottom": "vss", "extra": 60}))
+    y, _ = stack_rows(y + 400, mirror_rows)
+    y = ptap(y + 200, mirror_length)
+
+cascode = [device("nmos", "40u", "4u", 4, ["mid", "vbn", "mid", "vbn", "mid"], "vcn")]
+y, _ = stack_rows(y + 600, [(cascode, {"tracks": [2000, 4000, 6000, 8000]})])
+y = ptap(y + 600, 20000)
+
+# resistors lying along x; R90 puts the far head (y = l + 130..430) at x = -(l + 430)..-(l + 130)
+for name, length, left_net, right_net in [("xrset", "35u", "vbn", "ibias"), ("xrfilt", "8u", "vcn", "ibias")]:
+    cell = pcell("rppd", w="0.5u", l=length, b="0")
+    body = int(float(length[:-1]) * 1000)
+    x0 = ch.array_x + body + 1500
+    yc = y + 1500
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R90, db.Vector(x0, yc - 250))))
+    m1_to_bus(left_net, yc, x0 - body - 280)
+    square("via1", x0 + 280, yc, 95)
+    box("m2", x0 + 180, yc - 145, x0 + 380, yc + 900)
+    m2_to_bus(right_net, yc + 800, x0 + 380)
+    y = yc + 1000
+
+# range decode: two kit inverters, one above the other
+inverter = layout.create_cell("sg13g2_inv_1")
+stdcells = db.Layout()
+stdcells.read(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+inverter.copy_tree(stdcells.cell("sg13g2_inv_1"))
+y += 2500
+for input_net, output_net in [("range", "slow"), ("slow", "fast")]:
+    x = ch.array_x
+    top.insert(db.CellInstArray(inverter.cell_index(), db.Trans(x, y)))
+    m1_to_bus("vss", y, x)
+    m1_to_bus("vdd", y + 3780, x)
+    square("via1", x + 465, y + 1685, 95)
+    m2_to_bus(input_net, y + 1685, x + 620)
+    square("via1", x + 970, y + 2600, 95)
+    m2_to_bus(output_net, y + 2600, x + 1120)
+    y += 6000
+
+# buses, straps between the columns, port labels
+strap_y = max(left_top, y) + 1500
+shared = [net for net in left.nets if net in right.nets]
+for n, net in enumerate(shared):
+    ys = strap_y + n * BUS_PITCH
+    box("m4", left.bus_x[net] - 200, ys - 150, right.bus_x[net] + 200, ys + 150)
+    for channel in (left, right):
+        square("via3", channel.bus_x[net], ys, 95)
+        low, high = channel.span[net]
+        channel.span[net] = (low, max(high, ys))
+for channel in (left, right):
+    for net, (low, high) in channel.span.items():
+        x = channel.bus_x[net]
+        box("m3", x - 150, low - 250, x + 150, high + 250)
+ports = {"vp": left, "vn": left, "vdd": left, "vss": left, "ibias": right, "vbn": right, "vcn": right, "range": right}
+for net, channel in ports.items():
+    low, high = channel.span[net]
+    x, yl = channel.bus_x[net], (low + high) // 20 * 10
     box("m3pin", x - 150, yl - 150, x + 150, yl + 150)
     top.shapes(layer["m3label"]).insert(db.Text(net, x, yl))
 
