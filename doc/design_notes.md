@@ -265,3 +265,12 @@ corner's mirror gain puts more current through it at code 63 than at any sign-of
 line locks at code 24 there in the 5 ns range, where the ratio is not at stake. Wider limiters
 would buy the margin at the cost of more current at lock, which is what limits the window (see
 the note on larger limiters), so the case stays on the pending list for now.
+
+## Leg switches left open in the first bias layout
+
+The first bias layout failed LVS with the gates of all sixteen leg switches open. A row's gate bar
+runs above its tallest device, and the switch at the end of each leg (0.74u or 0.36u wide) is much
+shorter than the stack devices, so its poly finger stopped short of the bar. The poly of a shorter
+device is now drawn up to the bar. The same short devices left Metal1 pads under the minimum area
+(M1.d), and the 0.13u poly of a dummy switch was too narrow for its contact (Cnt.g), so both are
+drawn wider now.
