@@ -51,10 +51,10 @@ BUS_PITCH = 600
 
 
 class Channel:
-    def __init__(self, x, nets):
+    def __init__(self, x, nets, pitch=BUS_PITCH):
         self.nets = nets
-        self.array_x = x + len(nets) * BUS_PITCH + 1500
-        self.bus_x = {net: self.array_x - 1500 - BUS_PITCH * n for n, net in enumerate(nets)}
+        self.array_x = x + len(nets) * pitch + 1500
+        self.bus_x = {net: self.array_x - 1500 - pitch * n for n, net in enumerate(nets)}
         self.span = {}
 
 
@@ -285,16 +285,11 @@ def stack_rows(y, rows, pitch_extra=250):
     return y, placed
 
 
-# Left column: vn diode legs and switches, then the vp diode and copy legs
-ch = left = Channel(0, ["vdd", "vss", "vp", "vn", "gp", "gn", "slow", "fast"])
+# Left column: vn diode legs, the switches, then the vp diode and copy legs. vp and vn each
+# have a supply bus on both sides, and the switches sit between the arrays to keep their buses
+# short.
+ch = left = Channel(0, ["vdd", "vp", "vss", "vn", "fast", "gp", "slow", "gn"], pitch=1200)
 y = ptap(0, 50000)
-switches_n = [
-    ([device("nmos", "4u", "0.13u", 1, ["vp", "gp"], "slow")], {"tracks": [600, 1800]}),
-    ([device("nmos", "4u", "0.13u", 1, ["vn", "gn"], "slow")], {"tracks": [600, 1800]}),
-    ([device("nmos", "0.5u", "0.13u", 1, ["gn", "vss"], "fast")], {"tracks": [250], "bottom": "vss", "extra": 60}),
-]
-y, _ = stack_rows(y + 400, switches_n)
-y = ptap(y + 200, 50000)
 ntracks = {"tracks": [200, 620, 1040], "bottom": "vss"}
 nrows = [(nleg("dn", "vss", "vss", dummy=True), ntracks)]
 for name, gate in [("xnd2", "gn"), ("xnd0", "vn"), ("xnd1", "gn"), ("xnd3", "gn")]:
@@ -302,12 +297,29 @@ for name, gate in [("xnd2", "gn"), ("xnd0", "vn"), ("xnd1", "gn"), ("xnd3", "gn"
 nrows.append((nleg("dn", "vss", "vss", dummy=True), ntracks))
 y, _ = stack_rows(y + 400, nrows)
 y = ptap(y + 200, 50000)
+switches_n = [
+    ([device("nmos", "0.5u", "0.13u", 1, ["gn", "vss"], "fast")], {"tracks": [250], "bottom": "vss", "extra": 60}),
+    ([device("nmos", "4u", "0.13u", 1, ["vn", "gn"], "slow")], {"tracks": [600, 1800]}),
+    ([device("nmos", "4u", "0.13u", 1, ["vp", "gp"], "slow")], {"tracks": [600, 1800]}),
+]
+y, _ = stack_rows(y + 400, switches_n)
+y = ptap(y + 200, 12000)
+
+y += 3000
+nwell_bottom = y
+y = ntap(y, 10000)
+switches_p = [
+    ([device("pmos", "4u", "0.13u", 1, ["vn", "gn"], "fast")], {"tracks": [600, 1800], "pmos": True}),
+    ([device("pmos", "4u", "0.13u", 1, ["vp", "gp"], "fast")], {"tracks": [600, 1800], "pmos": True}),
+    ([device("pmos", "0.5u", "0.13u", 1, ["gp", "vdd"], "slow")], {"tracks": [250], "bottom": "vdd", "extra": 60, "pmos": True}),
+]
+y, _ = stack_rows(y + 600, switches_p)
+box("nwell", left.array_x - 1000, nwell_bottom - 1000, left.array_x + 11000, y + 1000)
 
 # vp diode (d) and copy (c) in one array, d c c d d c c d by row, leg 0 of each side by side
 # in the middle
-y += 3000
-nwell_bottom = y
-y = ntap(y, 40000)
+legs_bottom = y + 600
+y = ntap(legs_bottom, 40000)
 order = [("xpd1", "vp", "gp"), ("xpc1", "vn", "gp"), ("xpc0", "vn", "vp"), ("xpd0", "vp", "vp"),
          ("xpd2", "vp", "gp"), ("xpc2", "vn", "gp"), ("xpc3", "vn", "gp"), ("xpd3", "vp", "gp")]
 ptracks = {"tracks": [400, 1000, 1600, 2200], "bottom": "vdd", "pmos": True}
@@ -319,14 +331,7 @@ prows = [(pleg(name, drain, gate), ptracks) for name, drain, gate in order[4:]]
 prows += [(pleg("dp", "vdd", "vdd", dummy=True), ptracks)]
 y, _ = stack_rows(y + 600, prows)
 y = ntap(y + 600, 40000)
-switches_p = [
-    ([device("pmos", "4u", "0.13u", 1, ["vp", "gp"], "fast")], {"tracks": [600, 1800], "pmos": True}),
-    ([device("pmos", "4u", "0.13u", 1, ["vn", "gn"], "fast")], {"tracks": [600, 1800], "pmos": True}),
-    ([device("pmos", "0.5u", "0.13u", 1, ["gp", "vdd"], "slow")], {"tracks": [250], "bottom": "vdd", "extra": 60, "pmos": True}),
-]
-y, _ = stack_rows(y + 600, switches_p)
-y = ntap(y + 600, 40000)
-box("nwell", left.array_x - 1000, nwell_bottom - 1000, left.array_x + 41000, y + 1000)
+box("nwell", left.array_x - 1000, legs_bottom - 1000, left.array_x + 41000, y + 1000)
 left_top = y + 1000
 
 # Right column: input mirror, cascode, resistors and the range decode
@@ -380,15 +385,23 @@ for input_net, output_net in [("range", "slow"), ("slow", "fast")]:
     y += 6000
 
 # buses, straps between the columns, port labels
-strap_y = max(left_top, y) + 1500
-shared = [net for net in left.nets if net in right.nets]
-for n, net in enumerate(shared):
-    ys = strap_y + n * BUS_PITCH
+# A strap sits where both buses of its net already reach, or else at the nearer end, so no bus
+# runs further than its own rows need.
+used = []
+for net in [net for net in left.nets if net in right.nets]:
+    (low_left, high_left), (low_right, high_right) = left.span[net], right.span[net]
+    if max(low_left, low_right) <= min(high_left, high_right):
+        ys = min(high_left, high_right)
+    else:
+        ys = high_left if high_left < low_right else low_left
+    while any(abs(ys - other) < BUS_PITCH for other in used):
+        ys -= BUS_PITCH
+    used.append(ys)
     box("m4", left.bus_x[net] - 200, ys - 150, right.bus_x[net] + 200, ys + 150)
     for channel in (left, right):
         square("via3", channel.bus_x[net], ys, 95)
         low, high = channel.span[net]
-        channel.span[net] = (low, max(high, ys))
+        channel.span[net] = (min(low, ys), max(high, ys))
 for channel in (left, right):
     for net, (low, high) in channel.span.items():
         x = channel.bus_x[net]
