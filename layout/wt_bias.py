@@ -112,7 +112,9 @@ class Row:
     def groups_count(self):
         count, last = 0, None
         for item in self.items:
-            if not item.get("dummy") and item["gate"] != last:
+            if item.get("dummy"):
+                last = None
+            elif item["gate"] != last:
                 count, last = count + 1, item["gate"]
         return count
 
@@ -132,7 +134,6 @@ class Row:
             polys = sorted({(s.bbox().left, s.bbox().right) for s in cell.each_shape(layer["poly"])})
             for left, right in polys:
                 fingers.append((x + left, x + right, item))
-            item["x"] = x
             x += active.width() + GAP
         self.right = x - GAP
         w = max(item["cell_h"] for item in self.items)
@@ -162,18 +163,17 @@ class Row:
             if groups and previous is not None and groups[-1][0] == item["gate"]:
                 groups[-1][2] = right
             else:
-                groups.append([item["gate"], left, right, item, None])
+                groups.append([item["gate"], left, right])
             previous = item
         assert len(groups) <= 2, [g[0] for g in groups]
-        for n, (net, left, right, item, _) in enumerate(groups):
+        for n, (net, left, right) in enumerate(groups):
             if right - left < 300:
                 centre = (left + right) // 2
                 left, right = centre - 150, centre + 150
             box("poly", left, y0 + w + 180, right, yg + 150)
             for f_left, f_right, f_item in fingers:
-                if f_item is item or (not f_item.get("dummy") and left <= f_left and f_right <= right):
-                    if f_item["cell_h"] < w:
-                        box("poly", f_left, y0 + f_item["cell_h"] + 180, f_right, y0 + w + 180)
+                if not f_item.get("dummy") and left <= f_left and f_right <= right and f_item["cell_h"] < w:
+                    box("poly", f_left, y0 + f_item["cell_h"] + 180, f_right, y0 + w + 180)
             for f_left, f_right, f_item in fingers:
                 if f_item.get("dummy") or f_left < left or f_right > right:
                     continue
@@ -275,19 +275,17 @@ def ntap(y, length, net="vdd"):
 
 
 def stack_rows(y, rows, pitch_extra=250):
-    placed = []
     for items, kwargs in rows:
         row = Row(0, items, **kwargs)
         row.y = y - (row.bottom_y() - 195)
         row.draw()
-        placed.append(row)
         y += row.height() + pitch_extra
-    return y, placed
+    return y
 
 
-# Left column: vn diode legs, the switches, then the vp diode and copy legs. vp and vn each
-# have a supply bus on both sides, and the switches sit between the arrays to keep their buses
-# short.
+# Left column: vn diode legs, the switches, then the vp diode and copy legs. The switches sit
+# between the two arrays, which keeps the vp and gp buses short, and supply buses keep vp and vn
+# apart in the channel.
 ch = left = Channel(0, ["vdd", "vp", "vss", "vn", "fast", "gp", "slow", "gn"], pitch=1200)
 y = ptap(0, 50000)
 ntracks = {"tracks": [200, 620, 1040], "bottom": "vss"}
@@ -295,14 +293,14 @@ nrows = [(nleg("dn", "vss", "vss", dummy=True), ntracks)]
 for name, gate in [("xnd2", "gn"), ("xnd0", "vn"), ("xnd1", "gn"), ("xnd3", "gn")]:
     nrows.append((nleg(name, "vn", gate), ntracks))
 nrows.append((nleg("dn", "vss", "vss", dummy=True), ntracks))
-y, _ = stack_rows(y + 400, nrows)
+y = stack_rows(y + 400, nrows)
 y = ptap(y + 200, 50000)
 switches_n = [
     ([device("nmos", "0.5u", "0.13u", 1, ["gn", "vss"], "fast")], {"tracks": [250], "bottom": "vss", "extra": 60}),
     ([device("nmos", "4u", "0.13u", 1, ["vn", "gn"], "slow")], {"tracks": [600, 1800]}),
     ([device("nmos", "4u", "0.13u", 1, ["vp", "gp"], "slow")], {"tracks": [600, 1800]}),
 ]
-y, _ = stack_rows(y + 400, switches_n)
+y = stack_rows(y + 400, switches_n)
 y = ptap(y + 200, 12000)
 
 y += 3000
@@ -313,7 +311,7 @@ switches_p = [
     ([device("pmos", "4u", "0.13u", 1, ["vp", "gp"], "fast")], {"tracks": [600, 1800], "pmos": True}),
     ([device("pmos", "0.5u", "0.13u", 1, ["gp", "vdd"], "slow")], {"tracks": [250], "bottom": "vdd", "extra": 60, "pmos": True}),
 ]
-y, _ = stack_rows(y + 600, switches_p)
+y = stack_rows(y + 600, switches_p)
 box("nwell", left.array_x - 1000, nwell_bottom - 1000, left.array_x + 11000, y + 1000)
 
 # vp diode (d) and copy (c) in one array, d c c d d c c d by row, leg 0 of each side by side
@@ -325,11 +323,11 @@ order = [("xpd1", "vp", "gp"), ("xpc1", "vn", "gp"), ("xpc0", "vn", "vp"), ("xpd
 ptracks = {"tracks": [400, 1000, 1600, 2200], "bottom": "vdd", "pmos": True}
 prows = [(pleg("dp", "vdd", "vdd", dummy=True), ptracks)]
 prows += [(pleg(name, drain, gate), ptracks) for name, drain, gate in order[:4]]
-y, _ = stack_rows(y + 600, prows)
+y = stack_rows(y + 600, prows)
 y = ntap(y + 600, 40000)
 prows = [(pleg(name, drain, gate), ptracks) for name, drain, gate in order[4:]]
 prows += [(pleg("dp", "vdd", "vdd", dummy=True), ptracks)]
-y, _ = stack_rows(y + 600, prows)
+y = stack_rows(y + 600, prows)
 y = ntap(y + 600, 40000)
 box("nwell", left.array_x - 1000, legs_bottom - 1000, left.array_x + 41000, y + 1000)
 left_top = y + 1000
@@ -347,11 +345,11 @@ for count in (9, 10, 9):
                  device("nmos", "1.2u", "16u", 4, ["vss" if s % 2 == 0 else "mid" for s in range(5)], "vbn"),
                  device("nmos", "0.3u", "16u", 1, ["vss"] * 2, "vss", dummy=True)]
         mirror_rows.append((items, {"tracks": [150], "bottom": "vss", "extra": 60}))
-    y, _ = stack_rows(y + 400, mirror_rows)
+    y = stack_rows(y + 400, mirror_rows)
     y = ptap(y + 200, mirror_length)
 
 cascode = [device("nmos", "40u", "4u", 4, ["mid", "vbn", "mid", "vbn", "mid"], "vcn")]
-y, _ = stack_rows(y + 600, [(cascode, {"tracks": [2000, 4000, 6000, 8000]})])
+y = stack_rows(y + 600, [(cascode, {"tracks": [2000, 4000, 6000, 8000]})])
 y = ptap(y + 600, 20000)
 
 # resistors lying along x; R90 puts the far head (y = l + 130..430) at x = -(l + 430)..-(l + 130)
