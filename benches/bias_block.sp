@@ -1,4 +1,4 @@
-bias_block: wt_bias alone, the DAC replaced by an ideal sink on vp, limiter replicas at vdd/2
+bias_block: wt_bias alone, the DAC replaced by one sink of its units on vp, limiter replicas at vdd/2
 .param vdd=1.2
 .param code=32 fastrange=1
 
@@ -9,8 +9,12 @@ vss vss 0 0
 bref vdd ibias i=10u*tanh((v(vdd)-v(ibias))/0.1)
 ribias vdd ibias 10meg
 
-* the DAC's current at the code: 55 + code units of 89 nA
-isink vp vss {89n*(55+code)}
+* the DAC's current at the code: 55 + code units of 0.3u/16u on vbn, under a switch like its own
+* An ideal sink leaves out the units' output conductance. vp sits higher in the slow range, so the
+* real units then sink about 1% more, and an ideal sink read 5.03% at ss_cold against 4.02% with
+* wt_dac itself (schematic).
+xsink sink vbn vss vss sg13_lv_nmos w={0.3u*(55+code)} l=16u ng={55+code}
+xsink_switch vp vdd sink vss sg13_lv_nmos w=2u l=0.13u ng=1
 vrange driverange 0 {vdd*fastrange}
 rrange driverange range 1k
 
