@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Types out spice/wt_line.spice: the line's cells, the reference path and the wire loads."""
+"""Types out spice/wt_line.spice: the line's cells and the reference path."""
 from pathlib import Path
 
 CELLS = 18
-WIRE_FF = 2
 
 
 def netlist():
@@ -20,12 +19,7 @@ def netlist():
     lines += ["", "* reference path, driven by a gate identical to cs's",
               "* rs, r1 and r2 see the input ramp and load of cs, c0 and c17",
               "xrs gr rso vp vn vdd vss wt_osi", "xr1 rso r1o vp vn vdd vss wt_osi",
-              "xr2 r1o rep vp vn vdd vss wt_osi", "",
-              "* estimated wire loads until the line is drawn",
-              f"cwcs cso vss {WIRE_FF}f"]
-    lines += [f"cw{k} tap{k} vss {WIRE_FF}f" for k in range(CELLS)]
-    lines += [f"cwrs rso vss {WIRE_FF}f", f"cwr1 r1o vss {WIRE_FF}f", f"cwr2 rep vss {WIRE_FF}f",
-              "", ".ends wt_line"]
+              "xr2 r1o rep vp vn vdd vss wt_osi", "", ".ends wt_line"]
     return "\n".join(lines) + "\n"
 
 

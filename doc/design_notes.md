@@ -265,3 +265,52 @@ corner's mirror gain puts more current through it at code 63 than at any sign-of
 line locks at code 24 there in the 5 ns range, where the ratio is not at stake. Wider limiters
 would buy the margin at the cost of more current at lock, which is what limits the window (see
 the note on larger limiters), so the case stays on the pending list for now.
+
+## Line layout
+
+layout/wt_line.py draws wt_osi once from the PDK's PCells and places it 22 times, with a dummy
+cell at each end of both rows. The line (cs, c0 to c17) fills one row, and the reference path
+(rs, r1, r2) sits in a second row under the line's end, so that r2 lies under c17 and tap17 and
+rep reach the arbiter side by side. Every cell is 3.2 um wide and 11.2 um high, in the same
+orientation, and has a cell or a dummy on each side. The GDS is built with
+`python3 layout/wt_line.py build/gds/wt_line.gds`.
+
+Inside a cell the switches are on the left and the limiters on the right, so that both limiter
+drains lie under one vertical Metal1 strip. That strip is the tap, and it runs as a short Metal1
+band into the next cell's joined switch gates, so abutting cells are wired without any routing.
+vss and vdd are Metal1 rails over a ptap1 and a 1 um ntap1 strip in every cell, which keeps every
+NMOS within 2 um of a substrate tie. vp and vn run along each row on Metal2, and Metal3 straps
+over the last dummy column join the two rows' lines and rails. A dummy has the same devices with
+every PMOS terminal on vdd and every NMOS terminal on vss, and the LVS match drops it.
+
+`signoff extract signoff/wt_line.toml wt_line` gives these wiring capacitances (sum of every
+capacitor on the net in build/extracted/wt_line.spice, coupling to the cell's own nodes included):
+
+| Net | Wiring capacitance |
+|---|---|
+| tap0 to tap14 | 1.77 fF each |
+| tap15, tap16, r1o | 1.78 fF |
+| cso, rso | 1.77 fF |
+| tap17, rep (no next cell) | 1.09 fF |
+| g0, gr | 0.72 fF |
+| vp, vn | 18.5 fF, 17.1 fF |
+| whole block | 103.1 fF |
+
+The taps stay below the 2 fF that the schematic used to estimate.
+
+### The limiter's gate contact broke two poly rules
+
+The first drawing widened the PMOS limiter's gate to the 0.3 um contact pad right at the edge of
+the Activ, which put poly within 0.11 um of the drain's top contact (Cnt.f) and closer than
+0.07 um to the Activ's corner (Gat.d). The gate now keeps its drawn 0.24 um for 0.18 um past the
+Activ before it widens. The same run found Metal1 pads under the 0.09 um2 minimum area (M1.d),
+which are now 0.34 um by 0.28 um.
+
+### Weak replicas set the line bench's figure
+
+The line bench (benches/line.sp) biases the line from one diode replica of each limiter under an
+ideal 52 uA. Without any capacitance on vp and vn, the kicks that the passing edges give those
+nodes set the two-stage spread, at 4.4% extracted and 4.9% on the schematic at tt. The bias legs
+in the macro are much stronger than one replica, so the bench adds 1 pF from vp to vdd and from vn
+to vss, which brought the figure to 0.8% and 1.0%. The row on the line (tap_spread, at most 1.5%) reads
+0.74 to 0.76% extracted and 0.71 to 0.99% on the schematic over the three corners.
