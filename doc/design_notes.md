@@ -314,3 +314,23 @@ nodes set the two-stage spread, at 4.4% extracted and 4.9% on the schematic at t
 in the macro are much stronger than one replica, so the bench adds 1 pF from vp to vdd and from vn
 to vss, which brought the figure to 0.8% and 1.0%. The row on the line (tap_spread, at most 1.5%) reads
 0.74 to 0.76% extracted and 0.71 to 0.99% on the schematic over the three corners.
+
+### The extracted line is faster than the schematic
+
+With the layout key in a scratch copy of the models configuration, the stage bench at tt (code 35,
+5 ns range) and a scratch deck of the 20 ns range gave these delays:
+
+| Line netlist | stage, 5 ns range, code 35 | tap0 to tap16, 20 ns range, code 8 | same, code 0 |
+|---|---|---|---|
+| schematic with the 2 fF wire estimates | 320.0 ps | 21.58 ns | |
+| schematic without them | 294.5 ps | | |
+| extracted | 267.5 ps | 17.78 ns | 19.97 ns |
+| extracted, devices set back to pre_layout=1 | 337.6 ps | | |
+
+signoff writes every extracted MOS with pre_layout=0, which takes about 9 nm off the model's gate
+overlap length (29 nm NMOS, 25 nm PMOS). That, rather than the drawn wiring, makes the extracted
+line faster. At tt the 20 ns range already runs 19.97 ns at code 0, so the calibration would end
+at code 0, below the 8 that lock_slow needs, and the bias has to be centred again on the
+extracted line. Over 40 mismatch draws at tt the extracted line reads 0.0299
+(stage_sigma_fall) and 0.0160 (stage_sigma_rise). The fall sigma is 8.1 ps, as on the schematic
+(0.0253 of its 322.6 ps fall delay), so the ratio grew with the shorter stage and not with the drawing.
