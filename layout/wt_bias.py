@@ -335,10 +335,10 @@ left_top = y + 1000
 # Right column: input mirror, cascode, resistors and the range decode
 ch = right = Channel(left.array_x + 51000, ["vss", "vdd", "mid", "vbn", "vcn", "ibias", "range", "slow", "fast"])
 
-# 112 fingers in 28 rows of 4, a dummy finger at each row end, substrate ties every 9 or 10 rows
+# 136 fingers in 34 rows of 4, a dummy finger at each row end, substrate ties every 11 or 12 rows
 mirror_length = 2 * 16680 + 4 * 16380 + 2 * GAP
 y = ptap(0, mirror_length)
-for count in (9, 10, 9):
+for count in (11, 12, 11):
     mirror_rows = []
     for r in range(count):
         items = [device("nmos", "0.3u", "16u", 1, ["vss"] * 2, "vss", dummy=True),

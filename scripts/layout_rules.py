@@ -102,37 +102,42 @@ def report(path, rule, places, note, dbu):
 
 
 def check(path):
+    """Returns the rules that failed or could not be checked."""
     try:
         dbu, layers = load(path)
     except CannotCheck as error:
         print(f"{path}: cannot check: {error}")
-        return False
-    passed = True
+        return ["all"]
+    failed = []
 
     try:
         places, note = lu_b(dbu, layers)
         report(path, "LU.b", places, note, dbu)
-        passed &= not places
+        if places:
+            failed.append("LU.b")
     except CannotCheck as error:
         print(f"{path}: LU.b: cannot check: {error}")
-        passed = False
+        failed.append("LU.b")
 
     if all(layers[name].is_empty() for name in METALS):
         print(f"{path}: wide-metal spacing: cannot check: no shapes on {', '.join(METALS)}")
-        return False
+        return failed + ["wide metal"]
     for rule in WIDE_RULES:
         places, note = wide_spacing(dbu, layers, rule)
         report(path, rule[0], places, note, dbu)
-        passed &= not places
-    return passed
+        if places:
+            failed.append(rule[0])
+    return failed
 
 
 def main(paths):
     if not paths:
         print("usage: layout_rules.py GDS [GDS ...]")
         return 2
-    results = [check(path) for path in paths]
-    return 0 if all(results) else 1
+    failed = [(path, rule) for path in paths for rule in check(path)]
+    for path, rule in failed:
+        print(f"FAIL {rule} {path}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
