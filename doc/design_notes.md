@@ -343,3 +343,23 @@ at code 0, below the 8 that lock_slow needs, and the bias has to be centred agai
 extracted line. Over 40 mismatch draws at tt the extracted line reads 0.0299
 (stage_sigma_fall) and 0.0160 (stage_sigma_rise). The fall sigma is 8.1 ps, as on the schematic
 (0.0253 of its 322.6 ps fall delay), so the ratio grew with the shorter stage and not with the drawing.
+
+### Centring again on the extracted line
+
+A scratch deck of the whole macro (wt_top with the extracted line, the bias schematic and the DAC,
+not kept in the repository) measured tap0 to tap16 at codes 0, 32 and 63 in both ranges. With
+the input mirror at 112 fingers the 20 ns range read 19.93 ns at code 0 at tt, so the search
+would have ended at code 0. With 140 fingers (0.8 times the unit current) it read:
+
+| Corner | 5 ns range, codes 0 / 32 / 63 | 20 ns range, codes 0 / 32 / 63 |
+|---|---|---|
+| tt | 7.44 / 5.17 / 4.13 ns | 24.52 / 15.92 / 12.20 ns |
+| ss_cold | 8.82 / 6.08 / 4.80 ns | 26.95 / 18.22 / 13.93 ns |
+| ff_hot | 7.25 / 4.83 / 3.80 ns | 26.33 / 17.00 / 12.70 ns |
+
+A fit of a fixed part plus a part in one over the current puts the lock at codes 36, 58 and 29 in
+the 5 ns range and 13, 23 and 18 in the 20 ns range. Code 58 in the 5 ns range at ss_cold leaves
+one code of margin, so the mirror has 136 fingers (74 nA a unit), which moves every lock down by
+about three percent of the current and sits the extremes near codes 55 and 11. The stage, power
+and arbiter benches run at the typical codes that fit gives (33 in the 5 ns range, 11 in the 20 ns
+range).

@@ -1,0 +1,106 @@
+# Layout
+
+Two blocks are drawn: the line (wt_line) and the bias mirror (wt_bias). Each is a short klayout.db
+script in layout/ that places the PDK's PCells and wires them by hand, and `make gds` builds
+build/gds/wt_line.gds and build/gds/wt_bias.gds from them. The GDS is never committed. The DAC,
+the arbiter, the flip-flops and the input gates are still simulated from their schematics.
+
+Every drawn block has a configuration of its own (signoff/wt_line.toml, signoff/wt_bias.toml)
+that runs the PDK's DRC deck, the LVS match and the extraction, and one row on the block alone.
+signoff/wharf_taps.benches.toml gives both blocks their `layout` key, so every row of the
+specification runs on the extracted netlists of both blocks. Extraction is capacitance only.
+
+## Line
+
+![wt_line](wt_line.png)
+
+wt_osi is drawn once, 3.2 um wide and 11.2 um high, and placed 22 times in one orientation. The
+line (cs, c0 to c17) fills the upper row and the reference path (rs, r1, r2) a second row under
+the line's end, with r2 under c17, so that tap17 and rep leave the block side by side toward the
+arbiter. A dummy cell closes each end of both rows, so every live cell has a cell on each side. In
+a dummy every PMOS terminal is on vdd and every NMOS terminal on vss, and the LVS match drops it.
+
+Inside the cell the switches are on the left and the limiters on the right, and both limiter
+drains sit under one Metal1 strip. That strip is the tap, and it runs straight into the next
+cell's gates, so neighbouring cells are wired by abutment. vdd and vss are Metal1 rails over an
+ntap1 strip (1 um wide) and a ptap1 strip in every cell, and vp and vn run along each row on
+Metal2. Metal3 straps over the last dummy column join the two rows.
+
+| Net | Wiring capacitance (extracted) |
+|---|---|
+| tap0 to tap16, cso, rso, r1o | 1.77 to 1.78 fF each |
+| tap17, rep | 1.09 fF |
+| g0, gr | 0.72 fF |
+| vp, vn | 18.5 fF, 17.1 fF |
+| whole block | 103.1 fF |
+
+The schematic used to carry 2 fF on each tap. The extracted line is faster than that schematic,
+mostly because extracted devices are simulated with pre_layout=0, which drops the model's own
+estimate of the gate overlap (doc/design_notes.md). The bias was centred again for it.
+
+The line's own row, tap_spread, is the worst two-stage delay (tap k-1 to tap k+1, both edges)
+against the line's mean, from benches/line.sp with the line under diode replicas of the limiters
+and flip-flop loads on its taps (limit 1.5%).
+
+## Bias mirror
+
+![wt_bias](wt_bias.png)
+
+The block has two columns, each with its own Metal3 bus channel, joined by Metal4 straps.
+
+The left column holds the vn diode legs, the range switches and the PMOS array. The vp diode legs
+(d) and the PMOS copy legs (c) share one array of eight rows in the order d c c d, well tie,
+d c c d, so both groups have their centroid in the middle of the array. Leg 0 of each (xpc0 and
+xpd0) sits side by side in the middle. A dummy row above and below and a dummy device at each
+row end give every live device the same neighbours. The vn legs are stacked as dummy row, xnd2,
+xnd0, xnd1, xnd3, dummy row. The range switches sit between the two arrays, which keeps the vp
+and gp wiring short.
+
+The right column holds the input mirror, its cascode, the two rppd resistors and the range decode.
+The mirror's 136 fingers of 0.3u/16u are folded into 34 rows of four with a dummy finger at each
+row end, and substrate tie rows run between groups of 11 or 12 rows. The two inverters are
+instances of the PDK's sg13g2_inv_1.
+
+| Net | Wiring capacitance (extracted) |
+|---|---|
+| vp | 35.9 fF |
+| vn | 40.3 fF |
+| vbn | 884 fF, 801 fF of it to vss (a DC node, the gate line of the mirror and the DAC) |
+
+The schematic's estimate was 20 fF on vp and vn. Most of the extra is wiring inside the PMOS
+n-well. The block's own row, bias_block_ratio, is the fast-to-slow current ratio of the limiter
+replicas at codes 0, 32 and 63, from benches/bias_block.sp with the DAC replaced by a sink of its
+own units on vbn (limit 5%, like bias_ratio on the macro).
+
+## The rule script
+
+scripts/layout_rules.py measures two rules on the flattened top cell of each built GDS (`make
+rules`, part of `make test`). A violation, a missing or unreadable file, or a layout without the
+layers a rule needs fails it, and the script ends with one `FAIL rule file` line for each.
+
+LU.b takes N+ active as Activ outside pSD and nSD:block, outside NWell and PWell:block. A
+substrate tie is Activ inside pSD, outside both wells, that touches a Cont under Metal1. Each tie
+is grown by 20 um with a 64-sided circle whose corners lie on the radius, and every piece of N+
+active left outside the grown ties is reported. This is stricter than the PDK's deck, which only
+flags an N+ area that touches no grown tie at all, so a long strip with one end near a tie fails
+here.
+
+The wide-metal rules follow the deck's M1.e, M1.f, Mn.e, Mn.f and TM2.bR. The wide part of a
+layer is what is left after it is shrunk and grown again by half the width limit. The whole
+layer is then checked for space against its wide part, with projection metrics, over a parallel
+run above the limit:
+
+| Rule | Wide line | Run above | Space |
+|---|---|---|---|
+| M1.e | Metal1 wider than 0.3 um | 1 um | 0.22 um |
+| M2.e to M5.e | Metal2 to Metal5 wider than 0.39 um | 1 um | 0.24 um |
+| M1.f to M5.f | wider than 10 um | 10 um | 0.6 um |
+| TM2.bR | TopMetal2 wider than 5 um, outside IND | 50 um | 5 um |
+
+tests/test_layout_rules.py draws small layouts that pass and fail each rule, and checks that a
+missing file, an unreadable file, two top cells and a layout with no metal fail.
+
+## Pictures
+
+doc/wt_line.png and doc/wt_bias.png are made by `make layout-png` (scripts/layout_png.py, with
+the PDK's layer colours) from the built GDS.
