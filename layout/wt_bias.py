@@ -80,7 +80,7 @@ def m2_to_bus(net, y, x_from):
 
 
 # Rows of devices
-# Every strip of the bottom net (and every strip and gate of a dummy) drops to a Metal1 bar under
+# Every strip of the bottom net drops to a Metal1 bar under
 # the row. Other nets join on Metal2 tracks over the active area. The first gate group runs to the
 # channel on Metal1 above the row, a second one on a Metal2 track above that.
 GAP = 600
@@ -112,9 +112,7 @@ class Row:
     def groups_count(self):
         count, last = 0, None
         for item in self.items:
-            if item.get("dummy"):
-                last = None
-            elif item["gate"] != last:
+            if item["gate"] != last:
                 count, last = count + 1, item["gate"]
         return count
 
@@ -130,7 +128,7 @@ class Row:
             metal = sorted({(s.bbox().center().x) for s in cell.each_shape(layer["m1"]) if s.bbox().height() >= active.height() - 5})
             assert len(metal) == len(item["nets"]), (item, metal)
             for sx, net in zip(metal, item["nets"]):
-                strips.append((x + sx, "dummy" if item.get("dummy") else net))
+                strips.append((x + sx, net))
             polys = sorted({(s.bbox().left, s.bbox().right) for s in cell.each_shape(layer["poly"])})
             for left, right in polys:
                 fingers.append((x + left, x + right, item))
@@ -139,32 +137,22 @@ class Row:
         w = max(item["cell_h"] for item in self.items)
         yg, yb, yu = y0 + self.gate_y(w), y0 + self.bottom_y(), y0 + self.upper_y(w)
 
-        # bottom bar: bottom net and dummies
-        dropped = [sx for sx, net in strips if net in ("dummy", self.bottom)]
-        dummy_fingers = [f for f in fingers if f[2].get("dummy")]
+        # bottom bar
+        dropped = [sx for sx, net in strips if net == self.bottom]
         if dropped:
             for sx in dropped:
                 box("m1", sx - 80, yb, sx + 80, y0)
-            for left, right, item in dummy_fingers:
-                centre = (left + right) // 2
-                box("poly", min(left, centre - 150), yb - 150, max(right, centre + 150), y0 - 180)
-                square("cont", (left + right) // 2, yb, 80)
             x_left = min(dropped) - 80
             box("m1", x_left, yb - 130, max(dropped) + 80, yb + 130)
             m1_to_bus(self.bottom, yb, x_left)
 
-        # gate groups above the row; a dummy splits a group
+        # gate groups above the row
         groups = []
-        previous = None
         for left, right, item in fingers:
-            if item.get("dummy"):
-                previous = None
-                continue
-            if groups and previous is not None and groups[-1][0] == item["gate"]:
+            if groups and groups[-1][0] == item["gate"]:
                 groups[-1][2] = right
             else:
                 groups.append([item["gate"], left, right])
-            previous = item
         assert len(groups) <= 2, [g[0] for g in groups]
         for n, (net, left, right) in enumerate(groups):
             if right - left < 300:
@@ -172,10 +160,10 @@ class Row:
                 left, right = centre - 150, centre + 150
             box("poly", left, y0 + w + 180, right, yg + 150)
             for f_left, f_right, f_item in fingers:
-                if not f_item.get("dummy") and left <= f_left and f_right <= right and f_item["cell_h"] < w:
+                if left <= f_left and f_right <= right and f_item["cell_h"] < w:
                     box("poly", f_left, y0 + f_item["cell_h"] + 180, f_right, y0 + w + 180)
             for f_left, f_right, f_item in fingers:
-                if f_item.get("dummy") or f_left < left or f_right > right:
+                if f_left < left or f_right > right:
                     continue
                 square("cont", (f_left + f_right) // 2, yg, 80)
             centre = (left + right) // 2
@@ -190,7 +178,7 @@ class Row:
         # Metal2 tracks
         spans = {}
         for sx, net in strips:
-            if net in ("dummy", self.bottom):
+            if net == self.bottom:
                 continue
             spans.setdefault(net, []).append(sx)
         intervals = []
@@ -220,9 +208,9 @@ class Row:
             box("psd", ch.array_x - 180, y0 + min(-300, self.bottom_y() - 330), self.right + 180, y0 + max(w + 300, self.gate_y(w) + 330))
 
 
-def device(kind, w, l, ng, nets, gate, dummy=False):
+def device(kind, w, l, ng, nets, gate):
     cell = pcell(kind, w=w, l=l, ng=str(ng))
-    return {"cell": cell, "cell_h": extent(cell, "activ").height(), "nets": nets, "gate": gate, "dummy": dummy}
+    return {"cell": cell, "cell_h": extent(cell, "activ").height(), "nets": nets, "gate": gate}
 
 
 def stack_nets(count, ng, first, last, prefix):
@@ -234,29 +222,19 @@ def stack_nets(count, ng, first, last, prefix):
     return nets
 
 
-def pleg(name, drain, gate, supply="vdd", off="vss", dummy=False):
-    items = [device("pmos", "7.2u", "0.36u", 3, [supply] * 4, supply, dummy=True)]
+def pleg(name, drain, gate, supply="vdd", off="vss"):
+    items = []
     for nets in stack_nets(7, 3, drain, f"{name}_n7", f"{name}_n"):
-        items.append(device("pmos", "7.2u", "0.36u", 3, nets, gate, dummy))
-    items.append(device("pmos", "0.74u", "0.13u", 1, [f"{name}_n7", supply], off, dummy))
-    items.append(device("pmos", "7.2u", "0.36u", 3, [supply] * 4, supply, dummy=True))
-    if dummy:
-        for item in items:
-            item["nets"] = [supply] * len(item["nets"])
-            item["dummy"] = True
+        items.append(device("pmos", "7.2u", "0.36u", 3, nets, gate))
+    items.append(device("pmos", "0.74u", "0.13u", 1, [f"{name}_n7", supply], off))
     return items
 
 
-def nleg(name, drain, gate, supply="vss", on="vdd", dummy=False):
-    items = [device("nmos", "2.5u", "0.68u", 2, [supply] * 3, supply, dummy=True)]
+def nleg(name, drain, gate, supply="vss", on="vdd"):
+    items = []
     for nets in stack_nets(12, 2, drain, f"{name}_n12", f"{name}_n"):
-        items.append(device("nmos", "2.5u", "0.68u", 2, nets, gate, dummy))
-    items.append(device("nmos", "0.36u", "0.13u", 1, [f"{name}_n12", supply], on, dummy))
-    items.append(device("nmos", "2.5u", "0.68u", 2, [supply] * 3, supply, dummy=True))
-    if dummy:
-        for item in items:
-            item["nets"] = [supply] * len(item["nets"])
-            item["dummy"] = True
+        items.append(device("nmos", "2.5u", "0.68u", 2, nets, gate))
+    items.append(device("nmos", "0.36u", "0.13u", 1, [f"{name}_n12", supply], on))
     return items
 
 
@@ -289,10 +267,7 @@ def stack_rows(y, rows, pitch_extra=250):
 ch = left = Channel(0, ["vdd", "vp", "vss", "vn", "fast", "gp", "slow", "gn"], pitch=1200)
 y = ptap(0, 50000)
 ntracks = {"tracks": [200, 620, 1040], "bottom": "vss"}
-nrows = [(nleg("dn", "vss", "vss", dummy=True), ntracks)]
-for name, gate in [("xnd2", "gn"), ("xnd0", "vn"), ("xnd1", "gn"), ("xnd3", "gn")]:
-    nrows.append((nleg(name, "vn", gate), ntracks))
-nrows.append((nleg("dn", "vss", "vss", dummy=True), ntracks))
+nrows = [(nleg(name, "vn", gate), ntracks) for name, gate in [("xnd2", "gn"), ("xnd0", "vn"), ("xnd1", "gn"), ("xnd3", "gn")]]
 y = stack_rows(y + 400, nrows)
 y = ptap(y + 200, 50000)
 switches_n = [
@@ -314,19 +289,19 @@ switches_p = [
 y = stack_rows(y + 600, switches_p)
 box("nwell", left.array_x - 1000, nwell_bottom - 1000, left.array_x + 11000, y + 1000)
 
-# vp diode (d) and copy (c) in one array, d c c d d c c d by row, leg 0 of each side by side
-# in the middle
+# vp diode (d) and copy (c) in one array, d c c d | c d d c by row, so both groups share one
+# centroid, leg 0 of each sits in the middle and each group has one outer row. The array has no
+# dummy rows, because Magic gives each extracted dummy the whole junction of its supply diffusion,
+# and the dummies took one stage run from 62 s to 103 s (doc/design_notes.md).
 legs_bottom = y + 600
 y = ntap(legs_bottom, 40000)
-order = [("xpd1", "vp", "gp"), ("xpc1", "vn", "gp"), ("xpc0", "vn", "vp"), ("xpd0", "vp", "vp"),
-         ("xpd2", "vp", "gp"), ("xpc2", "vn", "gp"), ("xpc3", "vn", "gp"), ("xpd3", "vp", "gp")]
+order = [("xpd1", "vp", "gp"), ("xpc1", "vn", "gp"), ("xpc2", "vn", "gp"), ("xpd0", "vp", "vp"),
+         ("xpc0", "vn", "vp"), ("xpd2", "vp", "gp"), ("xpd3", "vp", "gp"), ("xpc3", "vn", "gp")]
 ptracks = {"tracks": [400, 1000, 1600, 2200], "bottom": "vdd", "pmos": True}
-prows = [(pleg("dp", "vdd", "vdd", dummy=True), ptracks)]
-prows += [(pleg(name, drain, gate), ptracks) for name, drain, gate in order[:4]]
+prows = [(pleg(name, drain, gate), ptracks) for name, drain, gate in order[:4]]
 y = stack_rows(y + 600, prows)
 y = ntap(y + 600, 40000)
 prows = [(pleg(name, drain, gate), ptracks) for name, drain, gate in order[4:]]
-prows += [(pleg("dp", "vdd", "vdd", dummy=True), ptracks)]
 y = stack_rows(y + 600, prows)
 y = ntap(y + 600, 40000)
 box("nwell", left.array_x - 1000, legs_bottom - 1000, left.array_x + 41000, y + 1000)
@@ -335,15 +310,13 @@ left_top = y + 1000
 # Right column: input mirror, cascode, resistors and the range decode
 ch = right = Channel(left.array_x + 51000, ["vss", "vdd", "mid", "vbn", "vcn", "ibias", "range", "slow", "fast"])
 
-# 136 fingers in 34 rows of 4, a dummy finger at each row end, substrate ties every 11 or 12 rows
-mirror_length = 2 * 16680 + 4 * 16380 + 2 * GAP
+# 136 fingers in 34 rows of 4, substrate ties every 11 or 12 rows
+mirror_length = 66000
 y = ptap(0, mirror_length)
 for count in (11, 12, 11):
     mirror_rows = []
     for r in range(count):
-        items = [device("nmos", "0.3u", "16u", 1, ["vss"] * 2, "vss", dummy=True),
-                 device("nmos", "1.2u", "16u", 4, ["vss" if s % 2 == 0 else "mid" for s in range(5)], "vbn"),
-                 device("nmos", "0.3u", "16u", 1, ["vss"] * 2, "vss", dummy=True)]
+        items = [device("nmos", "1.2u", "16u", 4, ["vss" if s % 2 == 0 else "mid" for s in range(5)], "vbn")]
         mirror_rows.append((items, {"tracks": [150], "bottom": "vss", "extra": 60}))
     y = stack_rows(y + 400, mirror_rows)
     y = ptap(y + 200, mirror_length)
