@@ -291,8 +291,7 @@ box("nwell", left.array_x - 1000, nwell_bottom - 1000, left.array_x + 11000, y +
 
 # vp diode (d) and copy (c) in one array, d c c d | c d d c by row, so both groups share one
 # centroid, leg 0 of each sits in the middle and each group has one outer row. The array has no
-# dummy rows, because Magic gives each extracted dummy the whole junction of its supply diffusion,
-# and the dummies took one stage run from 62 s to 103 s (doc/design_notes.md).
+# dummy rows, because the extracted dummies took one stage run from 62 s to 103 s (doc/layout.md).
 legs_bottom = y + 600
 y = ntap(legs_bottom, 40000)
 order = [("xpd1", "vp", "gp"), ("xpc1", "vn", "gp"), ("xpc2", "vn", "gp"), ("xpd0", "vp", "vp"),

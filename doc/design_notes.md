@@ -360,6 +360,18 @@ would have ended at code 0. With 140 fingers (0.8 times the unit current) it rea
 A fit of a fixed part plus a part in one over the current puts the lock at codes 36, 58 and 29 in
 the 5 ns range and 13, 23 and 18 in the 20 ns range. Code 58 in the 5 ns range at ss_cold leaves
 one code of margin, so the mirror has 136 fingers (74 nA a unit), which moves every lock down by
-about three percent of the current and sits the extremes near codes 55 and 11. The stage, power
-and arbiter benches run at the typical codes that fit gives (33 in the 5 ns range, 11 in the 20 ns
-range).
+about three percent of the current and sits the extremes near codes 55 and 11 by the fit. The
+first sign-off run on the extracted blocks then locked at code 48 in the 5 ns range at ss_cold and
+at codes 10, 19 and 16 in the 20 ns range (tt, ss_cold, ff_hot), so the fit overstates the 5 ns
+range's need at ss_cold. The stage, power and 5 ns arbiter benches run at code 33 from the fit, and
+the 20 ns arbiter bench at code 10.
+
+## Extracted dummies slowed the calibration past its limit
+
+The first bias layout had dummy rows around both leg arrays and a dummy device at each end of every
+row, 246 dummy fingers that the extracted netlist keeps as devices. The first sign-off run on both
+extracted blocks took cal_fast to 41 minutes of CPU at ss_cold, and at tt and ff_hot it ran into
+the 45-minute limit. One stage run at tt took 48 s on the schematic, 52 s with only the line
+extracted, 103 s with both blocks extracted and 62 s once the bias had no dummies. The dummies
+are gone, and the PMOS array's order now gives each group one outer row (doc/layout.md). The cal
+benches' limit is 60 minutes, to leave room for a slower machine.

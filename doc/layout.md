@@ -50,22 +50,31 @@ The block has two columns, each with its own Metal3 bus channel, joined by Metal
 
 The left column holds the vn diode legs, the range switches and the PMOS array. The vp diode legs
 (d) and the PMOS copy legs (c) share one array of eight rows in the order d c c d, well tie,
-d c c d, so both groups have their centroid in the middle of the array. Leg 0 of each (xpc0 and
-xpd0) sits side by side in the middle. A dummy row above and below and a dummy device at each
-row end give every live device the same neighbours. The vn legs are stacked as dummy row, xnd2,
-xnd0, xnd1, xnd3, dummy row. The range switches sit between the two arrays, which keeps the vp
-and gp wiring short.
+c d d c, so both groups have their centroid in the middle of the array and each group has one of
+the two outer rows. Leg 0 of each (xpd0 and xpc0) sits in the middle, one on each side of the
+well tie. The vn legs are stacked as xnd2, xnd0, xnd1, xnd3, with leg 0 inside. The range
+switches sit between the two arrays, which keeps the vp and gp wiring short.
+
+The arrays have no dummy rows and the rows no dummy devices at their ends. The first drawing had
+both, 246 dummy fingers in all, every terminal on one supply. In the extracted netlist Magic gave
+some of them the junction of a whole supply diffusion (as = 1.17e-9 m2 on one device), and with
+them the stage bench took 103 s at tt against 62 s without them and 48 s on the schematic (one
+run each). The calibration benches slowed alike: cal_fast took 41 minutes of CPU at ss_cold, and
+at tt and ff_hot it ran into its 45-minute limit. The orders above put the outer rows on both
+groups alike instead. The cost is that the edge effects of the outer rows, which the kit's models
+do not simulate, fall on slow-range legs (xpd1 and xpc3, xnd2 and xnd3), so in silicon they can
+move the 4:1 step a little.
 
 The right column holds the input mirror, its cascode, the two rppd resistors and the range decode.
-The mirror's 136 fingers of 0.3u/16u are folded into 34 rows of four with a dummy finger at each
-row end, and substrate tie rows run between groups of 11 or 12 rows. The two inverters are
+The mirror's 136 fingers of 0.3u/16u are folded into 34 rows of four, and substrate tie rows run
+between groups of 11 or 12 rows. The two inverters are
 instances of the PDK's sg13g2_inv_1.
 
 | Net | Wiring capacitance (extracted) |
 |---|---|
-| vp | 35.9 fF |
-| vn | 40.3 fF |
-| vbn | 884 fF, 801 fF of it to vss (a DC node, the gate line of the mirror and the DAC) |
+| vp | 32.9 fF |
+| vn | 36.6 fF |
+| vbn | 774 fF, 699 fF of it to vss (a DC node, the gate line of the mirror and the DAC) |
 
 The schematic's estimate was 20 fF on vp and vn. Most of the extra is wiring inside the PMOS
 n-well. The block's own row, bias_block_ratio, is the fast-to-slow current ratio of the limiter
