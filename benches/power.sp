@@ -29,7 +29,7 @@ rt5 trim5 vdd_io 1k
 rt4 trim4 0 1k
 rt3 trim3 0 1k
 rt2 trim2 0 1k
-rt1 trim1 0 1k
+rt1 trim1 vdd_io 1k
 rt0 trim0 vdd_io 1k
 
 xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias early

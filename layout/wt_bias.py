@@ -309,10 +309,10 @@ left_top = y + 1000
 # Right column: input mirror, cascode, resistors and the range decode
 ch = right = Channel(left.array_x + 51000, ["vss", "vdd", "mid", "vbn", "vcn", "ibias", "range", "slow", "fast"])
 
-# 136 fingers in 34 rows of 4, substrate ties every 11 or 12 rows
+# 112 fingers in 28 rows of 4, substrate ties every 9 or 10 rows
 mirror_length = 66000
 y = ptap(0, mirror_length)
-for count in (11, 12, 11):
+for count in (9, 10, 9):
     mirror_rows = []
     for r in range(count):
         items = [device("nmos", "1.2u", "16u", 4, ["vss" if s % 2 == 0 else "mid" for s in range(5)], "vbn")]

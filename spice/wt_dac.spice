@@ -19,7 +19,7 @@ xit4 t4 b4 vdd vss sg13g2_inv_1
 xib5 b5 trim5 vdd vss sg13g2_inv_1
 xit5 t5 b5 vdd vss sg13g2_inv_1
 
-* unit sinks, one 0.3u/16u finger a unit (74 nA, 4.8 um2 each for DNL)
+* unit sinks, one 0.3u/16u finger a unit (89 nA, 4.8 um2 each for DNL)
 xuf df vbn vss vss sg13_lv_nmos w=16.5u l=16u ng=55
 xu0 d0 vbn vss vss sg13_lv_nmos w=0.3u l=16u ng=1
 xu1 d1 vbn vss vss sg13_lv_nmos w=0.6u l=16u ng=2

@@ -74,6 +74,15 @@ judges the benches against the locked limits in `signoff/wharf_taps.limits.toml`
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything which failed is on the pending
 list, and the project is not signed off while any row stands there.
 
+| Configuration | Judges |
+|---|---|
+| signoff/wharf_taps.toml | every row of the specification, on the extracted line and bias, and the DAC fault |
+| signoff/wt_line.toml | the drawn line: DRC, LVS, extraction and its row tap_spread |
+| signoff/wt_bias.toml | the drawn bias: DRC, LVS, extraction, its row bias_block_ratio and the layout fault |
+
+`make test` also runs scripts/layout_rules.py on both layouts (LU.b and the wide-metal spaces,
+doc/layout.md), and a violation fails it.
+
 ## Getting started
 
 On a fresh machine, from a clone of this repository:
@@ -84,8 +93,9 @@ make setup check        # the project's tests, then signoff run on each configur
 ```
 
 `bash .ci/run` runs the second command, which is what CI runs. `make setup` installs the Python
-packages that the benches and tests import (numpy, scipy, pytest) and checks that ngspice, Icarus,
-Verilator and signoff are on the path.
+packages that the benches and tests import (numpy, scipy, pytest, and klayout where it is missing)
+and checks that ngspice, Icarus, Verilator and signoff are on the path. Both commands build the
+layouts first (`make gds`), because the benches simulate their extracted netlists.
 
 ## Ports of wt_top
 
@@ -156,9 +166,11 @@ the same CI run, beside seven others on 8 cores. The whole CI run took 31 minute
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block (wt_line is typed out by scripts/gen_line.py) |
+| layout/ | the klayout.db scripts that draw wt_line and wt_bias (`make gds`) |
+| scripts/ | the line's netlist writer, the layout rule script and the layout picture script |
 | rtl/ | wt_cal, and in rtl/sim the models that only simulation uses |
 | benches/ | ngspice decks and the calibration bench |
 | wtmodel/ | edge timing of waveforms |
-| tests/ | pytest cases, the Icarus testbench of wt_cal and the d_cosim bit-order check |
+| tests/ | pytest cases, the Icarus testbench of wt_cal, the d_cosim bit-order check and the planted faults |
 | signoff/ | the sign-off configuration, its benches, the locked limits copy, the pending list and the crossings configuration |
-| doc/ | design review, design notes, crossing runs |
+| doc/ | design review, design notes, layout, crossing runs |
