@@ -2,12 +2,7 @@
 
 The sign-off corners put the slow process at low supply and cold, and the fast one at high supply
 and hot, with the passives following the transistors. The specification's ranges allow other
-crossings, and each block's shortest bench was run once at four of them. That run used the
-schematic with its estimated wire loads, before the line and the bias were drawn and before the
-mirror went from 112 to 136 fingers. `make crossings` now simulates the extracted blocks, and has
-not been run on them yet.
-
-The crossings:
+crossings, and each block's shortest bench was run once at four of them, on the schematic:
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors |
 |---|---|---|---|---|

@@ -359,12 +359,20 @@ would have ended at code 0. With 140 fingers (0.8 times the unit current) it rea
 
 A fit of a fixed part plus a part in one over the current puts the lock at codes 36, 58 and 29 in
 the 5 ns range and 13, 23 and 18 in the 20 ns range. Code 58 in the 5 ns range at ss_cold leaves
-one code of margin, so the mirror has 136 fingers (74 nA a unit), which moves every lock down by
+one code of margin, so the mirror was given 136 fingers (74 nA a unit), which moves every lock down by
 about three percent of the current and sits the extremes near codes 55 and 11 by the fit. The
 first sign-off run on the extracted blocks then locked at code 48 in the 5 ns range at ss_cold and
 at codes 10, 19 and 16 in the 20 ns range (tt, ss_cold, ff_hot), so the fit overstates the 5 ns
-range's need at ss_cold. The stage, power and 5 ns arbiter benches run at code 33 from the fit, and
+range's need at ss_cold. The stage, power and 5 ns arbiter benches ran at code 33 from the fit, and
 the 20 ns arbiter bench at code 10.
+
+That run (`bash .ci/run` on e6b4c9b) met every calibration limit, but stage_sigma_fall read 0.0311
+against 0.03 at code 33, and the run took 52.5 minutes against the 45 allowed. The fall delay's
+spread comes from the NMOS limiter, and on the faster extracted line the lock needs less current,
+so the limiter runs at less overdrive. The fix belongs in the cell (a longer NMOS limiter, with
+its legs and the centring to match) and in the run time, and neither is done yet. Until then the
+macro's rows run on the schematic line and bias with the wire loads that wt_top estimates, the
+mirror is back at 112 fingers, and the benches are back at codes 35 and 12.
 
 ## Extracted dummies slowed the calibration past its limit
 

@@ -6,9 +6,11 @@ build/gds/wt_line.gds and build/gds/wt_bias.gds from them. The GDS is never comm
 the arbiter, the flip-flops and the input gates are still simulated from their schematics.
 
 Every drawn block has a configuration of its own (signoff/wt_line.toml, signoff/wt_bias.toml)
-that runs the PDK's DRC deck, the LVS match and the extraction, and one row on the block alone.
-signoff/wharf_taps.benches.toml gives both blocks their `layout` key, so every row of the
-specification runs on the extracted netlists of both blocks. Extraction is capacitance only.
+that runs the PDK's DRC deck, the LVS match and the extraction (capacitance only), and one row
+on the block alone. The rows of the specification still run on the schematics of both blocks,
+with their wire loads estimated in wt_top. With both blocks extracted, the first sign-off run
+missed stage_sigma_fall (0.0311 against 0.03) and took 52.5 minutes, so that step is on the
+pending list (see "The extracted macro" below).
 
 ## Line
 
@@ -34,9 +36,9 @@ Metal2. Metal3 straps over the last dummy column join the two rows.
 | vp, vn | 18.5 fF, 17.1 fF |
 | whole block | 103.1 fF |
 
-The schematic used to carry 2 fF on each tap. The extracted line is faster than that schematic,
-mostly because extracted devices are simulated with pre_layout=0, which drops the model's own
-estimate of the gate overlap (doc/design_notes.md). The bias was centred again for it.
+The schematic used to carry 2 fF on each tap, and wt_top now carries that estimate. The
+extracted line is faster than the schematic, mostly because extracted devices are simulated with
+pre_layout=0, which drops the model's own estimate of the gate overlap (doc/design_notes.md).
 
 The line's own row, tap_spread, is the worst two-stage delay (tap k-1 to tap k+1, both edges)
 against the line's mean, from benches/line.sp with the line under diode replicas of the limiters
@@ -66,20 +68,31 @@ do not simulate, fall on slow-range legs (xpd1 and xpc3, xnd2 and xnd3), so in s
 move the 4:1 step a little.
 
 The right column holds the input mirror, its cascode, the two rppd resistors and the range decode.
-The mirror's 136 fingers of 0.3u/16u are folded into 34 rows of four, and substrate tie rows run
-between groups of 11 or 12 rows. The two inverters are
+The mirror's 112 fingers of 0.3u/16u are folded into 28 rows of four, and substrate tie rows run
+between groups of 9 or 10 rows. The two inverters are
 instances of the PDK's sg13g2_inv_1.
 
 | Net | Wiring capacitance (extracted) |
 |---|---|
 | vp | 32.9 fF |
-| vn | 36.6 fF |
-| vbn | 774 fF, 699 fF of it to vss (a DC node, the gate line of the mirror and the DAC) |
+| vn | 36.7 fF |
+| vbn | 638 fF, 576 fF of it to vss (a DC node, the gate line of the mirror and the DAC) |
 
 The schematic's estimate was 20 fF on vp and vn. Most of the extra is wiring inside the PMOS
 n-well. The block's own row, bias_block_ratio, is the fast-to-slow current ratio of the limiter
 replicas at codes 0, 32 and 63, from benches/bias_block.sp with the DAC replaced by a sink of its
 own units on vbn (limit 5%, like bias_ratio on the macro).
+
+## The extracted macro
+
+One sign-off run simulated every row on both extracted blocks (`bash .ci/run` on commit e6b4c9b,
+with the mirror at 136 fingers to centre the faster line). The calibration met every limit and
+locked at codes 30, 48 and 24 in the 5 ns range and 10, 19 and 16 in the 20 ns range (tt,
+ss_cold, ff_hot). stage_sigma_fall read 0.0311 at code 33 over the 40 samples. The extracted
+line needs less current at lock, so the NMOS limiter runs at less overdrive and its mismatch
+weighs more. cal_fast took 1930 to 2240 s of CPU, and the whole run 52.5 minutes. Until the
+cell's limiter and the run time are mended, the macro's rows stay on the schematic, and the mirror
+has its 112 fingers again.
 
 ## The rule script
 
