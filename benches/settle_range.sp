@@ -46,6 +46,10 @@ foreach up 1 0
     set p = $&p_v
     let p_old_v = 5e-9 + 15e-9 * $up
     set p_old = $&p_old_v
+    * The print step caps the time step, set by the new range: 50 ps in the 5 ns range and 100 ps
+    * in the 20 ns range, whose edges are four times slower, as in the calibration bench.
+    let cap_v = 50e-12 + ($p - 5e-9) / 15e-9 * 50e-12
+    set cap = $&cap_v
 
     * Final value first: the new range from its own operating point. The delay moves by about
     * 2% over the first tens of ns after any operating point, while the kicks on vp and vn reach
@@ -61,7 +65,7 @@ foreach up 1 0
     set kfall = $&kfall_v
     set krise = $&krise_v
     let stop = 2e-9 + ($kfall + 2.5) * $p
-    tran 50p $&stop
+    tran $cap $&stop
     let half_v = v(vdd)[0] / 2
     set half = $&half_v
     meas tran final_rise trig v(xtop.xcore.tap0) val=$half rise=$krise targ v(xtop.xcore.tap16) val=$half rise=$krise
@@ -76,7 +80,7 @@ foreach up 1 0
     alterparam fast_old = $down
     reset
     let stop = 222e-9 + 2.5 * $p
-    tran 50p $&stop
+    tran $cap $&stop
     meas tran tap0_fall when v(xtop.xcore.tap0)=$half fall=1 td=221.9e-9
     let after_v = tap0_fall + $final_fall - $p / 2
     meas tran tap16_fall when v(xtop.xcore.tap16)=$half fall=1 td=$&after_v

@@ -113,27 +113,29 @@ that is on the pending list.
      - ss_cold, 5 ns range, code 63. The PMOS copy had 0.26 V across it against about 0.35 V of
        overdrive, and centring the current makes it worse.
      - serious
-     - Limiters of 4.8u/0.24u and 1u/0.4u, with the bias legs scaled alike. vn at ss_cold and code
-       63 is 0.80 V, not the 0.64 V aimed at. The copy's drain-end device is 52 mV short of
-       saturation there, and the range ratio holds within 4.0%.
+     - Limiters of 4.8u/0.24u and 1.25u/0.55u, with the bias legs scaled alike (NMOS legs of eight
+       2.5u/1u devices). vn at ss_cold and code 63 is 0.77 V, not the 0.64 V aimed at. The copy's
+       drain-end device is 25 mV short of saturation there (schematic bias bench), and the range
+       ratio holds within 5%.
      - bias_ratio at every corner (the bias bench prints the copy's margin and vp at code 63), and
        the crossing runs.
    * - R13
      - The current is set by ibias, so the C V over I part of the delay grows with the supply, and
        the needed current spread over 1.7 to 1.8 times against the 1.81 that codes 8 to 59 span.
      - serious
-     - The input mirror has 112 fingers, which centres the needed current on the window. Stronger
-       switches and larger limiters, tried to shrink the span in the cell, slowed the fast range
-       more than they helped (doc/design_notes.md).
+     - The input mirror has 128 fingers, which centres the needed current of the extracted line on
+       the window. Stronger switches and larger limiters, tried to shrink the span in the cell,
+       slowed the fast range more than they helped (doc/design_notes.md).
      - lock_fast and lock_slow (final codes of cal_fast and cal_slow, 8 to 59), and the crossing
        runs (no code at 0 or 63).
    * - R14
      - The first circuit's runs added up to about 246 CPU minutes, and one cal_fast run took more
        than 27 minutes beside one other run, against a 30-minute run limit.
      - serious
-     - The calibration decks use KLU and a 100 ps step in the 20 ns range, the arbiter bisection
-       starts from a narrow bracket and stops at 2.5 ps, and the long benches set `minutes` with
-       room for a slower machine.
+     - The calibration and settling decks cap the time step at 100 ps in the 20 ns range (KLU was
+       tried and dropped, doc/design_notes.md), the arbiter bisection starts from a narrow bracket
+       and stops at about 2 ps, the bias layout has no dummy devices, and the long benches set
+       `minutes` with room for a slower machine.
      - The CPU time of each bench in the README, and the CI wall time.
    * - R15
      - Larger limiters on c0, r1, c17 and r2 alone would give r2 another input ramp than c17, the

@@ -231,10 +231,11 @@ def pleg(name, drain, gate, supply="vdd", off="vss"):
 
 
 def nleg(name, drain, gate, supply="vss", on="vdd"):
+    # as in spice/wt_bias.spice: eight devices of 2.5u/1u in series over the switch
     items = []
-    for nets in stack_nets(12, 2, drain, f"{name}_n12", f"{name}_n"):
-        items.append(device("nmos", "2.5u", "0.68u", 2, nets, gate))
-    items.append(device("nmos", "0.36u", "0.13u", 1, [f"{name}_n12", supply], on))
+    for nets in stack_nets(8, 2, drain, f"{name}_n8", f"{name}_n"):
+        items.append(device("nmos", "2.5u", "1u", 2, nets, gate))
+    items.append(device("nmos", "0.36u", "0.13u", 1, [f"{name}_n8", supply], on))
     return items
 
 
@@ -309,10 +310,10 @@ left_top = y + 1000
 # Right column: input mirror, cascode, resistors and the range decode
 ch = right = Channel(left.array_x + 51000, ["vss", "vdd", "mid", "vbn", "vcn", "ibias", "range", "slow", "fast"])
 
-# 112 fingers in 28 rows of 4, substrate ties every 9 or 10 rows
+# 128 fingers in 32 rows of 4, substrate ties every 10 or 11 rows
 mirror_length = 66000
 y = ptap(0, mirror_length)
-for count in (9, 10, 9):
+for count in (11, 10, 11):
     mirror_rows = []
     for r in range(count):
         items = [device("nmos", "1.2u", "16u", 4, ["vss" if s % 2 == 0 else "mid" for s in range(5)], "vbn")]

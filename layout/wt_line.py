@@ -21,6 +21,10 @@ ROW_GAP = 0.8
 # drains on the output share one vertical strip
 PS_AT, PL_AT = (0.3, 4.2), (2.02, 4.2)
 NS_AT, NL_AT = (0.3, 1.6), (1.86, 1.6)
+# NMOS limiter, as in spice/wt_osi.spice; its drain contact lies 0.11 um past the gate
+NL_W, NL_L = 1.25, 0.55
+NL_GATE = NL_AT[0] + 0.34
+NL_DRAIN = NL_GATE + NL_L + 0.11
 
 # horizontal bands, bottom and top in um
 VSS_RAIL = (0.0, 0.84)
@@ -51,7 +55,7 @@ def poly_contact(cell, x, y):
 def devices(layout):
     specs = {"ps": ("pmos", {"w": "4u", "l": "0.13u", "ng": "2"}),
              "pl": ("pmos", {"w": "4.8u", "l": "0.24u", "ng": "1"}),
-             "nl": ("nmos", {"w": "1u", "l": "0.4u", "ng": "1"}),
+             "nl": ("nmos", {"w": f"{NL_W}u", "l": f"{NL_L}u", "ng": "1"}),
              "ns": ("nmos", {"w": "2u", "l": "0.13u", "ng": "2"}),
              "ptap": ("ptap1", {"w": f"{WIDTH}u", "l": "0.6u"}),
              "ntap": ("ntap1", {"w": f"{WIDTH}u", "l": "1u"})}
@@ -63,7 +67,7 @@ def limiter_gates(cell):
     box(cell, GATPOLY, 2.36, 9.0, 2.6, 9.48)
     box(cell, GATPOLY, 2.33, 9.18, 2.63, 9.48)
     poly_contact(cell, 2.48, 9.33)
-    box(cell, GATPOLY, 2.2, 1.05, 2.6, 1.6)
+    box(cell, GATPOLY, NL_GATE, 1.05, NL_GATE + NL_L, 1.6)
     poly_contact(cell, 2.4, 1.22)
 
 
@@ -107,8 +111,10 @@ def draw_osi(layout, parts):
     box(cell, METAL1, 1.93, 2.6, 2.09, NN_BAND[1])
     box(cell, METAL1, 0.88, NN_BAND[0], 2.09, NN_BAND[1])
 
-    # output: one strip over both limiter drains, stub to the right edge
-    box(cell, METAL1, 2.71, 2.6, 2.87, 4.2)
+    # output: a strip up from the NMOS limiter's drain and one down from the PMOS limiter's,
+    # joined by the stub to the right edge
+    box(cell, METAL1, NL_DRAIN, NL_AT[1] + NL_W, NL_DRAIN + 0.16, IN_BAND[1])
+    box(cell, METAL1, 2.71, IN_BAND[0], 2.87, 4.2)
     box(cell, METAL1, 2.71, IN_BAND[0], WIDTH, IN_BAND[1])
 
     # limiter gates to vp and vn
@@ -139,7 +145,7 @@ def draw_dummy(layout, parts):
     # limiters: gate pad and both strips under one plate on the rail
     limiter_gates(cell)
     box(cell, METAL1, 2.09, 8.8, 2.87, VDD_RAIL[0])
-    box(cell, METAL1, 1.93, VSS_RAIL[1], 2.87, 1.8)
+    box(cell, METAL1, 1.93, VSS_RAIL[1], NL_DRAIN + 0.16, 1.8)
     return cell
 
 
@@ -190,7 +196,7 @@ def main(path):
     outputs = [(f"c{k}", f"tap{k}") for k in range(18)] + [("r1", "r1o"), ("r2", "rep")]
     for name, port in outputs:
         x, y = at[name]
-        label(top, METAL1, port, x + 2.79, y + 3.0)
+        label(top, METAL1, port, x + NL_DRAIN + 0.08, y + 3.0)
     label(top, METAL2, "vp", WIDTH * 1.5, sum(VP_LINE) / 2)
     label(top, METAL2, "vn", WIDTH * 1.5, sum(VN_LINE) / 2)
     label(top, METAL1, "vdd", WIDTH * 1.5, sum(VDD_RAIL) / 2)

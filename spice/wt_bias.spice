@@ -18,23 +18,21 @@ xm7 n6 g n7 b sg13_lv_pmos w=7.2u l=0.36u ng=3
 xsw n7 on s b sg13_lv_pmos w=0.74u l=0.13u ng=1
 .ends wt_bias_pleg
 
-* NMOS leg: twelve devices of 2.5u/0.68u in series over a copy of the cell's switch
-* Same argument as the PMOS leg against the 1u/0.4u limiter. The stack length (12 x 0.68u)
-* sets the ratio, about 8 as W/L goes, and gives 20.4 um2 of gate.
+* NMOS leg: eight devices of 2.5u/1u in series over a copy of the cell's switch
+* Same argument as the PMOS leg against the 1.25u/0.55u limiter: the device length was chosen
+* by the range ratio, which read 3.6 against 4.0 with twelve devices of 0.68u, 3.8 with nine of
+* 0.9u and 3.9 to 4.1 with eight of 1u (bias bench, three corners, schematic). The stack length
+* (8 x 1u) sets the limiter/leg ratio, about 7 as W/L goes, and gives 20 um2 of gate.
 .subckt wt_bias_nleg d g s b on
-xm1 d g n1 b sg13_lv_nmos w=2.5u l=0.68u ng=2
-xm2 n1 g n2 b sg13_lv_nmos w=2.5u l=0.68u ng=2
-xm3 n2 g n3 b sg13_lv_nmos w=2.5u l=0.68u ng=2
-xm4 n3 g n4 b sg13_lv_nmos w=2.5u l=0.68u ng=2
-xm5 n4 g n5 b sg13_lv_nmos w=2.5u l=0.68u ng=2
-xm6 n5 g n6 b sg13_lv_nmos w=2.5u l=0.68u ng=2
-xm7 n6 g n7 b sg13_lv_nmos w=2.5u l=0.68u ng=2
-xm8 n7 g n8 b sg13_lv_nmos w=2.5u l=0.68u ng=2
-xm9 n8 g n9 b sg13_lv_nmos w=2.5u l=0.68u ng=2
-xm10 n9 g n10 b sg13_lv_nmos w=2.5u l=0.68u ng=2
-xm11 n10 g n11 b sg13_lv_nmos w=2.5u l=0.68u ng=2
-xm12 n11 g n12 b sg13_lv_nmos w=2.5u l=0.68u ng=2
-xsw n12 on s b sg13_lv_nmos w=0.36u l=0.13u ng=1
+xm1 d g n1 b sg13_lv_nmos w=2.5u l=1u ng=2
+xm2 n1 g n2 b sg13_lv_nmos w=2.5u l=1u ng=2
+xm3 n2 g n3 b sg13_lv_nmos w=2.5u l=1u ng=2
+xm4 n3 g n4 b sg13_lv_nmos w=2.5u l=1u ng=2
+xm5 n4 g n5 b sg13_lv_nmos w=2.5u l=1u ng=2
+xm6 n5 g n6 b sg13_lv_nmos w=2.5u l=1u ng=2
+xm7 n6 g n7 b sg13_lv_nmos w=2.5u l=1u ng=2
+xm8 n7 g n8 b sg13_lv_nmos w=2.5u l=1u ng=2
+xsw n8 on s b sg13_lv_nmos w=0.36u l=0.13u ng=1
 .ends wt_bias_nleg
 
 .subckt wt_bias ibias vbn vcn vp vn range vdd vss
@@ -49,9 +47,10 @@ xinvf fast slow vdd vss sg13g2_inv_1
 * and a drop of about 0.17 V holds the bottom device near 0.2 V of Vds, close to the DAC units'
 * lowest drain voltage. The cascode itself gets only 60 to 140 mV of Vds.
 xrset ibias vbn vss rppd w=0.5u l=35u b=0
-* 0.3u/16u fingers, 112 of them: the DAC unit, 10 uA against 89 nA a unit. The finger count
-* centres the limiter current, so every lock code lies between 8 and 59 at the three corners.
-xmin mid vbn vss vss sg13_lv_nmos w=33.6u l=16u ng=112
+* 0.3u/16u fingers, 128 of them: the DAC unit, 10 uA against 78 nA a unit. The finger count
+* centres the limiter current on the extracted line, so every lock code lies between 8 and 59 at
+* the three corners.
+xmin mid vbn vss vss sg13_lv_nmos w=38.4u l=16u ng=128
 * wide, so its Vgs stays below vcn by more than the bottom device needs
 xmcas vbn vcn mid vss sg13_lv_nmos w=40u l=4u ng=4
 * no DC current, a filter between the pin and the cascode gates

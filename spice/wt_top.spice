@@ -58,30 +58,8 @@ cwsample sampleb vss 10f
 cwrst rstb vss 10f
 cwref refb vss 3f
 
-* estimated wire loads of the line and the bias, which the macro's rows keep until they run on
-* the extracted line and bias: about 2 fF on each line output and 20 fF on vp and vn
-cwtap0 tap0 vss 2f
-cwtap1 tap1 vss 2f
-cwtap2 tap2 vss 2f
-cwtap3 tap3 vss 2f
-cwtap4 tap4 vss 2f
-cwtap5 tap5 vss 2f
-cwtap6 tap6 vss 2f
-cwtap7 tap7 vss 2f
-cwtap8 tap8 vss 2f
-cwtap9 tap9 vss 2f
-cwtap10 tap10 vss 2f
-cwtap11 tap11 vss 2f
-cwtap12 tap12 vss 2f
-cwtap13 tap13 vss 2f
-cwtap14 tap14 vss 2f
-cwtap15 tap15 vss 2f
-cwtap16 tap16 vss 2f
-cwtap17 tap17 vss 2f
-cwr1 r1o vss 2f
-cwrep rep vss 2f
-cwvp vp vss 20f
-cwvn vn vss 20f
+* The line and the bias are drawn, and their extracted netlists carry their own wiring. The
+* wiring between the blocks, and from the taps to the flip-flops, is not drawn yet.
 
 * bias and trim
 xbias ibias vbn vcn vp vn range vdd_bias vss wt_bias

@@ -19,6 +19,10 @@ signoff sim signoff/crossings/wharf_taps_crossings.toml bias startup stage arb_f
     cal_fast cal_slow -j 6 --samples 0 --out build/crossings
 ```
 
+The figures below are from that commit. Since then the NMOS limiter (1.25u/0.55u), the NMOS bias
+legs (eight 2.5u/1u devices) and the input mirror (128 fingers) have changed, and the benches run
+on the extracted line and bias; the crossings have not been run again.
+
 The stage bench ran its nominal draw only. Limits are the sign-off rows' own where a row exists,
 and the lock codes are held to 1 to 62 here (no pinned code), against 8 to 59 at the sign-off
 corners.

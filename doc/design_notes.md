@@ -370,9 +370,9 @@ That run (`bash .ci/run` on e6b4c9b) met every calibration limit, but stage_sigm
 against 0.03 at code 33, and the run took 52.5 minutes against the 45 allowed. The fall delay's
 spread comes from the NMOS limiter, and on the faster extracted line the lock needs less current,
 so the limiter runs at less overdrive. The fix belongs in the cell (a longer NMOS limiter, with
-its legs and the centring to match) and in the run time, and neither is done yet. Until then the
-macro's rows run on the schematic line and bias with the wire loads that wt_top estimates, the
-mirror is back at 112 fingers, and the benches are back at codes 35 and 12.
+its legs and the centring to match) and in the run time. Until both were mended (the next
+notes), the macro's rows ran on the schematic line and bias with the wire loads that wt_top
+estimates, with the mirror back at 112 fingers and the benches back at codes 35 and 12.
 
 ## Extracted dummies slowed the calibration past its limit
 
@@ -383,3 +383,90 @@ the 45-minute limit. One stage run at tt took 48 s on the schematic, 52 s with o
 extracted, 103 s with both blocks extracted and 62 s once the bias had no dummies. The dummies
 are gone, and the PMOS array's order now gives each group one outer row (doc/layout.md). The cal
 benches' limit is 60 minutes, to leave room for a slower machine.
+
+## A longer NMOS limiter for the extracted line
+
+The fall delay's spread comes from the NMOS limiter, whose current mismatch at a given current
+falls about as one over its length. Three limiters were screened over 40 mismatch draws of the
+stage bench's deck at code 35, on the schematic line and bias with wt_top's wire estimates, with a
+scratch script outside the repository:
+
+| NMOS limiter | fall delay | rise delay | stage_sigma_fall |
+|---|---|---|---|
+| 1u/0.4u (the cell before) | 323.6 ps | 318.9 ps | 0.0254 |
+| 1.25u/0.5u | 303.5 ps | 337.4 ps | 0.0203 |
+| 1.25u/0.55u, kept | 320.2 ps | 344.9 ps | 0.0201 |
+
+The kept limiter has 0.69 um2 of gate against 0.4 um2. It needs more gate drive for the same
+current, which the NMOS legs had to follow: with the twelve devices of 0.68u the range ratio fell
+to about 3.6. The bias bench (benches/bias.sp, schematic, ratio_error_pct at tt / ss_cold /
+ff_hot) read:
+
+| NMOS leg | ratio error | note |
+|---|---|---|
+| 12 x 2.5u/0.68u | 9.3 / 11.6 / 9.1% | |
+| 10 x 2.5u/0.8u | 6.2 / 7.2 / 6.8% | |
+| 9 x 2.5u/0.9u | 4.2 / 4.5 / 5.4% | |
+| 8 x 2.5u/1u, kept | 2.74 / 3.04 / 4.07% | |
+| 14 x 2.5u/0.6u | worse (figures not kept) | |
+
+With the kept legs the PMOS copy's drain-end device is 25 mV short of saturation at ss_cold and
+code 63 (copy_margin_c63 0.095, -0.025 and 0.189 V), against 52 mV before, and vn at code 63 reads
+0.742, 0.768 and 0.737 V. The bias layout draws the new legs as eight devices of two 1.25u
+fingers, and signoff/wt_bias.toml passes with bias_block_ratio at 2.55, 3.04 and 3.90%. The line
+layout draws the new limiter with its drain strip moved right by the added length, and
+signoff/wt_line.toml passes with tap_spread at 0.76, 0.62 and 0.88%.
+
+On both extracted blocks (the stage bench at tt through `signoff sim`, 40 draws) the line read a
+fall delay of 320.2 ps with a sigma of 6.80 ps (stage_sigma_fall 0.0212) and a rise delay of
+313.0 ps (0.0128). Draw 9 found no operating point with the option that the next note drops, and
+its figures come from its deck rerun by hand with the default options.
+
+## An operating point without gmin stepping
+
+One stage run at tt on both extracted blocks took 81.7 s, 22.7 s of it in the operating point,
+where dynamic and then true gmin stepping failed before source stepping found it. With
+`gminsteps=0` ngspice goes straight to source stepping, which took the operating point to 2.7 s
+and gave the same node voltages within 1 uV, and the 80 schematic draws of the limiter screening
+all ran with it. On the extracted blocks, draw 9 of the stage bench then failed: source stepping
+and the transient operating point both gave up. Over draws 1 to 6 with the default options,
+dynamic gmin stepping worked in four (the whole operating-point run took 6.8 to 8.1 s) and failed
+in two (18.3 and 29.7 s), and it worked at the three corners without mismatch (6.2 to 9.2 s). The
+option was dropped. KLU was tried once more on one stage draw: the same figures in 57.7 s against
+61.7 s, since device evaluation takes 85% of the run and the matrix factor 2%; it was left out.
+
+## Centring on the extracted blocks
+
+A scratch deck of the whole macro on both extracted blocks (wt_top, ref at the range's period,
+not kept in the repository) measured tap0 to tap16, averaged over a rising and a falling edge, at
+the sixth edge in the 5 ns range and the third in the 20 ns range, with the mirror at 112 fingers
+and the limiter and legs above:
+
+| Corner | 5 ns range, codes 0 / 32 / 63 | 20 ns range, codes 0 / 32 / 63 |
+|---|---|---|
+| tt | 7.290 / 5.142 / 4.145 ns | 23.79 / 15.58 / 12.02 ns |
+| ss_cold | 8.469 / 5.930 / 4.735 ns | 26.06 / 17.78 / 13.64 ns |
+| ff_hot | 7.108 / 4.821 / 3.824 ns | 25.77 / 16.65 / 12.51 ns |
+
+A fit of t0 + a / (n0 + code) through the three codes puts the lock at codes 35.4, 54.5 and 28.1 in
+the 5 ns range and 11.0, 20.8 and 16.7 in the 20 ns range. In units of the DAC's step, the needed current
+(55 fixed units plus the code) spreads from 66 to 110, inside the 63 to 114 that codes 8 to 59
+give, with 4.8% to spare at the low end and 4.1% at the high end, so the mirror keeps its 112 fingers. The stage, power
+and 5 ns arbiter benches run at code 35, and the 20 ns arbiter bench at code 11.
+
+## The settling benches' time step in the 20 ns range
+
+settle_code and settle_range took 50 ps print steps in both ranges, while the calibration bench
+already ran the 20 ns range at 100 ps (0.05% on the slow line's delay, see the note on where a
+calibration run spends its CPU). Both now cap the step at 100 ps where the new range is the 20 ns
+one. settle_code at tt on both extracted blocks (with wt_top's old wire estimates still in, and the
+mirror at 112 fingers), once with each step through `signoff sim`, beside each other on the same
+machine:
+
+| Step in the 20 ns range | final delay, code 0, rise | error, 63 to 0, rise / fall | error_pct | wall time |
+|---|---|---|---|---|
+| 50 ps | 23.708 ns | 0.0974 / 0.1610% | 0.1610 | about 20 min |
+| 100 ps | 23.715 ns | 0.0953 / 0.1589% | 0.1589 | 17.5 min |
+
+The 5 ns range's figures are the same in both runs.
+
