@@ -90,6 +90,10 @@ xtop ref sample rst_n range cal_en {trims} ibias early {q} vdd vss wt_top
 .nodeset v(ibias)=0.5 v(xtop.xcore.vbn)=0.32 v(xtop.xcore.vp)=0.48 v(xtop.xcore.vn)=0.74
 .options method=trap reltol=1e-3
 .control
+* d_cosim is an XSPICE device, and with one in the circuit ngspice cuts trtol from 7 to 1 for the
+* whole run, which took the time step far below the print step's cap and doubled the CPU time;
+* xtrtol keeps ngspice's default, under which the time step was studied (doc/design_notes.md).
+set xtrtol=7
 save {' '.join(PROBES)}
 tran {setting['step']:.6g} {setting['stop']:.6g}
 set wr_singlescale

@@ -75,8 +75,9 @@ that is on the pending list.
      - A part with mismatch in the slow range. The four unshared cells spread about 0.4% of the
        period at 1 sigma, and at 3 sigma the calibration budget reached 3.4%.
      - minor
-     - Lock codes kept at 16 or above, the term carried in the budget, and the four cells enlarged
-       if the model's 3-sigma spread passes 3%.
+     - The term carried in the budget, and the four cells enlarged if the model's 3-sigma spread
+       passes 3%. Lock codes of 16 or above were aimed at, but R13's centring puts the 20 ns range
+       at codes 10 to 19 (CI run of a2b4cb7), so the model must carry the spread at code 10.
      - The model bench's spread figures in the datasheet (not built yet).
    * - S1
      - start left high. A search that runs whenever start is high starts again at once after a
@@ -114,9 +115,9 @@ that is on the pending list.
        overdrive, and centring the current makes it worse.
      - serious
      - Limiters of 4.8u/0.24u and 1.25u/0.55u, with the bias legs scaled alike (NMOS legs of eight
-       2.5u/1u devices). vn at ss_cold and code 63 is 0.77 V, not the 0.64 V aimed at. The copy's
-       drain-end device is 25 mV short of saturation there (schematic bias bench), and the range
-       ratio holds within 5%.
+       2.5u/1u devices) and the mirror at 128 fingers. vn at ss_cold and code 63 is 0.74 V, not
+       the 0.64 V aimed at, and the copy's drain-end device keeps 18 mV of saturation margin there
+       (bias bench on the extracted bias, CI run of a2b4cb7); the range ratio holds within 3.8%.
      - bias_ratio at every corner (the bias bench prints the copy's margin and vp at code 63), and
        the crossing runs.
    * - R13
@@ -136,7 +137,8 @@ that is on the pending list.
        tried and dropped, doc/design_notes.md), the arbiter bisection starts from a narrow bracket
        and stops at about 2 ps, the bias layout has no dummy devices, and the long benches set
        `minutes` with room for a slower machine.
-     - The CPU time of each bench in the README, and the CI wall time.
+     - The CPU time of each bench in the README, and the CI wall time: 58 minutes on the
+       extracted blocks (a2b4cb7), still over the 45 allowed and listed in signoff/pending.
    * - R15
      - Larger limiters on c0, r1, c17 and r2 alone would give r2 another input ramp than c17, the
        mechanism of R10.

@@ -33,47 +33,50 @@ edge launched 200 ns after the code was applied. The design and its budgets are 
 
 ## Results
 
-The rows of the specification come from the schematic: transistors, with the wire loads of the
-line and the bias estimated in wt_top (2 fF on each line output, 20 fF on vp and vn). The line and
-the bias are drawn, and their own configurations check DRC, LVS and one row each on the extracted
-layout (doc/layout.md). A first run of every row on both extracted blocks missed stage_sigma_fall
-(0.0311) and took 52.5 minutes, so it waits on the pending list. The limits are the
-specification's, rows marked "own" are the project's, and the rows marked pending are listed in
-`signoff/pending` with their reasons.
+Every row of the specification runs on the extracted line and bias (the DAC, the arbiter and the
+kit cells on their schematics), and every locked transistor row is met at every corner. The limits
+are the specification's, rows marked "own" are the project's, and the rows marked pending are
+listed in `signoff/pending` with their reasons.
 
-The figures are from `bash .ci/run` on a clean clone of fffa4b0, at tt (1.2 V, 25 C), ss_cold
+The figures are from `bash .ci/run` on a clean clone of a2b4cb7, at tt (1.2 V, 25 C), ss_cold
 (1.08 V, -20 C) and ff_hot (1.32 V, 85 C). It runs `signoff run` on signoff/wharf_taps.toml,
-signoff/wt_bias.toml and signoff/wt_line.toml.
+signoff/wt_bias.toml and signoff/wt_line.toml. In that run the 20 ns arbiter bench ran at code 11;
+it now runs at code 10, the typical 20 ns lock that the same run found, and has not been run there.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_tt, calibrated total, 5 ns range | 4.85 to 5.15 ns | schematic | 5.008 (code 35) |  |  | met |
-| cal_fast, calibrated total, 5 ns range | 4.85 to 5.15 ns | schematic | 5.008 (code 35) | 4.997 (code 54) | 4.999 (code 28) | met |
-| cal_slow, calibrated total, 20 ns range | 19.4 to 20.6 ns | schematic | 20.133 (code 12) | 20.055 (code 21) | 20.055 (code 18) | met |
-| lock_fast (own), final code, 5 ns range | 8 to 59 | schematic | 35 | 54 | 28 | met |
-| lock_slow (own), final code, 20 ns range | 8 to 59 | schematic | 12 | 21 | 18 | met |
-| stage_sigma_fall, sigma over mean, 40 mismatch samples | 0.03 | schematic | 0.0254 |  |  | met |
-| stage_sigma_rise, sigma over mean, 40 mismatch samples | 0.03 | schematic | 0.0139 |  |  | met |
-| arb_fast, decision offset (latch part) | -10 to 10 ps | schematic | -0.69 (-0.63) | -0.49 (0.01) | -0.06 (-0.17) | met |
-| arb_slow, decision offset (latch part) | -10 to 10 ps | schematic | -1.32 (0.52) | -1.83 (0.29) | -4.12 (0.34) | met |
-| settle_code, error 200 ns after a full-scale step | 1% | schematic | 0.214 | 0.322 | 0.258 | met |
-| settle_range, error 200 ns after a range step | 1% | schematic | 0.091 | 0.067 | 0.103 | met |
-| power, 5 ns range, 200 MHz, uW | 360 uW | schematic | 331.9 |  |  | met |
-| bias_ratio (own), limiter current ratio, error | 4.0 within 5% | schematic | 2.74% | 4.02% | 4.40% | met |
-| startup (own), currents after a supply ramp, error | 1% | schematic | 0.0010% | 0.0036% | 0.0027% | met |
+| function_tt, calibrated total, 5 ns range | 4.85 to 5.15 ns | extracted | 4.987 (code 35) |  |  | met |
+| cal_fast, calibrated total, 5 ns range | 4.85 to 5.15 ns | extracted | 4.987 (code 35) | 5.001 (code 52) | 5.003 (code 28) | met |
+| cal_slow, calibrated total, 20 ns range | 19.4 to 20.6 ns | extracted | 20.236 (code 10) | 20.030 (code 19) | 20.056 (code 17) | met |
+| lock_fast (own), final code, 5 ns range | 8 to 59 | extracted | 35 | 52 | 28 | met |
+| lock_slow (own), final code, 20 ns range | 8 to 59 | extracted | 10 | 19 | 17 | met |
+| stage_sigma_fall, sigma over mean, 40 mismatch samples, code 35 | 0.03 | extracted | 0.0243 |  |  | met |
+| stage_sigma_rise, sigma over mean, 40 mismatch samples, code 35 | 0.03 | extracted | 0.0128 |  |  | met |
+| arb_fast, decision offset (latch part), code 35 | -10 to 10 ps | extracted | 1.22 (0.91) | 0.79 (0.83) | 1.36 (0.94) | met |
+| arb_slow, decision offset (latch part), code 11 | -10 to 10 ps | extracted | 1.67 (1.12) | -1.30 (-0.54) | 0.11 (0.96) | met |
+| settle_code, error 200 ns after a full-scale step | 1% | extracted | 0.199 | 0.390 | 0.218 | met |
+| settle_range, error 200 ns after a range step | 1% | extracted | 0.088 | 0.113 | 0.105 | met |
+| power, 5 ns range, 200 MHz, code 35 | 360 uW | extracted | 310.7 |  |  | met |
+| bias_ratio (own), limiter current ratio, error | 4.0 within 5% | extracted bias | 2.32% | 3.44% | 3.77% | met |
+| startup (own), currents after a supply ramp, error | 1% | extracted bias | 0.0041% | 0.0045% | 0.0016% | met |
 | sar_bench, Icarus bench failures | 0 | RTL | 0 |  |  | met |
-| tap_spread (own), worst two-stage delay against the mean | 1.5% | extracted wt_line | 0.76% | 0.76% | 0.74% | met |
-| bias_block_ratio (own), ratio error of the bias alone | 5% | extracted wt_bias | 2.55% | 4.02% | 4.24% | met |
+| tap_spread (own), worst two-stage delay against the mean | 1.5% | extracted wt_line | 0.76% | 0.62% | 0.88% | met |
+| bias_block_ratio (own), ratio error of the bias alone | 5% | extracted wt_bias | 2.13% | 3.44% | 3.60% | met |
 | inl, jitter, model_fast, model_slow | | model | not built | | | pending |
 | sar_reset, sar_route, sar_setup, sar_hold | | RTL and flow | not built | | | pending |
 
-The power at tt divides into 136.2 uW for the line, 120.4 uW for the tap flip-flops, 35.4 uW for
-bias and DAC (the 10 uA input counted from vdd), 36.7 uW for the input buffers, gates and dummy
+The bias bench reads the PMOS copy's drain-end margin at code 63 as 0.142, 0.018 and 0.241 V
+(in saturation at every corner), with vn at 0.712, 0.742 and 0.702 V there.
+
+The power at tt divides into 118.2 uW for the line, 120.4 uW for the tap flip-flops, 32.6 uW for
+bias and DAC (the 10 uA input counted from vdd), 36.3 uW for the input buffers, gates and dummy
 flip-flops' inputs and 3.2 uW for the idle arbiter and its dummy. The verdicts were SIGNOFF OPEN
 for wharf_taps and SIGNOFF PASS for wt_bias and wt_line, and both planted faults were caught.
 
 The crossings of the supply, temperature and passive ranges that these corners leave out are run
-by `make crossings`, outside CI, and their figures are in `doc/crossings.md`.
+by `make crossings`, outside CI, and their figures are in `doc/crossings.md`. They were run on an
+earlier commit, on the schematic and before the present limiter, bias legs and mirror, and have not
+been run again.
 
 ## Sign-off
 
@@ -155,19 +158,24 @@ which resolve picoseconds, stay at gear and 1e-4. The calibration bench uses a p
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| cal_fast (1.65 us with wt_cal), CPU | 1630 s | 1607 s | 1718 s |
-| cal_slow (2.35 us with wt_cal), CPU | 927 s | 920 s | 1060 s |
-| settle_code, wall | 13.4 min | 12.9 min | 13.9 min |
-| settle_range, wall | 7.6 min | 6.5 min | 7.2 min |
-| arb_fast, wall | 3.9 min | 4.1 min | 4.8 min |
-| arb_slow, wall | 4.4 min | 5.8 min | 3.8 min |
-| power, wall | 2.2 min | | |
-| bias, wall | 0.2 min | 0.2 min | 0.3 min |
-| startup, wall | 0.1 min | 0.1 min | 0.1 min |
-| stage, wall of each of 40 samples | 64 s | | |
+| cal_fast (1.65 us with wt_cal), CPU | 2624 s | 2397 s | 2618 s |
+| cal_slow (2.35 us with wt_cal), CPU | 1411 s | 1351 s | 1524 s |
+| settle_code, wall | 20.7 min | 21.2 min | 22.5 min |
+| settle_range, wall | 11.0 min | 10.0 min | 11.1 min |
+| arb_fast, wall | 5.2 min | 5.2 min | 7.5 min |
+| arb_slow, wall | 5.9 min | 9.8 min | 7.8 min |
+| power, wall | 3.6 min | | |
+| bias, wall | 0.8 min | 0.9 min | 0.9 min |
+| startup, wall | 0.4 min | 0.4 min | 0.4 min |
+| stage, wall of each of 40 samples | 85 s on average | | |
 
 The calibration figures are the benches' own `cpu_s`. The others are the wall time of each run in
-the same CI run, beside seven others on 8 cores. The whole CI run took 40 minutes.
+the same CI run of a2b4cb7, beside seven others on 8 cores. The whole CI run took 58 minutes (3497
+s), against the 45 that the plan allows; that stays open (signoff/pending, ci_time). Two CI runs
+with the rows on the schematic and estimated wire loads took 31 and 40 minutes. The extracted bias
+keeps every finger as a device (386 MOS devices against about 110 instances on its schematic), and
+one stage run at tt took 77 s with the bias's stack devices drawn as single fingers against 85 s as
+drawn (doc/design_notes.md).
 
 ## Layout of the repository
 

@@ -417,10 +417,13 @@ fingers, and signoff/wt_bias.toml passes with bias_block_ratio at 2.55, 3.04 and
 layout draws the new limiter with its drain strip moved right by the added length, and
 signoff/wt_line.toml passes with tap_spread at 0.76, 0.62 and 0.88%.
 
-On both extracted blocks (the stage bench at tt through `signoff sim`, 40 draws) the line read a
-fall delay of 320.2 ps with a sigma of 6.80 ps (stage_sigma_fall 0.0212) and a rise delay of
-313.0 ps (0.0128). Draw 9 found no operating point with the option that the next note drops, and
-its figures come from its deck rerun by hand with the default options.
+On both extracted blocks, with wt_top's wire estimates still in and the mirror at 112 fingers
+(the stage bench at tt through `signoff sim`, 40 draws), the line read a fall delay of 320.2 ps
+with a sigma of 6.80 ps (stage_sigma_fall 0.0212) and a rise delay of 313.0 ps (0.0128). Draw 9
+found no operating point with the option that the next note drops, and its figures come from its
+deck rerun by hand with the default options. Without the estimates and with the mirror at 128
+fingers (next notes) the line locks at less current, and the sign-off run on a2b4cb7 read 321.9 ps
+with a sigma of 7.82 ps (0.0243) and a rise delay of 313.7 ps (0.0128).
 
 ## An operating point without gmin stepping
 
@@ -437,22 +440,28 @@ option was dropped. KLU was tried once more on one stage draw: the same figures 
 
 ## Centring on the extracted blocks
 
-A scratch deck of the whole macro on both extracted blocks (wt_top, ref at the range's period,
-not kept in the repository) measured tap0 to tap16, averaged over a rising and a falling edge, at
-the sixth edge in the 5 ns range and the third in the 20 ns range, with the mirror at 112 fingers
-and the limiter and legs above:
+A scratch deck of the whole macro on both extracted blocks (wt_top, ref at the range's period, not
+kept in the repository) measured tap0 to tap16, averaged over a rising and a falling edge, at the
+sixth edge in the 5 ns range and the third in the 20 ns range. The first pass still had wt_top's
+wire estimates (2 fF a tap, 20 fF on vp and vn) on top of the extracted blocks, with the mirror at
+112 fingers; it fitted the locks at codes 35.4, 54.5 and 28.1 (5 ns) and 11.0, 20.8 and 16.7 (20
+ns), and one cal_fast run at tt on that netlist locked at code 34 (5.018 ns, 2221 s of CPU beside
+other runs). The extracted netlists carry the blocks' own wiring, so the estimates were then
+dropped. The line got faster, the 20 ns range at tt fitted to code 3.4 with 112 fingers, and the
+mirror went to 128 fingers (78 nA a unit), which read:
 
 | Corner | 5 ns range, codes 0 / 32 / 63 | 20 ns range, codes 0 / 32 / 63 |
 |---|---|---|
-| tt | 7.290 / 5.142 / 4.145 ns | 23.79 / 15.58 / 12.02 ns |
-| ss_cold | 8.469 / 5.930 / 4.735 ns | 26.06 / 17.78 / 13.64 ns |
-| ff_hot | 7.108 / 4.821 / 3.824 ns | 25.77 / 16.65 / 12.51 ns |
+| tt | 7.325 / 5.157 / 4.157 ns | 23.93 / 15.64 / 12.08 ns |
+| ss_cold | 8.501 / 5.927 / 4.719 ns | 26.11 / 17.81 / 13.66 ns |
+| ff_hot | 7.193 / 4.860 / 3.850 ns | 26.01 / 16.84 / 12.64 ns |
 
-A fit of t0 + a / (n0 + code) through the three codes puts the lock at codes 35.4, 54.5 and 28.1 in
-the 5 ns range and 11.0, 20.8 and 16.7 in the 20 ns range. In units of the DAC's step, the needed current
-(55 fixed units plus the code) spreads from 66 to 110, inside the 63 to 114 that codes 8 to 59
-give, with 4.8% to spare at the low end and 4.1% at the high end, so the mirror keeps its 112 fingers. The stage, power
-and 5 ns arbiter benches run at code 35, and the 20 ns arbiter bench at code 11.
+A fit of t0 + a / (n0 + code) through the three codes puts the lock at codes 35.8, 54.0 and 29.0 in
+the 5 ns range and 11.4, 20.9 and 17.5 in the 20 ns range. In units of the DAC's step, the needed
+current (55 fixed units plus the code) spreads from 66.4 to 109.0, inside the 63 to 114 that codes 8
+to 59 give, and the fit's centre is 127.5 fingers. The sign-off run then locked at 35, 52 and 28 (5
+ns) and 10, 19 and 17 (20 ns), between 0.5 and 2 codes below the fit. The stage, power and 5 ns
+arbiter benches run at code 35, and the 20 ns arbiter bench at code 10.
 
 ## The settling benches' time step in the 20 ns range
 
@@ -469,4 +478,41 @@ machine:
 | 100 ps | 23.715 ns | 0.0953 / 0.1589% | 0.1589 | 17.5 min |
 
 The 5 ns range's figures are the same in both runs.
+
+## Every row on the extracted blocks, and the CI time
+
+The sign-off run on a2b4cb7 (`bash .ci/run` on a clean clone) met every locked transistor row at
+every corner on the extracted line and bias, and took 58 minutes (3497 s), 3338 s of it in the
+macro's rows. The calibration runs took 2397 to 2624 s of CPU (5 ns range) and 1351 to 1524 s
+(20 ns range), the 40 stage draws 85 s each on average. signoff starts the runs in the order of the
+rows, so settle_code started 31 to 33 minutes in, once the arbiter runs had taken their slots, and
+its ff_hot run ended last, at 55.6 minutes. The same benches took 31 to 40 minutes on the
+schematic with estimated wire loads.
+
+The extracted bias keeps every finger as a device: 386 MOS devices against about 110 instances on
+its schematic, beside 156 in the line and 576 in the 18 kit flip-flops. Drawing the bias stacks as
+single fingers (seven 7.2u devices a PMOS leg, eight 2.5u devices an NMOS leg) passed DRC and LVS at
+once, and one stage draw at tt took 77 s against 85 s for the drawing as it stands, run side by
+side. But the single wide fingers move the leg currents (4 to 5% on the PMOS legs, 2 to 6% on the
+NMOS legs, by a DC check of one wide finger against the drawn two or three), bias_block_ratio read
+9.2% at ss_cold, and the block grew from 12001 to 17112 um2, so it was not kept; the stacks would
+have to be retuned for about a tenth of the run time.
+
+## XSPICE cut the calibration's time step
+
+The calibration deck's log reads "Reducing trtol to 1 for xspice 'A' devices": with d_cosim in the
+circuit, ngspice cuts the truncation-error tolerance from its default of 7 to 1 for the whole run,
+so the time step falls below the print step's cap, which the earlier study of the time step (run
+without wt_cal, at trtol 7) had found to hold the delay. `set xtrtol=7` in the deck keeps the
+default. Two cal_fast runs at tt on the extracted blocks, side by side through `signoff sim`:
+
+| trtol | code | total_ns | CPU |
+|---|---|---|---|
+| 1 (as ngspice set it) | 35 | 4.9872 | 2800 s |
+| 7 (xtrtol), kept | 35 | 4.9969 | 1971 s |
+
+The two ran side by side for their first 33 minutes, after which the trtol 1 run was alone. The
+CI run of a2b4cb7 (trtol 1, beside seven other runs) read the same 4.9872 ns at code 35 in 2624 s.
+trtol 7 reads 0.19% more, inside the 0.5% that the print step's cap already leaves in the 5 ns
+range, in 30% less CPU.
 

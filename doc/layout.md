@@ -7,10 +7,8 @@ the arbiter, the flip-flops and the input gates are still simulated from their s
 
 Every drawn block has a configuration of its own (signoff/wt_line.toml, signoff/wt_bias.toml)
 that runs the PDK's DRC deck, the LVS match and the extraction (capacitance only), and one row
-on the block alone. The rows of the specification still run on the schematics of both blocks,
-with their wire loads estimated in wt_top. With both blocks extracted, the first sign-off run
-missed stage_sigma_fall (0.0311 against 0.03) and took 52.5 minutes, so that step is on the
-pending list (see "The extracted macro" below).
+on the block alone. The rows of the specification run on the extracted netlists of both blocks
+(see "The extracted macro" below).
 
 ## Line
 
@@ -32,11 +30,12 @@ Metal2. Metal3 straps over the last dummy column join the two rows.
 |---|---|
 | tap0 to tap16, cso, rso, r1o | 1.77 to 1.78 fF each |
 | tap17, rep | 1.09 fF |
-| g0, gr | 0.72 fF |
-| vp, vn | 18.5 fF, 17.1 fF |
-| whole block | 103.1 fF |
+| g0, gr | 0.71 fF |
+| vp, vn | 18.5 fF, 18.8 fF |
+| whole block | 104.3 fF |
 
-The schematic used to carry 2 fF on each tap, and wt_top now carries that estimate. The
+The schematic used to carry 2 fF on each tap. With the rows on the extracted line, wt_top carries
+no estimate, so the wiring from the taps to the flip-flops, which is not drawn, is left out. The
 extracted line is faster than the schematic, mostly because extracted devices are simulated with
 pre_layout=0, which drops the model's own estimate of the gate overlap (doc/design_notes.md).
 
@@ -68,15 +67,15 @@ do not simulate, fall on slow-range legs (xpd1 and xpc3, xnd2 and xnd3), so in s
 move the 4:1 step a little.
 
 The right column holds the input mirror, its cascode, the two rppd resistors and the range decode.
-The mirror's 112 fingers of 0.3u/16u are folded into 28 rows of four, and substrate tie rows run
-between groups of 9 or 10 rows. The two inverters are
+The mirror's 128 fingers of 0.3u/16u are folded into 32 rows of four, and substrate tie rows run
+between groups of 10 or 11 rows. The two inverters are
 instances of the PDK's sg13g2_inv_1.
 
 | Net | Wiring capacitance (extracted) |
 |---|---|
 | vp | 32.9 fF |
-| vn | 36.7 fF |
-| vbn | 638 fF, 576 fF of it to vss (a DC node, the gate line of the mirror and the DAC) |
+| vn | 34.6 fF |
+| vbn | 729 fF, 658 fF of it to vss (a DC node, the gate line of the mirror and the DAC) |
 
 The schematic's estimate was 20 fF on vp and vn. Most of the extra is wiring inside the PMOS
 n-well. The block's own row, bias_block_ratio, is the fast-to-slow current ratio of the limiter
@@ -85,14 +84,13 @@ own units on vbn (limit 5%, like bias_ratio on the macro).
 
 ## The extracted macro
 
-One sign-off run simulated every row on both extracted blocks (`bash .ci/run` on commit e6b4c9b,
-with the mirror at 136 fingers to centre the faster line). The calibration met every limit and
-locked at codes 30, 48 and 24 in the 5 ns range and 10, 19 and 16 in the 20 ns range (tt,
-ss_cold, ff_hot). stage_sigma_fall read 0.0311 at code 33 over the 40 samples. The extracted
-line needs less current at lock, so the NMOS limiter runs at less overdrive and its mismatch
-weighs more. cal_fast took 1930 to 2240 s of CPU, and the whole run 52.5 minutes. Until the
-cell's limiter and the run time are mended, the macro's rows stay on the schematic, and the mirror
-has its 112 fingers again.
+Every row of the specification runs on the extracted netlists of both blocks. A first run (`bash
+.ci/run` on e6b4c9b, mirror at 136 fingers) missed stage_sigma_fall (0.0311 at code 33) and took
+52.5 minutes. With the NMOS limiter at 1.25u/0.55u, its legs at eight 2.5u/1u devices, the mirror
+at 128 fingers and wt_top's wire estimates dropped, the run on a2b4cb7 met every locked transistor
+row at every corner: stage_sigma_fall 0.0243 at code 35, lock codes 35, 52 and 28 in the 5 ns range
+and 10, 19 and 17 in the 20 ns range (tt, ss_cold, ff_hot). It took 58 minutes, with cal_fast at
+40 to 44 minutes of CPU, which is still over the 45 minutes that CI may take (README, signoff/pending).
 
 ## The rule script
 
