@@ -91,7 +91,7 @@ xtop ref sample rst_n range cal_en {trims} ibias early {q} vdd vss wt_top
 .options method=trap reltol=1e-3
 .control
 * d_cosim is an XSPICE device, and with one in the circuit ngspice cuts trtol from 7 to 1 for the
-* whole run, which took the time step far below the print step's cap and doubled the CPU time;
+* whole run, which took the time step below the print step's cap and cost 40% more CPU time;
 * xtrtol keeps ngspice's default, under which the time step was studied (doc/design_notes.md).
 set xtrtol=7
 save {' '.join(PROBES)}

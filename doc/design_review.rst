@@ -134,7 +134,8 @@ that is on the pending list.
        than 27 minutes beside one other run, against a 30-minute run limit.
      - serious
      - The calibration and settling decks cap the time step at 100 ps in the 20 ns range (KLU was
-       tried and dropped, doc/design_notes.md), the arbiter bisection starts from a narrow bracket
+       tried and dropped, doc/design_notes.md), the calibration deck keeps ngspice's trtol, which
+       d_cosim would cut to 1 (30% less CPU), the arbiter bisection starts from a narrow bracket
        and stops at about 2 ps, the bias layout has no dummy devices, and the long benches set
        `minutes` with room for a slower machine.
      - The CPU time of each bench in the README, and the CI wall time: 58 minutes on the

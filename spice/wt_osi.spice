@@ -21,8 +21,9 @@ xpl out vp np vdd sg13_lv_pmos w=4.8u l=0.24u ng=1
 * 1.25u/0.55u: the fall delay's spread comes from this device, and at a given current its
 * current mismatch falls about as 1/L. 1u/0.4u gave a stage sigma of 2.5% of the fall delay on
 * the schematic and 3.1% on the extracted line, whose lock needs less current; this size gave
-* 2.0% on the schematic at code 35. With the vn legs of wt_bias it carries about the PMOS
-* limiter's current (49 uA at code 32, tt), so rise and fall take about the same time.
+* 2.0% on the schematic and 2.4% on the extracted line at code 35. With the vn legs of wt_bias it
+* carries about the PMOS limiter's current (43 uA at code 32, tt), so rise and fall take about the
+* same time.
 xnl out vn nn vss sg13_lv_nmos w=1.25u l=0.55u ng=1
 
 .ends wt_osi

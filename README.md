@@ -41,7 +41,7 @@ listed in `signoff/pending` with their reasons.
 The figures are from `bash .ci/run` on a clean clone of a2b4cb7, at tt (1.2 V, 25 C), ss_cold
 (1.08 V, -20 C) and ff_hot (1.32 V, 85 C). It runs `signoff run` on signoff/wharf_taps.toml,
 signoff/wt_bias.toml and signoff/wt_line.toml. In that run the 20 ns arbiter bench ran at code 11;
-it now runs at code 10, the typical 20 ns lock that the same run found, and has not been run there.
+it now runs at code 10, the typical 20 ns lock that the same run found (second run below).
 
 | Row | Limit | Source | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -64,6 +64,12 @@ it now runs at code 10, the typical 20 ns lock that the same run found, and has 
 | bias_block_ratio (own), ratio error of the bias alone | 5% | extracted wt_bias | 2.13% | 3.44% | 3.60% | met |
 | inl, jitter, model_fast, model_slow | | model | not built | | | pending |
 | sar_reset, sar_route, sar_setup, sar_hold | | RTL and flow | not built | | | pending |
+
+A second run, `bash .ci/run` on 83b5586 (the calibration deck at ngspice's trtol and the 20 ns
+arbiter bench at code 10), also ended in SIGNOFF OPEN with the same verdicts and took 3856 s
+(64 minutes). Its calibrations read 4.997, 5.015 and 5.006 ns (codes 35, 52 and 28) and 20.236,
+20.034 and 20.054 ns (codes 10, 19 and 17), with cal_fast at 2117 to 2448 s of CPU, and arb_slow at code 10 read -1.47 to 0.70 ps. Every other
+row read as in the table.
 
 The bias bench reads the PMOS copy's drain-end margin at code 63 as 0.142, 0.018 and 0.241 V
 (in saturation at every corner), with vn at 0.712, 0.742 and 0.702 V there.
@@ -154,7 +160,8 @@ The trapezoidal method at 1e-3 reads the delay within 0.12% of gear at 1e-4 in a
 time, so the calibration, settling and power benches use it. The stage, arbiter and bias benches,
 which resolve picoseconds, stay at gear and 1e-4. The calibration bench uses a print step of
 100 ps in the 20 ns range against 50 ps in the 5 ns range, which moved the slow line's delay by
-0.05% (doc/design_notes.md).
+0.05%, and keeps ngspice's trtol of 7, which d_cosim would cut to 1 for the whole run; at tt that
+took a cal_fast run from 2800 s to 1971 s of CPU and moved its total by 0.19% (doc/design_notes.md).
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
