@@ -514,5 +514,7 @@ default. Two cal_fast runs at tt on the extracted blocks, side by side through `
 The two ran side by side for their first 33 minutes, after which the trtol 1 run was alone. The
 CI run of a2b4cb7 (trtol 1, beside seven other runs) read the same 4.9872 ns at code 35 in 2624 s.
 trtol 7 reads 0.19% more, inside the 0.5% that the print step's cap already leaves in the 5 ns
-range, in 30% less CPU.
+range, in 30% less CPU. Beside seven other runs in the CI run of 83b5586 the saving was smaller:
+cal_fast took 2117 to 2448 s against 2397 to 2624 s on a2b4cb7, and cal_slow, whose 100 ps cap
+already sets its step, 1444 to 1596 s against 1351 to 1524 s.
 
