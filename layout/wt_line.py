@@ -18,7 +18,7 @@ HEIGHT = 11.2
 ROW_GAP = 0.8
 
 # device origins in the cell: switches on the left, limiters on the right so that both
-# drains on the output share one vertical strip
+# drains on the output lie at the right, joined by the output stub
 PS_AT, PL_AT = (0.3, 4.2), (2.02, 4.2)
 NS_AT, NL_AT = (0.3, 1.6), (1.86, 1.6)
 # NMOS limiter, as in spice/wt_osi.spice; its drain contact lies 0.11 um past the gate
