@@ -18,7 +18,7 @@ xgr gr refb vdd vdd vss sg13g2_nand2_1
 xreplp vp vp replp_source vdd sg13_lv_pmos w=4.8u l=0.24u ng=1
 xreplp_switch replp_source vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 ip vp vss 52u
-xrepln vn vn repln_source vss sg13_lv_nmos w=1.25u l=0.55u ng=1
+xrepln vn vn repln_source vss sg13_lv_nmos w=2u l=0.65u ng=1
 xrepln_switch repln_source vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 in vdd vn 52u
 cvp vp vdd 1p

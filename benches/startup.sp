@@ -49,7 +49,7 @@ xload20 inhigh out20 vp vn vdd vss wt_osi
 xreplp drainp vp replp_source vdd sg13_lv_pmos w=4.8u l=0.24u ng=1
 xreplp_switch replp_source vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 vammp drainp half 0
-xrepln drainn vn repln_source vss sg13_lv_nmos w=1.25u l=0.55u ng=1
+xrepln drainn vn repln_source vss sg13_lv_nmos w=2u l=0.65u ng=1
 xrepln_switch repln_source vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 vammn drainn half 0
 ehalf half 0 vdd 0 0.5

@@ -18,20 +18,20 @@ xm7 n6 g n7 b sg13_lv_pmos w=7.2u l=0.36u ng=3
 xsw n7 on s b sg13_lv_pmos w=0.74u l=0.13u ng=1
 .ends wt_bias_pleg
 
-* NMOS leg: eight devices of 2.5u/1u in series over a copy of the cell's switch
-* Same argument as the PMOS leg against the 1.25u/0.55u limiter: the device length was chosen
-* by the range ratio, which read 3.6 against 4.0 with twelve devices of 0.68u, 3.8 with nine of
-* 0.9u and 3.9 to 4.1 with eight of 1u (bias bench, three corners, schematic). The stack length
-* (8 x 1u) sets the limiter/leg ratio, about 7 as W/L goes, and gives 20 um2 of gate.
+* NMOS leg: eight devices of 4.2u/1.24u in series over a copy of the cell's switch
+* Same argument as the PMOS leg against the 2u/0.65u limiter. The device length sets the range
+* ratio: 4.1u/1.2u devices read 2.6, 2.9 and 4.6% of ratio error at tt, ss_cold and ff_hot, 4.3u/1.25u
+* 2.6, 4.6 and 4.1% (bias bench, schematic), and this length sits between. The stack length
+* (8 x 1.24u) sets the limiter/leg ratio, about 7 as W/L goes, and gives 42 um2 of gate.
 .subckt wt_bias_nleg d g s b on
-xm1 d g n1 b sg13_lv_nmos w=2.5u l=1u ng=2
-xm2 n1 g n2 b sg13_lv_nmos w=2.5u l=1u ng=2
-xm3 n2 g n3 b sg13_lv_nmos w=2.5u l=1u ng=2
-xm4 n3 g n4 b sg13_lv_nmos w=2.5u l=1u ng=2
-xm5 n4 g n5 b sg13_lv_nmos w=2.5u l=1u ng=2
-xm6 n5 g n6 b sg13_lv_nmos w=2.5u l=1u ng=2
-xm7 n6 g n7 b sg13_lv_nmos w=2.5u l=1u ng=2
-xm8 n7 g n8 b sg13_lv_nmos w=2.5u l=1u ng=2
+xm1 d g n1 b sg13_lv_nmos w=4.2u l=1.24u ng=2
+xm2 n1 g n2 b sg13_lv_nmos w=4.2u l=1.24u ng=2
+xm3 n2 g n3 b sg13_lv_nmos w=4.2u l=1.24u ng=2
+xm4 n3 g n4 b sg13_lv_nmos w=4.2u l=1.24u ng=2
+xm5 n4 g n5 b sg13_lv_nmos w=4.2u l=1.24u ng=2
+xm6 n5 g n6 b sg13_lv_nmos w=4.2u l=1.24u ng=2
+xm7 n6 g n7 b sg13_lv_nmos w=4.2u l=1.24u ng=2
+xm8 n7 g n8 b sg13_lv_nmos w=4.2u l=1.24u ng=2
 xsw n8 on s b sg13_lv_nmos w=0.36u l=0.13u ng=1
 .ends wt_bias_nleg
 

@@ -18,12 +18,11 @@ xns nn in vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 * where vn reaches 0.8 V. A larger gate carries more channel charge, which the output must swing
 * at every edge.
 xpl out vp np vdd sg13_lv_pmos w=4.8u l=0.24u ng=1
-* 1.25u/0.55u: the fall delay's spread comes from this device, and at a given current its
-* current mismatch falls about as 1/L. 1u/0.4u gave a stage sigma of 2.5% of the fall delay on
-* the schematic and 3.1% on the extracted line, whose lock needs less current; this size gave
-* 2.0% on the schematic and 2.4% on the extracted line at code 35. With the vn legs of wt_bias it
-* carries about the PMOS limiter's current (43 uA at code 32, tt), so rise and fall take about the
-* same time.
-xnl out vn nn vss sg13_lv_nmos w=1.25u l=0.55u ng=1
+* 2u/0.65u: the fall delay's spread comes from this device. Against 1.25u/0.55u it has 1.9 times
+* the gate area for matching and 1.35 times the W/L, so vn at the top code sits about 50 mV lower
+* and the PMOS copy in the bias keeps its saturation at ss_cold once the current is centred. With
+* the vn legs of wt_bias it carries about the PMOS limiter's current, so rise and fall take about
+* the same time.
+xnl out vn nn vss sg13_lv_nmos w=2u l=0.65u ng=1
 
 .ends wt_osi
