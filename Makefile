@@ -9,7 +9,7 @@ CORES ?= $(shell nproc)
 DRAWN := wt_line wt_bias
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: setup calibrate test check signoff crossings gds rules layout-png clean
+.PHONY: setup calibrate test check signoff crossings sweep gds rules layout-png clean
 
 include Makefile.cal
 
@@ -59,6 +59,13 @@ crossings: cal-so $(GDS)
 	signoff sim signoff/crossings/wharf_taps_crossings.toml $(CROSSING_BENCHES) -j $(CORES) \
 		--samples 0 --out build/crossings > build/crossings.log 2>&1; \
 		status=$$?; cat build/crossings.log; exit $$status
+
+# The untrimmed total delay at codes 0, 32 and 63 in both ranges, at the sign-off corners, for
+# centring the current and for the datasheet. Not part of CI.
+sweep: $(GDS)
+	mkdir -p build
+	signoff sim signoff/sweep/wharf_taps_sweep.toml sweep -j 3 --samples 0 --out build/sweep \
+		> build/sweep.log 2>&1; status=$$?; cat build/sweep.log; exit $$status
 
 clean:
 	rm -rf build

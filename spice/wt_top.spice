@@ -56,10 +56,51 @@ xdffr nc_dr zero r1o one vdd_ff vss sg13g2_dfrbpq_1
 * estimated wire loads of the clock and reset trees
 cwsample sampleb vss 10f
 cwrst rstb vss 10f
-cwref refb vss 3f
 
-* The line and the bias are drawn, and their extracted netlists carry their own wiring. The
-* wiring between the blocks, and from the taps to the flip-flops, is not drawn yet.
+* routes between the blocks, as placed in the floorplan of doc/layout.md
+* Each is its length times the kit's capacitance per um at the minimum width of 0.2 um, area and
+* fringe to substrate, from the PDK's Magic extraction rules (ihp-sg13g2-extract.tech, nominal):
+* Metal2 73.2 aF/um and Metal3 65.1 aF/um. Where two routes run side by side, each also gets the
+* sidewall term, 40.98 aF um over (space - 0.033 um) on Metal2 and 37.68 aF um over
+* (space - 0.045 um) on Metal3. The drawn line and bias carry their own wiring in their extracted
+* netlists.
+
+* taps to the flip-flops: up on Metal3 to the row, along it on Metal2 to the D pin
+crt1 tap1 vss 0.965f $ 14.82 um Metal3, 0.00 um Metal2, flip-flop row 3
+crt2 tap2 vss 1.006f $ 11.86 um Metal3, 3.20 um Metal2, flip-flop row 2
+crt3 tap3 vss 0.941f $ 7.26 um Metal3, 6.40 um Metal2, flip-flop row 1
+crt4 tap4 vss 0.983f $ 4.30 um Metal3, 9.60 um Metal2, flip-flop row 0
+crt5 tap5 vss 0.976f $ 14.82 um Metal3, 0.16 um Metal2, flip-flop row 3
+crt6 tap6 vss 0.995f $ 11.86 um Metal3, 3.04 um Metal2, flip-flop row 2
+crt7 tap7 vss 0.929f $ 7.26 um Metal3, 6.24 um Metal2, flip-flop row 1
+crt8 tap8 vss 0.971f $ 4.30 um Metal3, 9.44 um Metal2, flip-flop row 0
+crt9 tap9 vss 0.988f $ 14.82 um Metal3, 0.32 um Metal2, flip-flop row 3
+crt10 tap10 vss 0.983f $ 11.86 um Metal3, 2.88 um Metal2, flip-flop row 2
+crt11 tap11 vss 0.918f $ 7.26 um Metal3, 6.08 um Metal2, flip-flop row 1
+crt12 tap12 vss 0.959f $ 4.30 um Metal3, 9.28 um Metal2, flip-flop row 0
+crt13 tap13 vss 1.000f $ 14.82 um Metal3, 0.48 um Metal2, flip-flop row 3
+crt14 tap14 vss 0.971f $ 11.86 um Metal3, 2.72 um Metal2, flip-flop row 2
+crt15 tap15 vss 0.906f $ 7.26 um Metal3, 5.92 um Metal2, flip-flop row 1
+crt16 tap16 vss 0.948f $ 4.30 um Metal3, 9.12 um Metal2, flip-flop row 0
+
+* dummy flip-flops of tap0 and r1o, each on the same route: 11.86 um Metal3, 2.34 um Metal2
+crd0 tap0 vss 0.943f
+crdr r1o vss 0.943f
+
+* tap17 and rep to the arbiter: 12 um Metal2 each, the last 2 um side by side at 1 um
+crt17 tap17 vss 0.963f
+crrep rep vss 0.963f
+
+* input gates beside their shaping cells: 3 um Metal2 each
+crg0 g0 vss 0.220f
+crgr gr vss 0.220f
+
+* reference buffer output, placed midway: 27 um Metal3 to each gate
+crref refb vss 3.515f
+
+* vp and vn from the bias to the line's rails: 15 um Metal3 each, side by side at 1 um
+crvp vp vss 1.57f
+crvn vn vss 1.57f
 
 * bias and trim
 xbias ibias vbn vcn vp vn range vdd_bias vss wt_bias

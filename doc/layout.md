@@ -82,6 +82,61 @@ n-well. The block's own row, bias_block_ratio, is the fast-to-slow current ratio
 replicas at codes 0, 32 and 63, from benches/bias_block.sp with the DAC replaced by a sink of its
 own units on vbn (limit 5%, like bias_ratio on the macro).
 
+## Floorplan
+
+Only the line and the bias are drawn. The rest of the macro is placed on paper around them, and
+every route between the blocks is carried in wt_top as one capacitor to vss, so that the rows see
+the macro as it will be wired.
+
+```
+        x:  0           12.96         25.92         38.88        51.84 um
+            +-------------+-------------+-------------+-------------+
+  row 3     | ff1         | ff5         | ff9         | ff13        |   tap flip-flops,
+  row 2  [d]| ff2         | ff6         | ff10        | ff14        |   sg13g2_dfrbpq_1,
+  row 1     | ff3         | ff7         | ff11        | ff15        |   12.96 x 3.78 um,
+  row 0     | ff4         | ff8         | ff12        | ff16        |   rows flipped in turn
+            +-------------+-------------+-------------+-------------+
+ ref-[buf]-+-[g0] cs c0 c1 c2 ... c15 c16 c17 |  line, upper row           --tap17--+  +---------+
+           |        ^tap0 ^tap1         ^tap16                                        +->| arbiter |
+           +-----------------------[gr] rs r1 r2 |  reference path, lower row  --rep--+  +---------+
+                                          [d]        (r1's dummy flip-flop below)
+            +--------------------------------------+
+            | wt_bias and wt_dac                   |--> vp, vn up to the line's rails
+            +--------------------------------------+
+```
+
+The taps leave the line at a 3.2 um pitch, and the four flip-flops of column c take taps 4c+1 to
+4c+4. The far row takes the column's first tap, which lies right under its D pin, and each nearer
+row takes the next tap to the right, so the shorter climb is paid back by a longer run along the
+row. Each tap rises on Metal3 from its strip, 2 um inside the cell, and runs along its row on
+Metal2 to the D pin (0.43 um from the cell's left edge, 1.48 um above its bottom, or 2.30 um in a
+flipped row). The columns sit at 12.96 um against the taps' 12.8 um, so the runs along the rows
+drift by 0.16 um a column. The dummy flip-flop of tap0 (d) stands mirrored left of column 0 in
+row 2, and that of r1o below the reference path, on the same route. Each input gate sits beside
+its shaping cell, and the reference buffer sits midway between them on one net. tap17 and rep
+leave the line side by side and reach the arbiter on routes of one length.
+
+Capacitance per um at the minimum width of 0.2 um, from the PDK's Magic extraction rules
+(ihp-sg13g2-extract.tech, nominal, area and fringe to substrate): Metal2 73.2 aF/um, Metal3 65.1
+aF/um. Two routes side by side add a sidewall term of 40.98 aF um / (space - 0.033 um) on Metal2
+and 37.68 aF um / (space - 0.045 um) on Metal3 to each.
+
+| Route | Metal3 | Metal2 | Capacitance |
+|---|---|---|---|
+| tap1, tap5, tap9, tap13 (row 3) | 14.82 um | 0, 0.16, 0.32, 0.48 um | 0.965, 0.976, 0.988, 1.000 fF |
+| tap2, tap6, tap10, tap14 (row 2) | 11.86 um | 3.20, 3.04, 2.88, 2.72 um | 1.006, 0.995, 0.983, 0.971 fF |
+| tap3, tap7, tap11, tap15 (row 1) | 7.26 um | 6.40, 6.24, 6.08, 5.92 um | 0.941, 0.929, 0.918, 0.906 fF |
+| tap4, tap8, tap12, tap16 (row 0) | 4.30 um | 9.60, 9.44, 9.28, 9.12 um | 0.983, 0.971, 0.959, 0.948 fF |
+| tap0 and r1o, to their dummy flip-flops | 11.86 um | 2.34 um | 0.943 fF each |
+| tap17 and rep, to the arbiter | | 12 um, the last 2 um side by side at 1 um | 0.963 fF each |
+| g0 and gr, gate to shaping cell | | 3 um | 0.220 fF each |
+| refb, buffer to both gates | 2 x 27 um | | 3.515 fF |
+| vp and vn, bias to the line's rails | 15 um, side by side at 1 um | | 1.57 fF each |
+
+The sixteen tap routes spread from 0.906 to 1.006 fF, and each twin pair (tap0 and r1o, tap17 and
+rep, g0 and gr) is equal by construction, against the 0.15 fF that the arbiter's limit allows. The
+clock and reset trees of the flip-flops keep their estimates of 10 fF each.
+
 ## The extracted macro
 
 Every row of the specification runs on the extracted netlists of both blocks. A first run (`bash
