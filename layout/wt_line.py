@@ -17,15 +17,6 @@ WIDTH = 3.2
 HEIGHT = 11.2
 ROW_GAP = 0.8
 
-# device origins in the cell: switches on the left, limiters on the right so that both
-# drains on the output lie at the right, joined by the output stub
-PS_AT, PL_AT = (0.3, 4.2), (2.02, 4.2)
-NS_AT, NL_AT = (0.3, 1.6), (1.86, 1.6)
-# NMOS limiter, as in spice/wt_osi.spice; its drain contact lies 0.11 um past the gate
-NL_W, NL_L = 1.25, 0.55
-NL_GATE = NL_AT[0] + 0.34
-NL_DRAIN = NL_GATE + NL_L + 0.11
-
 # horizontal bands, bottom and top in um
 VSS_RAIL = (0.0, 0.84)
 VN_LINE = (1.07, 1.37)
@@ -34,6 +25,19 @@ IN_BAND = (3.27, 3.53)
 NP_BAND = (3.75, 3.95)
 VP_LINE = (9.18, 9.48)
 VDD_RAIL = (9.8, 11.0)
+
+# device origins in the cell: switches on the left, limiters on the right so that both
+# drains on the output lie at the right, joined by the output stub
+PS_AT, PL_AT = (0.23, 4.2), (2.02, 4.2)
+NS_AT = (0.23, 1.6)
+# NMOS limiter, as in spice/wt_osi.spice; its drain contact lies 0.11 um past the gate
+NL_W, NL_L = 2.0, 0.65
+# The limiter's top is level with the output stub, so its own drain strip reaches the stub and
+# the cell keeps its height. In a dummy that strip faces the next cell's input band unjoined, so
+# it keeps the 0.18 um Metal1 space to the cell's edge, and the switches moved 0.07 um left.
+NL_AT = (1.76, IN_BAND[1] - NL_W)
+NL_GATE = NL_AT[0] + 0.34
+NL_DRAIN = NL_GATE + NL_L + 0.11
 
 
 def box(cell, layer, left, bottom, right, top):
@@ -67,7 +71,7 @@ def limiter_gates(cell):
     box(cell, GATPOLY, 2.36, 9.0, 2.6, 9.48)
     box(cell, GATPOLY, 2.33, 9.18, 2.63, 9.48)
     poly_contact(cell, 2.48, 9.33)
-    box(cell, GATPOLY, NL_GATE, 1.05, NL_GATE + NL_L, 1.6)
+    box(cell, GATPOLY, NL_GATE, 1.05, NL_GATE + NL_L, NL_AT[1])
     poly_contact(cell, 2.4, 1.22)
 
 
@@ -87,7 +91,7 @@ def common(cell, parts):
     box(cell, METAL2, 0, VP_LINE[0], WIDTH, VP_LINE[1])
 
     # switch sources to the rails
-    for x in (0.37, 1.39):
+    for x in (0.3, 1.32):
         box(cell, METAL1, x, 6.2, x + 0.16, VDD_RAIL[0])
         box(cell, METAL1, x, VSS_RAIL[1], x + 0.16, 1.6)
 
@@ -97,23 +101,21 @@ def draw_osi(layout, parts):
     common(cell, parts)
 
     # input: both switch gates joined in poly, contact between the fingers, band to the left edge
-    for x in (0.64, 1.15):
+    for x in (0.57, 1.08):
         box(cell, GATPOLY, x, 2.6, x + 0.13, 4.2)
-    box(cell, GATPOLY, 0.64, 3.25, 1.28, 3.55)
-    poly_contact(cell, 0.96, 3.4)
-    box(cell, METAL1, 0, IN_BAND[0], 1.09, IN_BAND[1])
+    box(cell, GATPOLY, 0.57, 3.25, 1.21, 3.55)
+    poly_contact(cell, 0.89, 3.4)
+    box(cell, METAL1, 0, IN_BAND[0], 1.02, IN_BAND[1])
 
     # np and nn: switch drain to limiter source
-    box(cell, METAL1, 0.88, NP_BAND[0], 1.04, 4.2)
+    box(cell, METAL1, 0.81, NP_BAND[0], 0.97, 4.2)
     box(cell, METAL1, 2.09, NP_BAND[0], 2.25, 4.2)
-    box(cell, METAL1, 0.88, NP_BAND[0], 2.25, NP_BAND[1])
-    box(cell, METAL1, 0.88, 2.6, 1.04, NN_BAND[1])
-    box(cell, METAL1, 1.93, 2.6, 2.09, NN_BAND[1])
-    box(cell, METAL1, 0.88, NN_BAND[0], 2.09, NN_BAND[1])
+    box(cell, METAL1, 0.81, NP_BAND[0], 2.25, NP_BAND[1])
+    box(cell, METAL1, 0.81, 2.6, 0.97, NN_BAND[1])
+    box(cell, METAL1, 0.81, NN_BAND[0], NL_AT[0] + 0.23, NN_BAND[1])
 
-    # output: a strip up from the NMOS limiter's drain and one down from the PMOS limiter's,
-    # joined by the stub to the right edge
-    box(cell, METAL1, NL_DRAIN, NL_AT[1] + NL_W, NL_DRAIN + 0.16, IN_BAND[1])
+    # output: a strip down from the PMOS limiter's drain, and the stub to the right edge over the
+    # NMOS limiter's drain strip
     box(cell, METAL1, 2.71, IN_BAND[0], 2.87, 4.2)
     box(cell, METAL1, 2.71, IN_BAND[0], WIDTH, IN_BAND[1])
 
@@ -132,20 +134,20 @@ def draw_dummy(layout, parts):
     common(cell, parts)
 
     # switch gates: PMOS fingers up to a contact under the vdd rail, NMOS fingers down
-    for x in (0.64, 1.15):
+    for x in (0.57, 1.08):
         box(cell, GATPOLY, x, 6.2, x + 0.13, 6.7)
         box(cell, GATPOLY, x, 1.1, x + 0.13, 1.6)
-    box(cell, GATPOLY, 0.64, 6.45, 1.28, 6.75)
-    box(cell, GATPOLY, 0.64, 1.05, 1.28, 1.35)
-    poly_contact(cell, 0.96, 6.6)
-    poly_contact(cell, 0.96, 1.2)
-    box(cell, METAL1, 0.37, 6.0, 1.55, VDD_RAIL[0])
-    box(cell, METAL1, 0.37, VSS_RAIL[1], 1.55, 1.8)
+    box(cell, GATPOLY, 0.57, 6.45, 1.21, 6.75)
+    box(cell, GATPOLY, 0.57, 1.05, 1.21, 1.35)
+    poly_contact(cell, 0.89, 6.6)
+    poly_contact(cell, 0.89, 1.2)
+    box(cell, METAL1, 0.3, 6.0, 1.48, VDD_RAIL[0])
+    box(cell, METAL1, 0.3, VSS_RAIL[1], 1.48, 1.8)
 
     # limiters: gate pad and both strips under one plate on the rail
     limiter_gates(cell)
     box(cell, METAL1, 2.09, 8.8, 2.87, VDD_RAIL[0])
-    box(cell, METAL1, 1.93, VSS_RAIL[1], NL_DRAIN + 0.16, 1.8)
+    box(cell, METAL1, NL_AT[0] + 0.07, VSS_RAIL[1], NL_DRAIN + 0.16, 1.8)
     return cell
 
 

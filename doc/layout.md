@@ -19,6 +19,7 @@ line (cs, c0 to c17) fills the upper row and the reference path (rs, r1, r2) a s
 the line's end, with r2 under c17, so that tap17 and rep leave the block side by side toward the
 arbiter. A dummy cell closes each end of both rows, so every live cell has a cell on each side. In
 a dummy every PMOS terminal is on vdd and every NMOS terminal on vss, and the LVS match drops it.
+The block's bounding box, wells included, is 67.68 um by 23.14 um (1566.1 um2).
 
 Inside the cell the switches are on the left and the limiters on the right, and both limiter
 drains sit under one Metal1 strip. That strip is the tap, and it runs straight into the next
@@ -28,11 +29,11 @@ Metal2. Metal3 straps over the last dummy column join the two rows.
 
 | Net | Wiring capacitance (extracted) |
 |---|---|
-| tap0 to tap16, cso, rso, r1o | 1.77 to 1.78 fF each |
-| tap17, rep | 1.09 fF |
-| g0, gr | 0.71 fF |
-| vp, vn | 18.5 fF, 18.8 fF |
-| whole block | 104.3 fF |
+| tap0 to tap16, cso, rso, r1o | 1.79 to 1.80 fF each |
+| tap17, rep | 1.14 fF |
+| g0, gr | 0.74 fF |
+| vp, vn | 18.6 fF, 21.2 fF |
+| whole block | 107.2 fF |
 
 The schematic used to carry 2 fF on each tap. With the rows on the extracted line, wt_top carries
 no estimate, so the wiring from the taps to the flip-flops, which is not drawn, is left out. The
