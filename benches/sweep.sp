@@ -51,7 +51,7 @@ foreach range 1 0
     alterparam code=$c
     reset
     if $range = 1
-      tran 50p 40n
+      tran 50p 50n
       set edge = 6
     else
       tran 100p 90n
