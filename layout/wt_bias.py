@@ -80,7 +80,7 @@ def m2_to_bus(net, y, x_from):
 
 
 # Rows of devices
-# Every strip of the bottom net drops to a Metal1 bar under
+# Every strip of the bottom net (and every strip and gate of a dummy) drops to a Metal1 bar under
 # the row. Other nets join on Metal2 tracks over the active area. The first gate group runs to the
 # channel on Metal1 above the row, a second one on a Metal2 track above that.
 GAP = 600
@@ -112,7 +112,9 @@ class Row:
     def groups_count(self):
         count, last = 0, None
         for item in self.items:
-            if item["gate"] != last:
+            if item["dummy"]:
+                last = None
+            elif item["gate"] != last:
                 count, last = count + 1, item["gate"]
         return count
 
@@ -128,7 +130,7 @@ class Row:
             metal = sorted({(s.bbox().center().x) for s in cell.each_shape(layer["m1"]) if s.bbox().height() >= active.height() - 5})
             assert len(metal) == len(item["nets"]), (item, metal)
             for sx, net in zip(metal, item["nets"]):
-                strips.append((x + sx, net))
+                strips.append((x + sx, "dummy" if item["dummy"] else net))
             polys = sorted({(s.bbox().left, s.bbox().right) for s in cell.each_shape(layer["poly"])})
             for left, right in polys:
                 fingers.append((x + left, x + right, item))
@@ -137,22 +139,32 @@ class Row:
         w = max(item["cell_h"] for item in self.items)
         yg, yb, yu = y0 + self.gate_y(w), y0 + self.bottom_y(), y0 + self.upper_y(w)
 
-        # bottom bar
-        dropped = [sx for sx, net in strips if net == self.bottom]
+        # bottom bar: bottom net and dummies
+        dropped = [sx for sx, net in strips if net in ("dummy", self.bottom)]
         if dropped:
             for sx in dropped:
                 box("m1", sx - 80, yb, sx + 80, y0)
+            for left, right, item in fingers:
+                if item["dummy"]:
+                    centre = (left + right) // 2
+                    box("poly", min(left, centre - 150), yb - 150, max(right, centre + 150), y0 - 180)
+                    square("cont", centre, yb, 80)
             x_left = min(dropped) - 80
             box("m1", x_left, yb - 130, max(dropped) + 80, yb + 130)
             m1_to_bus(self.bottom, yb, x_left)
 
-        # gate groups above the row
+        # gate groups above the row; a dummy splits a group
         groups = []
+        previous = None
         for left, right, item in fingers:
-            if groups and groups[-1][0] == item["gate"]:
+            if item["dummy"]:
+                previous = None
+                continue
+            if groups and previous is not None and groups[-1][0] == item["gate"]:
                 groups[-1][2] = right
             else:
                 groups.append([item["gate"], left, right])
+            previous = item
         assert len(groups) <= 2, [g[0] for g in groups]
         for n, (net, left, right) in enumerate(groups):
             if right - left < 300:
@@ -160,10 +172,10 @@ class Row:
                 left, right = centre - 150, centre + 150
             box("poly", left, y0 + w + 180, right, yg + 150)
             for f_left, f_right, f_item in fingers:
-                if left <= f_left and f_right <= right and f_item["cell_h"] < w:
+                if not f_item["dummy"] and left <= f_left and f_right <= right and f_item["cell_h"] < w:
                     box("poly", f_left, y0 + f_item["cell_h"] + 180, f_right, y0 + w + 180)
             for f_left, f_right, f_item in fingers:
-                if f_left < left or f_right > right:
+                if f_item["dummy"] or f_left < left or f_right > right:
                     continue
                 square("cont", (f_left + f_right) // 2, yg, 80)
             centre = (left + right) // 2
@@ -178,7 +190,7 @@ class Row:
         # Metal2 tracks
         spans = {}
         for sx, net in strips:
-            if net == self.bottom:
+            if net in ("dummy", self.bottom):
                 continue
             spans.setdefault(net, []).append(sx)
         intervals = []
@@ -208,9 +220,18 @@ class Row:
             box("psd", ch.array_x - 180, y0 + min(-300, self.bottom_y() - 330), self.right + 180, y0 + max(w + 300, self.gate_y(w) + 330))
 
 
-def device(kind, w, l, ng, nets, gate):
+def device(kind, w, l, ng, nets, gate, dummy=False):
     cell = pcell(kind, w=w, l=l, ng=str(ng))
-    return {"cell": cell, "cell_h": extent(cell, "activ").height(), "nets": nets, "gate": gate}
+    return {"cell": cell, "cell_h": extent(cell, "activ").height(), "nets": nets, "gate": gate, "dummy": dummy}
+
+
+def dummy(kind, w, l, ng, supply):
+    return device(kind, w, l, ng, [supply] * (ng + 1), supply, dummy=True)
+
+
+def dummy_row(items, supply):
+    """A row of dummies, device for device like the live row beside it."""
+    return [dict(item, nets=[supply] * len(item["nets"]), gate=supply, dummy=True) for item in items]
 
 
 def stack_nets(count, ng, first, last, prefix):
@@ -223,20 +244,25 @@ def stack_nets(count, ng, first, last, prefix):
 
 
 def pleg(name, drain, gate, supply="vdd", off="vss"):
-    items = []
+    items = [dummy("pmos", "7.2u", "0.36u", 3, supply)]
     for nets in stack_nets(7, 3, drain, f"{name}_n7", f"{name}_n"):
         items.append(device("pmos", "7.2u", "0.36u", 3, nets, gate))
     items.append(device("pmos", "0.74u", "0.13u", 1, [f"{name}_n7", supply], off))
+    items.append(dummy("pmos", "7.2u", "0.36u", 3, supply))
     return items
 
 
 def nleg(name, drain, gate, supply="vss", on="vdd"):
-    # as in spice/wt_bias.spice: eight devices of 2.5u/1u in series over the switch
-    items = []
+    items = [dummy("nmos", "4.2u", "1.24u", 2, supply)]
     for nets in stack_nets(8, 2, drain, f"{name}_n8", f"{name}_n"):
-        items.append(device("nmos", "2.5u", "1u", 2, nets, gate))
+        items.append(device("nmos", "4.2u", "1.24u", 2, nets, gate))
     items.append(device("nmos", "0.36u", "0.13u", 1, [f"{name}_n8", supply], on))
+    items.append(dummy("nmos", "4.2u", "1.24u", 2, supply))
     return items
+
+
+def row_length(items):
+    return sum(extent(item["cell"], "activ").width() + GAP for item in items) - GAP
 
 
 def ptap(y, length, net="vss"):
@@ -266,11 +292,15 @@ def stack_rows(y, rows, pitch_extra=250):
 # between the two arrays, which keeps the vp and gp buses short, and supply buses keep vp and vn
 # apart in the channel.
 ch = left = Channel(0, ["vdd", "vp", "vss", "vn", "fast", "gp", "slow", "gn"], pitch=1200)
-y = ptap(0, 50000)
+
+# vn legs between dummy rows, leg 0 inside
 ntracks = {"tracks": [200, 620, 1040], "bottom": "vss"}
-nrows = [(nleg(name, "vn", gate), ntracks) for name, gate in [("xnd2", "gn"), ("xnd0", "vn"), ("xnd1", "gn"), ("xnd3", "gn")]]
-y = stack_rows(y + 400, nrows)
-y = ptap(y + 200, 50000)
+nlegs = [nleg(name, "vn", gate) for name, gate in [("xnd2", "gn"), ("xnd0", "vn"), ("xnd1", "gn"), ("xnd3", "gn")]]
+nrows = [dummy_row(nlegs[0], "vss")] + nlegs + [dummy_row(nlegs[-1], "vss")]
+nlength = row_length(nlegs[0])
+y = ptap(0, nlength)
+y = stack_rows(y + 400, [(items, ntracks) for items in nrows])
+y = ptap(y + 200, nlength)
 switches_n = [
     ([device("nmos", "0.5u", "0.13u", 1, ["gn", "vss"], "fast")], {"tracks": [250], "bottom": "vss", "extra": 60}),
     ([device("nmos", "4u", "0.13u", 1, ["vn", "gn"], "slow")], {"tracks": [600, 1800]}),
@@ -290,35 +320,42 @@ switches_p = [
 y = stack_rows(y + 600, switches_p)
 box("nwell", left.array_x - 1000, nwell_bottom - 1000, left.array_x + 11000, y + 1000)
 
-# vp diode (d) and copy (c) in one array, d c c d | c d d c by row, so both groups share one
-# centroid, leg 0 of each sits in the middle and each group has one outer row. The array has no
-# dummy rows, because the extracted dummies took one stage run from 62 s to 103 s (doc/layout.md).
+# vp diode (d) and copy (c) in one array, d c c d | c d d c by row between dummy rows, so both
+# groups share one centroid and leg 0 of each sits in the middle
 legs_bottom = y + 600
-y = ntap(legs_bottom, 40000)
 order = [("xpd1", "vp", "gp"), ("xpc1", "vn", "gp"), ("xpc2", "vn", "gp"), ("xpd0", "vp", "vp"),
          ("xpc0", "vn", "vp"), ("xpd2", "vp", "gp"), ("xpd3", "vp", "gp"), ("xpc3", "vn", "gp")]
 ptracks = {"tracks": [400, 1000, 1600, 2200], "bottom": "vdd", "pmos": True}
-prows = [(pleg(name, drain, gate), ptracks) for name, drain, gate in order[:4]]
-y = stack_rows(y + 600, prows)
-y = ntap(y + 600, 40000)
-prows = [(pleg(name, drain, gate), ptracks) for name, drain, gate in order[4:]]
-y = stack_rows(y + 600, prows)
-y = ntap(y + 600, 40000)
-box("nwell", left.array_x - 1000, legs_bottom - 1000, left.array_x + 41000, y + 1000)
+plegs = [pleg(name, drain, gate) for name, drain, gate in order]
+plength = row_length(plegs[0])
+y = ntap(legs_bottom, plength)
+y = stack_rows(y + 600, [(items, ptracks) for items in [dummy_row(plegs[0], "vdd")] + plegs[:4]])
+y = ntap(y + 600, plength)
+y = stack_rows(y + 600, [(items, ptracks) for items in plegs[4:] + [dummy_row(plegs[-1], "vdd")]])
+y = ntap(y + 600, plength)
+box("nwell", left.array_x - 1000, legs_bottom - 1000, left.array_x + plength + 1000, y + 1000)
 left_top = y + 1000
 
 # Right column: input mirror, cascode, resistors and the range decode
 ch = right = Channel(left.array_x + 51000, ["vss", "vdd", "mid", "vbn", "vcn", "ibias", "range", "slow", "fast"])
 
-# 128 fingers in 32 rows of 4, substrate ties every 10 or 11 rows
-mirror_length = 66000
+# Input mirror: rows of four 0.3u/16u fingers with a dummy finger at each end, between dummy rows.
+# The finger count is the one in spice/wt_bias.spice and will move in steps of four when the
+# current is centred. Substrate ties split the rows into groups of at most 12, so every row stays
+# within LU.b's 20 um of a tie for any count.
+MIRROR_FINGERS = 128
+assert MIRROR_FINGERS % 4 == 0
+mirror = [dummy("nmos", "0.3u", "16u", 1, "vss"),
+          device("nmos", "1.2u", "16u", 4, ["vss" if s % 2 == 0 else "mid" for s in range(5)], "vbn"),
+          dummy("nmos", "0.3u", "16u", 1, "vss")]
+mirror_rows = [dummy_row(mirror, "vss")] + [mirror] * (MIRROR_FINGERS // 4) + [dummy_row(mirror, "vss")]
+mirror_groups = -(-len(mirror_rows) // 12)
+mirror_length = row_length(mirror)
+mtracks = {"tracks": [150], "bottom": "vss", "extra": 60}
 y = ptap(0, mirror_length)
-for count in (11, 10, 11):
-    mirror_rows = []
-    for r in range(count):
-        items = [device("nmos", "1.2u", "16u", 4, ["vss" if s % 2 == 0 else "mid" for s in range(5)], "vbn")]
-        mirror_rows.append((items, {"tracks": [150], "bottom": "vss", "extra": 60}))
-    y = stack_rows(y + 400, mirror_rows)
+for group in range(mirror_groups):
+    rows = mirror_rows[len(mirror_rows) * group // mirror_groups:len(mirror_rows) * (group + 1) // mirror_groups]
+    y = stack_rows(y + 400, [(items, mtracks) for items in rows])
     y = ptap(y + 200, mirror_length)
 
 cascode = [device("nmos", "40u", "4u", 4, ["mid", "vbn", "mid", "vbn", "mid"], "vcn")]

@@ -47,35 +47,45 @@ and flip-flop loads on its taps (limit 1.5%).
 
 ![wt_bias](wt_bias.png)
 
-The block has two columns, each with its own Metal3 bus channel, joined by Metal4 straps.
+The block has two columns, each with its own Metal3 bus channel, joined by Metal4 straps. It is
+168.4 um by 101.9 um (17156 um2).
 
-The left column holds the vn diode legs, the range switches and the PMOS array. The vp diode legs
-(d) and the PMOS copy legs (c) share one array of eight rows in the order d c c d, well tie,
-c d d c, so both groups have their centroid in the middle of the array and each group has one of
-the two outer rows. Leg 0 of each (xpd0 and xpc0) sits in the middle, one on each side of the
-well tie. The vn legs are stacked as xnd2, xnd0, xnd1, xnd3, with leg 0 inside. The range
-switches sit between the two arrays, which keeps the vp and gp wiring short.
-
-The arrays have no dummy rows and the rows no dummy devices at their ends. The first drawing had
-both, 246 dummy fingers in all, every terminal on one supply. In the extracted netlist Magic gave
-some of them the junction of a whole supply diffusion (as = 1.17e-9 m2 on one device), and with
-them the stage bench took 103 s at tt against 62 s without them and 48 s on the schematic (one
-run each). The calibration benches slowed alike: cal_fast took 41 minutes of CPU at ss_cold, and
-at tt and ff_hot it ran into its 45-minute limit. The orders above put the outer rows on both
-groups alike instead. The cost is that the edge effects of the outer rows, which the kit's models
-do not simulate, fall on slow-range legs (xpd1 and xpc3, xnd2 and xnd3), so in silicon they can
-move the 4:1 step a little.
+The left column holds the vn diode legs, the range switches and the PMOS array. A vn leg is a row
+of eight 4.2u/1.24u devices (two fingers each) over its 0.36u switch, and the rows are stacked as
+xnd2, xnd0, xnd1, xnd3, with leg 0 inside. The vp diode legs (d) and the PMOS copy legs (c), seven
+7.2u/0.36u devices over a 0.74u switch each, share one array of eight rows in the order d c c d,
+well tie, c d d c, so both groups have their centroid in the middle of the array. Leg 0 of each
+(xpd0 and xpc0) sits in the middle, one on each side of the well tie. The range switches sit
+between the two arrays, which keeps the vp and gp wiring short.
 
 The right column holds the input mirror, its cascode, the two rppd resistors and the range decode.
-The mirror's 128 fingers of 0.3u/16u are folded into 32 rows of four, and substrate tie rows run
-between groups of 10 or 11 rows. The two inverters are
-instances of the PDK's sg13g2_inv_1.
+The mirror's fingers (0.3u/16u) are drawn in rows of four. Their count is one constant in
+layout/wt_bias.py (MIRROR_FINGERS, 128 now) and must follow xmin in spice/wt_bias.spice. Substrate
+tie rows split the mirror's rows into three groups of at most 12, which keeps every row within
+the 20 um of LU.b for any count from 108 to 128. The two inverters are instances of the PDK's
+sg13g2_inv_1.
+
+Every matched array ends in dummies. The vn leg array and the PMOS array each have a dummy row at
+the bottom and at the top, drawn device for device like the leg row next to it, and every leg row
+has a dummy device of its stack size (4.2u/1.24u or 7.2u/0.36u) at each end. The mirror has a
+dummy row below its first row and above its last one, and a dummy finger of 0.3u/16u at each end
+of every row. A dummy has its gate, source and drain on its own supply (vss for NMOS, vdd for
+PMOS), and the LVS match drops it. There are 238 dummy fingers at 128 mirror fingers, so the
+extracted block has 624 MOS devices against 386 without them.
+
+Magic cannot give these dummies the junction of their own finger. Because source and drain are on
+one net, it extracts a single diffusion terminal, which carries only one side's area, and the
+other side falls back to the whole diffusion of the supply net. The first dummy on each supply
+takes it (as = 1.17e-9 m2 on one NMOS dummy, 2.34e-10 m2 on one PMOS dummy) and every other dummy
+gets as = 0. These junctions sit between a supply and the same supply, so they do not change the
+bias. The run time follows the device count instead. One bias_block run at tt took 11 to 13 s
+before the dummies and 16 to 21 s with them.
 
 | Net | Wiring capacitance (extracted) |
 |---|---|
-| vp | 32.9 fF |
-| vn | 34.6 fF |
-| vbn | 729 fF, 658 fF of it to vss (a DC node, the gate line of the mirror and the DAC) |
+| vp | 35.8 fF |
+| vn | 44.5 fF |
+| vbn | 836 fF, 757 fF of it to vss (a DC node, the gate line of the mirror and the DAC) |
 
 The schematic's estimate was 20 fF on vp and vn. Most of the extra is wiring inside the PMOS
 n-well. The block's own row, bias_block_ratio, is the fast-to-slow current ratio of the limiter
