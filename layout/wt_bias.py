@@ -343,7 +343,7 @@ ch = right = Channel(left.array_x + 51000, ["vss", "vdd", "mid", "vbn", "vcn", "
 # The finger count is the one in spice/wt_bias.spice and will move in steps of four when the
 # current is centred. Substrate ties split the rows into groups of at most 12, so every row stays
 # within LU.b's 20 um of a tie for any count.
-MIRROR_FINGERS = 128
+MIRROR_FINGERS = 112
 assert MIRROR_FINGERS % 4 == 0
 mirror = [dummy("nmos", "0.3u", "16u", 1, "vss"),
           device("nmos", "1.2u", "16u", 4, ["vss" if s % 2 == 0 else "mid" for s in range(5)], "vbn"),

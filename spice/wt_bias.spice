@@ -47,10 +47,10 @@ xinvf fast slow vdd vss sg13g2_inv_1
 * and a drop of about 0.17 V holds the bottom device near 0.2 V of Vds, close to the DAC units'
 * lowest drain voltage. The cascode itself gets only 60 to 140 mV of Vds.
 xrset ibias vbn vss rppd w=0.5u l=35u b=0
-* 0.3u/16u fingers, 128 of them: the DAC unit, 10 uA against 78 nA a unit. The finger count
-* centres the limiter current on the extracted line, so every lock code lies between 8 and 59 at
-* the three corners.
-xmin mid vbn vss vss sg13_lv_nmos w=38.4u l=16u ng=128
+* 0.3u/16u fingers, 112 of them: the DAC unit, 10 uA against 89 nA a unit. The finger count
+* centres the limiter current on the extracted line with the routes of the floorplan, so every
+* lock code lies between 8 and 59 at the three corners.
+xmin mid vbn vss vss sg13_lv_nmos w=33.6u l=16u ng=112
 * wide, so its Vgs stays below vcn by more than the bottom device needs
 xmcas vbn vcn mid vss sg13_lv_nmos w=40u l=4u ng=4
 * no DC current, a filter between the pin and the cascode gates

@@ -109,6 +109,11 @@ make setup calibrate    # a 5 ns calibration at the typical corner; prints the c
 make setup check        # the project's tests, then signoff run on each configuration
 ```
 
+`make setup calibrate` prints the calibration's code and total delay and then exits with make's
+error 2 today, because cal_fast also carries the row model_fast, whose figure (the model's
+prediction against the transistors) is not printed until the model is built. It will exit 0 once
+the model is in. The calibration itself has run when the code and total_ns are printed.
+
 `bash .ci/run` runs the second command, which is what CI runs. `make setup` installs the Python
 packages that the benches and tests import (numpy, scipy, pytest, and klayout where it is missing)
 and checks that ngspice, Icarus, Verilator and signoff are on the path. Both commands build the

@@ -518,3 +518,34 @@ range, in 30% less CPU. Beside seven other runs in the CI run of 83b5586 the sav
 cal_fast took 2117 to 2448 s against 2397 to 2624 s on a2b4cb7, and cal_slow, whose 100 ps cap
 already sets its step, 1444 to 1596 s against 1351 to 1524 s.
 
+
+## The routes between the blocks and the headroom at code 63
+
+The macro used to carry nothing between its drawn blocks, so every tap lacked the 13 to 15 um of
+route to its flip-flop's D pin. The floorplan in doc/layout.md now puts each route into wt_top as
+a capacitor (0.91 to 1.01 fF a tap, 0.94 fF on tap0 and r1o, 0.96 fF on tap17 and rep). That is
+about 6% of a tap node, so the lock current rises by about as much, and centring the current back
+into the window raises the current at code 63 too. On the bias bench (schematic, ss_cold, code 63,
+5 ns range) the PMOS copy's drain-end device read:
+
+| NMOS limiter, vn legs | mirror fingers | vn | copy margin | ratio error, tt / ss_cold / ff_hot |
+|---|---|---|---|---|
+| 1.25u/0.55u, 8 x 2.5u/1u | 128 | 0.742 V | 17.5 mV | 2.3 / 3.4 / 3.8% |
+| 1.25u/0.55u, 8 x 2.5u/1u | 118 | 0.758 V | -8.2 mV | |
+| 2u/0.65u, 8 x 3.4u/1u | 116 | 0.703 V | 42.9 mV | ss_cold 5.6% |
+| 2u/0.65u, 8 x 4.1u/1.2u | 116 | 0.690 V | 56.2 mV | 2.6 / 2.9 / 4.6% |
+| 2u/0.65u, 8 x 4.3u/1.25u | 116 | 0.686 V | 60.1 mV | 2.6 / 4.6 / 4.1% |
+| 2u/0.65u, 8 x 4.2u/1.22u | 116 | 0.687 V | 58.7 mV | 2.6 / 3.6 / 4.4% |
+| 2u/0.65u, 8 x 4.2u/1.1u (9 devices) | 116 | 0.695 V | 51.0 mV | 3.8 / 2.7 / 5.8% |
+| 2u/0.65u, 8 x 4.2u/1.24u, kept | 116 | 0.689 V | 56.9 mV | 2.6 / 4.0 / 4.3% |
+
+The NMOS limiter's W/L sets vn at a given current, so a wider limiter is the lever for the copy's
+margin. It also grows longer, so its gate area (1.3 um2 against 0.69 um2) brings the stage's fall
+spread down rather than leaving it where the higher gm/Id would put it: over 40 draws of the stage
+bench at tt on the schematic, code 35 and 116 fingers, stage_sigma_fall read 0.0174 and
+stage_sigma_rise 0.0150, against 0.0201 for the old limiter on the schematic. A 6u PMOS limiter
+with 9u PMOS legs on top raised vp by 29 mV and the copy's margin by another 18 mV. It was left
+out, because the margin without it was already above the 50 mV aimed at and every PMOS leg of the
+bias would have grown with it. The range ratio of the
+legs spreads over the corners by about 0.33 whatever their length, so the length only moves the
+error between ss_cold and ff_hot.
