@@ -1,5 +1,5 @@
 wharf-taps arbiter offset, 20 ns range
-.param code=10
+.param code=9
 .param spacing=20e-9
 * first guess of the line delay, the latch's time after rep's edge B, and a time step that
 * scales with the ramps

@@ -88,7 +88,9 @@ xtop ref sample rst_n range cal_en {trims} ibias early {q} vdd vss wt_top
 
 * a hint for the operating point, which some mismatch draws miss without it
 .nodeset v(ibias)=0.5 v(xtop.xcore.vbn)=0.32 v(xtop.xcore.vp)=0.48 v(xtop.xcore.vn)=0.74
-.options method=trap reltol=1e-3
+* xmu just under 0.5 damps the trapezoidal method a little. Undamped, the 20 ns search at ss_cold
+* stopped on "timestep too small" 3.7 ns after a reference edge (doc/design_notes.md).
+.options method=trap reltol=1e-3 xmu=0.49
 .control
 * d_cosim is an XSPICE device, and with one in the circuit ngspice cuts trtol from 7 to 1 for the
 * whole run, which took the time step below the print step's cap and cost 40% more CPU time;

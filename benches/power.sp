@@ -28,7 +28,7 @@ rrst rst_n vdd_io 1k
 rt5 trim5 vdd_io 1k
 rt4 trim4 0 1k
 rt3 trim3 0 1k
-rt2 trim2 0 1k
+rt2 trim2 vdd_io 1k
 rt1 trim1 vdd_io 1k
 rt0 trim0 vdd_io 1k
 

@@ -549,3 +549,34 @@ out, because the margin without it was already above the 50 mV aimed at and ever
 bias would have grown with it. The range ratio of the
 legs spreads over the corners by about 0.33 whatever their length, so the length only moves the
 error between ss_cold and ff_hot.
+
+## The line cell with the larger NMOS limiter
+
+The 2u/0.65u limiter fits the 3.2 x 11.2 um cell, with its top edge level with the output stub,
+so its own drain strip reaches the stub. The first drawing left the limiter where it was, and the
+kit's DRC failed M1.b in the two dummies left of cs and rs: a dummy has no stub, so its drain
+strip faced the next cell's input band 0.08 um away at the cell edge. The limiter moved 0.1 um
+left, which leaves exactly the 0.18 um minimum, and the switches 0.07 um left to keep their
+diffusion space. The extracted tap wiring grew by about 0.025 fF (1.4%), from the longer drain
+beside the longer vn gate, and vn's wiring by 2.35 fF.
+
+## The mirror's dummies cannot get their own junctions
+
+Every matched array of wt_bias now ends in dummies: a dummy row at both edges of the PMOS leg
+array, the vn leg array and the input mirror, and a dummy device at each row end, with gate,
+source and drain on vss (NMOS) or vdd (PMOS). At 128 mirror fingers that is 238 dummy fingers,
+and the extracted block has 624 MOS devices against 386 without them. The kit's DRC and LVS pass.
+
+Magic does not give a dummy its own finger's junction. Its extraction groups a device's diffusion
+terminals by net, so a dummy whose source and drain are on one supply gets a single terminal.
+ext2spice writes that terminal's own area as ad and then the net's whole remaining diffusion as
+as, once: the first dummy on vss gets as = 1172 um2 (ps = 9.3 mm) and the first on vdd 234 um2,
+and every later dummy gets as = 0. Separate dummy cells, dummies of one finger and of several, all
+extracted alike. A dummy abutted on a live device's supply strip still has one net on both sides,
+and a dummy with one side on another net would not be a dummy. The reading of Magic's code comes
+from its public source (ext2spice.c, ExtBasic.c), and the installed build behaves as that code
+predicts. Both junctions sit between vss and the substrate (or vdd and the n-well) at no bias, so
+they change no figure: bias_block read 2.13478% with them as extracted and with them set by hand
+to one finger's value. The run time follows the device count instead: one bias_block run at tt
+took 11 to 13 s without the dummies and 16 to 21 s with them (three runs each, beside other runs).
+The dummies are kept.
