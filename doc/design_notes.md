@@ -580,3 +580,22 @@ they change no figure: bias_block read 2.13478% with them as extracted and with 
 to one finger's value. The run time follows the device count instead: one bias_block run at tt
 took 11 to 13 s without the dummies and 16 to 21 s with them (three runs each, beside other runs).
 The dummies are kept.
+
+## The 20 ns search stopped on its time step at ss_cold
+
+The first calibration runs with the routes and the larger NMOS limiter (mirror at 112 fingers)
+locked at codes 39, 57 and 30 in the 5 ns range and 9 and 15 in the 20 ns range at tt and ff_hot,
+but cal_slow at ss_cold stopped at 973.7 ns on "timestep too small", 3.7 ns after a reference edge,
+while the search held code 24. Its deck was run again from the run's own files, four ways side by
+side:
+
+| Change to the deck | Result |
+|---|---|
+| `xmu=0.49` (trapezoidal method lightly damped) | ran through, code 19, 20.024 ns, about 30 minutes of CPU |
+| `set xtrtol=4` | ran through, code 19, 20.031 ns, about 30 minutes of CPU |
+| `method=gear` | still running after 27 minutes of CPU, stopped |
+| trtol 1 (xtrtol left out) | still running after 27 minutes of CPU, stopped |
+
+Both changes that ran through alter the step sequence, so either could have passed by chance. The
+deck keeps the trapezoidal method with xmu at 0.49, because a damped trapezoidal step is the usual
+cure for the point-to-point ringing after which its time step collapses, and it costs no CPU.
