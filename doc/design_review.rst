@@ -114,19 +114,22 @@ that is on the pending list.
      - ss_cold, 5 ns range, code 63. The PMOS copy had 0.26 V across it against about 0.35 V of
        overdrive, and centring the current makes it worse.
      - serious
-     - Limiters of 4.8u/0.24u and 1.25u/0.55u, with the bias legs scaled alike (NMOS legs of eight
-       2.5u/1u devices) and the mirror at 128 fingers. vn at ss_cold and code 63 is 0.74 V, not
-       the 0.64 V aimed at, and the copy's drain-end device keeps 18 mV of saturation margin there
-       (bias bench on the extracted bias, CI run of a2b4cb7); the range ratio holds within 3.8%.
+     - Limiters of 4.8u/0.24u and 2u/0.65u, with the bias legs scaled alike (NMOS legs of eight
+       4.2u/1.24u devices) and the mirror at 112 fingers. vn at ss_cold and code 63 is 0.696 V, not
+       the 0.64 V aimed at, and the copy's drain-end device keeps 46 mV of saturation margin
+       there (bias bench on the extracted bias, CI run of 80d81fc); the range ratio holds within 4.3%.
      - bias_ratio at every corner (the bias bench prints the copy's margin and vp at code 63), and
        the crossing runs.
    * - R13
      - The current is set by ibias, so the C V over I part of the delay grows with the supply, and
        the needed current spread over 1.7 to 1.8 times against the 1.81 that codes 8 to 59 span.
      - serious
-     - The input mirror has 128 fingers, which centres the needed current of the extracted line on
-       the window. Stronger switches and larger limiters, tried to shrink the span in the cell,
-       slowed the fast range more than they helped (doc/design_notes.md).
+     - The input mirror has 112 fingers, which centres the needed current of the extracted line,
+       with the routes in wt_top, on the window. The needed current spreads 1.75 times by the
+       untrimmed sweep (benches/sweep.sp), against 1.64 before the larger NMOS limiter, so the
+       locks sit one to two codes inside the window's ends. Stronger switches and larger limiters,
+       tried to shrink the span in the cell, slowed the fast range more than they helped
+       (doc/design_notes.md).
      - lock_fast and lock_slow (final codes of cal_fast and cal_slow, 8 to 59), and the crossing
        runs (no code at 0 or 63).
    * - R14
@@ -136,10 +139,9 @@ that is on the pending list.
      - The calibration and settling decks cap the time step at 100 ps in the 20 ns range (KLU was
        tried and dropped, doc/design_notes.md), the calibration deck keeps ngspice's trtol, which
        d_cosim would cut to 1 (30% less CPU), the arbiter bisection starts from a narrow bracket
-       and stops at about 2 ps, the bias layout has no dummy devices, and the long benches set
-       `minutes` with room for a slower machine.
-     - The CPU time of each bench in the README, and the CI wall time: 58 minutes on the
-       extracted blocks (a2b4cb7), still over the 45 allowed and listed in signoff/pending.
+       and stops at about 2 ps, and the long benches set `minutes` with room for a slower
+       machine. The budget itself moved to R19.
+     - The CPU time of each bench in the README, and the CI wall time (R19).
    * - R15
      - Larger limiters on c0, r1, c17 and r2 alone would give r2 another input ramp than c17, the
        mechanism of R10.
@@ -152,3 +154,50 @@ that is on the pending list.
      - minor
      - The power table carries the measured shares.
      - power.
+   * - R17
+     - cal_fast at ss_cold. The macro carried no wiring between its drawn blocks, so every tap
+       lacked the route to its flip-flop. A run with 1.3 fF on each tap locked at code 62.
+     - serious
+     - A floorplan (doc/layout.md) with equal-length tap routes and equal twin routes, each route
+       in wt_top as its length times the kit's capacitance per um (0.91 to 1.01 fF a tap). Headroom
+       first: an NMOS limiter of 2u/0.65u with vn legs of eight 4.2u/1.24u devices lowers vn at code
+       63 by about 50 mV. Then the mirror went to 112 fingers, which centres the current.
+     - lock_fast and lock_slow at every corner: codes 39, 56 and 30 in the 5 ns range and 9, 19 and 15 in the 20 ns range (tt, ss_cold, ff_hot, CI run of 80d81fc). bias_ratio, with the copy's margin
+       at code 63 printed (0.172, 0.046 and 0.274 V). arb_fast and arb_slow. inl (not built yet).
+   * - R18
+     - The bias mirror's arrays had no dummies, so the edge effects of their outer rows and row
+       ends, which the kit's models leave out, fell on live legs.
+     - serious
+     - A dummy row at both edges of the PMOS leg array, the vn leg array and the input mirror, and a
+       dummy device at each row end. Magic cannot give a same-net dummy its own junction. The first
+       dummy on each supply takes the whole supply diffusion and the rest take none, and no figure
+       moves with it (doc/design_notes.md). The dummies are kept.
+     - signoff/wt_bias.toml (DRC, LVS, extraction, bias_block_ratio 2.55 to 4.13%), and bias_ratio at every
+       corner. The CPU time of each bench is in the README.
+   * - R19
+     - The CI runs of the extracted design took 58 and 64 minutes against a 45-minute ceiling, and
+       the kit flip-flops carry most of each calibration run.
+     - serious
+     - The flip-flops stay kit cells. Each bench run stays under 45 minutes of CPU with `minutes`
+       set 1.5 times its measured figure, and CI aims at 75 minutes and stays under 90.
+     - The README's table of CPU time per bench and corner, and CI's wall time: 90.4 minutes on 80d81fc, with cal_fast at 45 to 51 minutes of CPU, both on the pending list.
+   * - R20
+     - `make setup calibrate` printed a calibration and then exited with make's error 2, because
+       cal_fast also carries model_fast, which is not measured yet.
+     - serious
+     - The README says so beside the command, and that it will exit 0 once the model is in.
+     - `make setup calibrate` on a clean clone (not run again here).
+   * - R21
+     - arb_slow with gr at the reference buffer and r1o's dummy flip-flop across the line from
+       tap0's: the reference path's first edge would be 8 to 25 ps late.
+     - serious
+     - Each input gate beside its shaping cell with the buffer midway on one net, r1o's dummy
+       flip-flop beside the reference path, and the twin routes equal by construction in wt_top
+       (0.220 fF on g0 and gr, 0.943 fF on tap0 and r1o, 0.963 fF on tap17 and rep).
+     - arb_fast and arb_slow at every corner (-0.25 to 0.87 ps and -1.20 to -0.01 ps on 80d81fc), and cal_fast and cal_slow.
+   * - R22
+     - stage at tt on other draw sets read 2.53% and 2.73% for the fall, above the 2.4% budget.
+     - serious
+     - The NMOS limiter grew to 2u/0.65u, 1.9 times the gate area of 1.25u/0.55u (R17 needed its
+       higher W/L as well), with its vn legs and the centring to match.
+     - stage at tt on CI's 40 draws (fall 0.0190, rise 0.0149 on 80d81fc) and on 40 draws with seed 4101 (fall 0.0205, rise 0.0149 on 0ed4296).

@@ -13,9 +13,9 @@ xps np in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xns nn in vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 
 * current limiters next to the output
-* 4.8u/0.24u: about 52 uA at lock in the fast range with vp near 0.5 V. Its overdrive is low
+* 4.8u/0.24u: about 54 uA at lock in the fast range with vp near 0.5 V. Its overdrive is low
 * enough that the PMOS copy in the bias still carries the trim current at ss_cold and code 63,
-* where vn reaches 0.8 V. A larger gate carries more channel charge, which the output must swing
+* where vn reaches 0.7 V. A larger gate carries more channel charge, which the output must swing
 * at every edge.
 xpl out vp np vdd sg13_lv_pmos w=4.8u l=0.24u ng=1
 * 2u/0.65u: the fall delay's spread comes from this device. Against 1.25u/0.55u it has 1.9 times

@@ -38,51 +38,49 @@ kit cells on their schematics), and every locked transistor row is met at every 
 are the specification's, rows marked "own" are the project's, and the rows marked pending are
 listed in `signoff/pending` with their reasons.
 
-The figures are from `bash .ci/run` on a clean clone of a2b4cb7, at tt (1.2 V, 25 C), ss_cold
+The figures are from `bash .ci/run` on a clean clone of 80d81fc, at tt (1.2 V, 25 C), ss_cold
 (1.08 V, -20 C) and ff_hot (1.32 V, 85 C). It runs `signoff run` on signoff/wharf_taps.toml,
-signoff/wt_bias.toml and signoff/wt_line.toml. In that run the 20 ns arbiter bench ran at code 11;
-it now runs at code 10, the typical 20 ns lock that the same run found (second run below).
+signoff/wt_bias.toml and signoff/wt_line.toml. wt_top carries the routes between the blocks as
+capacitors from the floorplan in doc/layout.md.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_tt, calibrated total, 5 ns range | 4.85 to 5.15 ns | extracted | 4.987 (code 35) |  |  | met |
-| cal_fast, calibrated total, 5 ns range | 4.85 to 5.15 ns | extracted | 4.987 (code 35) | 5.001 (code 52) | 5.003 (code 28) | met |
-| cal_slow, calibrated total, 20 ns range | 19.4 to 20.6 ns | extracted | 20.236 (code 10) | 20.030 (code 19) | 20.056 (code 17) | met |
-| lock_fast (own), final code, 5 ns range | 8 to 59 | extracted | 35 | 52 | 28 | met |
-| lock_slow (own), final code, 20 ns range | 8 to 59 | extracted | 10 | 19 | 17 | met |
-| stage_sigma_fall, sigma over mean, 40 mismatch samples, code 35 | 0.03 | extracted | 0.0243 |  |  | met |
-| stage_sigma_rise, sigma over mean, 40 mismatch samples, code 35 | 0.03 | extracted | 0.0128 |  |  | met |
-| arb_fast, decision offset (latch part), code 35 | -10 to 10 ps | extracted | 1.22 (0.91) | 0.79 (0.83) | 1.36 (0.94) | met |
-| arb_slow, decision offset (latch part), code 11 | -10 to 10 ps | extracted | 1.67 (1.12) | -1.30 (-0.54) | 0.11 (0.96) | met |
-| settle_code, error 200 ns after a full-scale step | 1% | extracted | 0.199 | 0.390 | 0.218 | met |
-| settle_range, error 200 ns after a range step | 1% | extracted | 0.088 | 0.113 | 0.105 | met |
-| power, 5 ns range, 200 MHz, code 35 | 360 uW | extracted | 310.7 |  |  | met |
-| bias_ratio (own), limiter current ratio, error | 4.0 within 5% | extracted bias | 2.32% | 3.44% | 3.77% | met |
-| startup (own), currents after a supply ramp, error | 1% | extracted bias | 0.0041% | 0.0045% | 0.0016% | met |
+| function_tt, calibrated total, 5 ns range | 4.85 to 5.15 ns | extracted | 5.006 (code 39) |  |  | met |
+| cal_fast, calibrated total, 5 ns range | 4.85 to 5.15 ns | extracted | 5.006 (code 39) | 5.019 (code 56) | 5.033 (code 30) | met |
+| cal_slow, calibrated total, 20 ns range | 19.4 to 20.6 ns | extracted | 20.136 (code 9) | 20.024 (code 19) | 19.998 (code 15) | met |
+| lock_fast (own), final code, 5 ns range | 8 to 59 | extracted | 39 | 56 | 30 | met |
+| lock_slow (own), final code, 20 ns range | 8 to 59 | extracted | 9 | 19 | 15 | met |
+| stage_sigma_fall, sigma over mean, 40 mismatch samples, code 39 | 0.03 | extracted | 0.0190 |  |  | met |
+| stage_sigma_rise, sigma over mean, 40 mismatch samples, code 39 | 0.03 | extracted | 0.0149 |  |  | met |
+| arb_fast, decision offset (latch part), code 39 | -10 to 10 ps | extracted | 0.87 (0.67) | 0.21 (0.42) | -0.25 (-0.56) | met |
+| arb_slow, decision offset (latch part), code 9 | -10 to 10 ps | extracted | -0.01 (-0.41) | -1.20 (-0.02) | -0.18 (3.23) | met |
+| settle_code, error 200 ns after a full-scale step | 1% | extracted | 0.224 | 0.407 | 0.177 | met |
+| settle_range, error 200 ns after a range step, code 39 | 1% | extracted | 0.098 | 0.151 | 0.113 | met |
+| power, 5 ns range, 200 MHz, code 39 | 360 uW | extracted | 332.9 |  |  | met |
+| bias_ratio (own), limiter current ratio, error | 4.0 within 5% | extracted bias | 2.74% | 3.89% | 4.29% | met |
+| startup (own), currents after a supply ramp, error | 1% | extracted bias | 0.0036% | 0.0046% | 0.0014% | met |
 | sar_bench, Icarus bench failures | 0 | RTL | 0 |  |  | met |
-| tap_spread (own), worst two-stage delay against the mean | 1.5% | extracted wt_line | 0.76% | 0.62% | 0.88% | met |
-| bias_block_ratio (own), ratio error of the bias alone | 5% | extracted wt_bias | 2.13% | 3.44% | 3.60% | met |
+| tap_spread (own), worst two-stage delay against the mean | 1.5% | extracted wt_line | 0.82% | 0.77% | 0.91% | met |
+| bias_block_ratio (own), ratio error of the bias alone | 5% | extracted wt_bias | 2.55% | 3.89% | 4.13% | met |
 | inl, jitter, model_fast, model_slow | | model | not built | | | pending |
 | sar_reset, sar_route, sar_setup, sar_hold | | RTL and flow | not built | | | pending |
 
-A second run, `bash .ci/run` on 83b5586 (the calibration deck at ngspice's trtol and the 20 ns
-arbiter bench at code 10), also ended in SIGNOFF OPEN with the same verdicts and took 3856 s
-(64 minutes). Its calibrations read 4.997, 5.015 and 5.006 ns (codes 35, 52 and 28) and 20.236,
-20.034 and 20.054 ns (codes 10, 19 and 17), with cal_fast at 2117 to 2448 s of CPU, and arb_slow at code 10 read -1.47 to 0.70 ps. Every other
-row read as in the table.
+The verdicts were SIGNOFF OPEN for wharf_taps (15 of 22 items, the 7 open ones on the pending
+list) and SIGNOFF PASS for wt_bias and wt_line, and both planted faults were caught.
 
-The bias bench reads the PMOS copy's drain-end margin at code 63 as 0.142, 0.018 and 0.241 V
-(in saturation at every corner), with vn at 0.712, 0.742 and 0.702 V there.
+The stage bench was also run on a second set of 40 draws, `signoff sim signoff/wharf_taps.toml
+stage --corner tt --seed 4101` on 0ed4296 (the same circuit and benches as 80d81fc): the fall read
+0.0205 and the rise 0.0149 of their means (296 to 323 ps and 312 to 330 ps). Both draw sets keep
+the fall within the 2.4% that the stage's share of the calibration budget allows.
 
-The power at tt divides into 118.2 uW for the line, 120.4 uW for the tap flip-flops, 32.6 uW for
-bias and DAC (the 10 uA input counted from vdd), 36.3 uW for the input buffers, gates and dummy
-flip-flops' inputs and 3.2 uW for the idle arbiter and its dummy. The verdicts were SIGNOFF OPEN
-for wharf_taps and SIGNOFF PASS for wt_bias and wt_line, and both planted faults were caught.
+The bias bench reads the PMOS copy's drain-end margin at code 63 as 0.172, 0.046 and 0.274 V (in
+saturation at every corner), with vn at 0.665, 0.696 and 0.651 V and vp at 0.480, 0.304 and
+0.671 V there. The power at tt divides into 137.1 uW for the line, 120.2 uW for the tap
+flip-flops, 35.8 uW for bias and DAC (the 10 uA input counted from vdd), 36.6 uW for the input
+buffers, gates and dummy flip-flops' inputs and 3.2 uW for the idle arbiter and its dummy.
 
 The crossings of the supply, temperature and passive ranges that these corners leave out are run
-by `make crossings`, outside CI, and their figures are in `doc/crossings.md`. They were run on an
-earlier commit, on the schematic and before the present limiter, bias legs and mirror, and have not
-been run again.
+by `make crossings`, outside CI, and their figures are in `doc/crossings.md`.
 
 ## Sign-off
 
@@ -167,27 +165,42 @@ which resolve picoseconds, stay at gear and 1e-4. The calibration bench uses a p
 100 ps in the 20 ns range against 50 ps in the 5 ns range, which moved the slow line's delay by
 0.05%, and keeps ngspice's trtol of 7, which d_cosim would cut to 1 for the whole run; at tt that
 took a cal_fast run from 2800 s to 1971 s of CPU and moved its total by 0.19% (doc/design_notes.md).
+The calibration deck damps the trapezoidal method slightly (xmu 0.49), because without it the
+20 ns search at ss_cold once stopped on "timestep too small".
 
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| cal_fast (1.65 us with wt_cal), CPU | 2624 s | 2397 s | 2618 s |
-| cal_slow (2.35 us with wt_cal), CPU | 1411 s | 1351 s | 1524 s |
-| settle_code, wall | 20.7 min | 21.2 min | 22.5 min |
-| settle_range, wall | 11.0 min | 10.0 min | 11.1 min |
-| arb_fast, wall | 5.2 min | 5.2 min | 7.5 min |
-| arb_slow, wall | 5.9 min | 9.8 min | 7.8 min |
-| power, wall | 3.6 min | | |
-| bias, wall | 0.8 min | 0.9 min | 0.9 min |
-| startup, wall | 0.4 min | 0.4 min | 0.4 min |
-| stage, wall of each of 40 samples | 85 s on average | | |
+The table gives each bench's time in the CI run of 80d81fc, beside seven other runs on 8 cores.
+The calibration figures are the benches' own `cpu_s`, and the stage and power figures ngspice's
+analysis time, both CPU. The other decks print no CPU time, so their figure is the wall time of
+the run, from its folder's files; with eight runs on eight cores that is close to its CPU time.
 
-The calibration figures are the benches' own `cpu_s`. The others are the wall time of each run in
-the same CI run of a2b4cb7, beside seven others on 8 cores. The whole CI run took 58 minutes (3497
-s), against the 45 that the plan allows; that stays open (signoff/pending, ci_time). Two CI runs
-with the rows on the schematic and estimated wire loads took 31 and 40 minutes. The extracted bias
-keeps every finger as a device (386 MOS devices against about 110 instances on its schematic), and
-one stage run at tt took 77 s with the bias's stack devices drawn as single fingers against 85 s as
-drawn (doc/design_notes.md).
+| Bench | tt | ss_cold | ff_hot | Sum |
+|---|---|---|---|---|
+| cal_fast (1.65 us with wt_cal), CPU | 2974 s | 2702 s | 3039 s | 145.3 min |
+| cal_slow (2.35 us with wt_cal), CPU | 1866 s | 1688 s | 1862 s | 90.3 min |
+| stage, 40 samples, CPU | 6203 s, 155 s a sample | | | 103.4 min |
+| power, CPU | 234 s | | | 3.9 min |
+| settle_code, wall | 34.0 min | 31.7 min | 34.1 min | 99.8 min |
+| settle_range, wall | 14.9 min | 13.6 min | 15.6 min | 44.1 min |
+| arb_fast, wall | 9.7 min | 11.8 min | 13.2 min | 34.7 min |
+| arb_slow, wall | 11.9 min | 16.4 min | 13.2 min | 41.5 min |
+| bias, wall | 0.9 min | 1.0 min | 1.0 min | 2.9 min |
+| startup, wall | 0.6 min | 0.5 min | 0.6 min | 1.7 min |
+| sum of the figures above | | | | 567.5 min |
+
+The whole `bash .ci/run` took 90.4 minutes (5423 s) of wall time and 558.5 minutes of CPU (user
+and system, from `time`). `make crossings` was started beside it 69 minutes in and ran at normal
+priority for 13 minutes, then at nice 19, so the run was somewhat slower than CI alone. signoff
+starts the runs in the order of the rows, so settle_code started 49 to 52 minutes in, once the
+calibrations had freed their cores, and its last run ended 86 minutes in. That is over the 75
+minutes aimed at and at the 90 allowed, and cal_fast is over the 45 minutes of CPU that one bench
+run may take; both stay on the pending list (ci_time, bench_cpu).
+
+The run before the routes, the larger NMOS limiter and the mirror's dummies (`bash .ci/run` on
+83b5586) took 64 minutes, with cal_fast at 2117 to 2448 s and cal_slow at 1444 to 1596 s of CPU,
+settle_code at 20.7 to 22.5 minutes and the stage at 85 s a sample. The extracted bias has 600 MOS
+devices with its 230 dummy fingers against 386 without them, beside 156 in the line and 576 in the
+18 kit flip-flops. On the bias alone, one bias_block run at tt took 11 to 13 s without the dummies
+and 16 to 21 s with them (three runs each, beside other runs, doc/design_notes.md).
 
 ## Layout of the repository
 

@@ -599,3 +599,25 @@ side:
 Both changes that ran through alter the step sequence, so either could have passed by chance. The
 deck keeps the trapezoidal method with xmu at 0.49, because a damped trapezoidal step is the usual
 cure for the point-to-point ringing after which its time step collapses, and it costs no CPU.
+
+## Centring with the routes and the larger limiter
+
+benches/sweep.sp (`make sweep`) measures the untrimmed total, tap0 to tap16, at codes 0, 32 and 63
+in both ranges, from the sixth reference edge in the 5 ns range and the third in the 20 ns range.
+On the extracted line with the routes, the schematic bias and 116 mirror fingers it read:
+
+| Corner | 5 ns range, codes 0 / 32 / 63 | 20 ns range, codes 0 / 32 / 63 |
+|---|---|---|
+| tt | 7.752 / 5.493 / 4.468 ns | 24.10 / 15.93 / 12.45 ns |
+| ss_cold | 8.779 / 6.180 / 4.973 ns | 26.77 / 18.35 / 14.24 ns |
+| ff_hot | 7.463 / 5.111 / 4.104 ns | 25.95 / 16.96 / 12.81 ns |
+
+A fit of t0 + a / (b + code) through the three codes put the locks at 44.6, 62.1 and 34.5 (5 ns)
+and 12.1, 23.4 and 17.8 (20 ns). The needed current, 55 units plus the code, spreads from 67.1
+to 117.1 units, 1.75 times, against 1.64 before the routes and the larger limiter and the 1.81
+that codes 8 to 59 span. The fast range now needs more current against the slow one (1.48 times
+at tt against 1.37), so the larger limiter has added to the part of the fast stage's delay that
+does not scale with the current. 112 fingers put the fitted extremes at 58.1 (ss_cold, 5 ns) and
+9.8 (tt, 20 ns), and the calibrations then locked at 57 and 9 (first runs) and 56 and 9 (CI run of
+80d81fc). 108 fingers would have put tt's 20 ns lock below 8 and 116 the ss_cold 5 ns lock above
+59, so the window holds at the three corners with one to three codes to spare at its ends.

@@ -61,7 +61,7 @@ between the two arrays, which keeps the vp and gp wiring short.
 
 The right column holds the input mirror, its cascode, the two rppd resistors and the range decode.
 The mirror's fingers (0.3u/16u) are drawn in rows of four. Their count is one constant in
-layout/wt_bias.py (MIRROR_FINGERS, 128 now) and must follow xmin in spice/wt_bias.spice. Substrate
+layout/wt_bias.py (MIRROR_FINGERS, 112 now) and must follow xmin in spice/wt_bias.spice. Substrate
 tie rows split the mirror's rows into three groups of at most 12, which keeps every row within
 the 20 um of LU.b for any count from 108 to 128. The two inverters are instances of the PDK's
 sg13g2_inv_1.
@@ -71,8 +71,8 @@ the bottom and at the top, drawn device for device like the leg row next to it, 
 has a dummy device of its stack size (4.2u/1.24u or 7.2u/0.36u) at each end. The mirror has a
 dummy row below its first row and above its last one, and a dummy finger of 0.3u/16u at each end
 of every row. A dummy has its gate, source and drain on its own supply (vss for NMOS, vdd for
-PMOS), and the LVS match drops it. There are 238 dummy fingers at 128 mirror fingers, so the
-extracted block has 624 MOS devices against 386 without them.
+PMOS), and the LVS match drops it. There are 230 dummy fingers at 112 mirror fingers, and the
+extracted block has 600 MOS devices (624 at 128 mirror fingers, against 386 without dummies).
 
 Magic cannot give these dummies the junction of their own finger. Because source and drain are on
 one net, it extracts a single diffusion terminal, which carries only one side's area, and the
@@ -150,13 +150,15 @@ clock and reset trees of the flip-flops keep their estimates of 10 fF each.
 
 ## The extracted macro
 
-Every row of the specification runs on the extracted netlists of both blocks. A first run (`bash
-.ci/run` on e6b4c9b, mirror at 136 fingers) missed stage_sigma_fall (0.0311 at code 33) and took
-52.5 minutes. With the NMOS limiter at 1.25u/0.55u, its legs at eight 2.5u/1u devices, the mirror
-at 128 fingers and wt_top's wire estimates dropped, the run on a2b4cb7 met every locked transistor
-row at every corner: stage_sigma_fall 0.0243 at code 35, lock codes 35, 52 and 28 in the 5 ns range
-and 10, 19 and 17 in the 20 ns range (tt, ss_cold, ff_hot). It took 58 minutes, with cal_fast at
-40 to 44 minutes of CPU, which is still over the 45 minutes that CI may take (README, signoff/pending).
+Every row of the specification runs on the extracted netlists of both blocks, with the routes of
+the floorplan in wt_top. A first run on both blocks (`bash .ci/run` on e6b4c9b) missed
+stage_sigma_fall (0.0311), and the NMOS limiter grew to 1.25u/0.55u for it (a2b4cb7, every locked
+transistor row met without the routes). With the routes in, the ss_cold lock of the 5 ns range
+moved above the window, so the NMOS limiter grew again, to 2u/0.65u with vn legs of eight
+4.2u/1.24u devices, for the PMOS copy's headroom at code 63, and the mirror went to 112 fingers.
+The CI run of 80d81fc met every locked transistor row at every corner: lock codes 39, 56 and 30 in
+the 5 ns range and 9, 19 and 15 in the 20 ns range (tt, ss_cold, ff_hot), and stage_sigma_fall
+0.0190 at code 39 (README).
 
 ## The rule script
 
