@@ -178,8 +178,9 @@ that is on the pending list.
      - The CI runs of the extracted design took 58 and 64 minutes against a 45-minute ceiling, and
        the kit flip-flops carry most of each calibration run.
      - serious
-     - The flip-flops stay kit cells. Each bench run stays under 45 minutes of CPU with `minutes`
-       set 1.5 times its measured figure, and CI aims at 75 minutes and stays under 90.
+     - The flip-flops stay kit cells, and every bench sets `minutes` at 1.5 times its longest run
+       in CI. The budget of 45 minutes of CPU a bench run and of 75 minutes of CI (90 at most) is
+       not met yet.
      - The README's table of CPU time per bench and corner, and CI's wall time: 90.4 minutes on 80d81fc, with cal_fast at 45 to 51 minutes of CPU, both on the pending list.
    * - R20
      - `make setup calibrate` printed a calibration and then exited with make's error 2, because

@@ -80,7 +80,9 @@ flip-flops, 35.8 uW for bias and DAC (the 10 uA input counted from vdd), 36.6 uW
 buffers, gates and dummy flip-flops' inputs and 3.2 uW for the idle arbiter and its dummy.
 
 The crossings of the supply, temperature and passive ranges that these corners leave out are run
-by `make crossings`, outside CI, and their figures are in `doc/crossings.md`.
+by `make crossings`, outside CI, and their figures are in `doc/crossings.md`. On the design of
+80d81fc every figure held its limit there, and no lock code pinned at 0 or 63 (the 20 ns range
+locks at code 4 at ff, 85 C, 1.08 V).
 
 ## Sign-off
 
