@@ -215,5 +215,5 @@ and 16 to 21 s with them (three runs each, beside other runs, doc/design_notes.m
 | benches/ | ngspice decks and the calibration bench |
 | wtmodel/ | edge timing of waveforms |
 | tests/ | pytest cases, the Icarus testbench of wt_cal, the d_cosim bit-order check and the planted faults |
-| signoff/ | the sign-off configuration, its benches, the locked limits copy, the pending list and the crossings configuration |
+| signoff/ | the sign-off configuration, its benches, the locked limits copy, the pending list, and the crossings and sweep configurations |
 | doc/ | design review, design notes, layout, crossing runs |
