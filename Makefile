@@ -15,7 +15,7 @@ include Makefile.cal
 
 # the tools under /opt are the machine's; only the Python packages are installed here
 setup:
-	@for tool in ngspice iverilog verilator signoff; do \
+	@for tool in ngspice iverilog verilator yosys openroad sta signoff; do \
 	  command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; done
 	@for tool in make g++; do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
 	  if [ -n "$$missing" ]; then apt-get update && apt-get install -y --no-install-recommends $$missing; fi

@@ -33,16 +33,23 @@ module tb_wt_cal;
     end
 
     // Line model
-    // The line delay falls linearly with the code. An edge is launched at every ref edge while
-    // cal_en is high, and the arbiter compares it one period later with the code that was on trim
-    // at its launch. The bias settles 200 ns after a code change or the start of a search, and an
-    // edge launched before that gives an unknown early, which turns trim unknown if a decision
-    // takes it. Otherwise the arbiter holds its last decision.
+    // The line delay falls with the code, either linearly or as the model's table gives it. An
+    // edge is launched at every ref edge while cal_en is high, and the arbiter compares it one
+    // period later with the code that was on trim at its launch. The bias settles 200 ns after a
+    // code change or the start of a search, and an edge launched before that gives an unknown
+    // early, which turns trim unknown if a decision takes it. Otherwise the arbiter holds its last
+    // decision. The arbiter's offset is taken off the table's delay, so early is high when the
+    // delay less the period is below the offset.
     int line_base_ps = 7000;
     int line_slope_ps = 50;
     int settle_cycles = 40;
+    logic use_table = 1'b0;
+    real table_delay_ps[0:63];
+    real table_offset_ps = 0.0;
 
-    function automatic int line_delay(input logic [5:0] code);
+    function automatic real line_delay(input logic [5:0] code);
+        if (use_table)
+            return table_delay_ps[code] - table_offset_ps;
         return line_base_ps - line_slope_ps * code;
     endfunction
 
@@ -121,6 +128,7 @@ module tb_wt_cal;
     endtask
 
     task automatic set_line(input int base_ps, input int slope_ps);
+        use_table = 1'b0;
         line_base_ps = base_ps;
         line_slope_ps = slope_ps;
     endtask
@@ -213,6 +221,213 @@ module tb_wt_cal;
               $sformatf("gated clock ran %0d edges after done", gated_edges - edges));
     endtask
 
+    // Line model table
+    // One data line for each corner and range, '#' lines are comments:
+    //   <corner> <range> <period_ps> <offset_ps> <d0> ... <d63>
+    // d_c is the total delay tap0 to tap16 at code c. A missing file, a malformed line and a
+    // corner and range with no good line each count as one failure.
+    string line_model_path = "tests/sar/line_model.txt";
+    string tokens[$];
+    int table_failures = 0;
+    logic table_given[0:2][0:1];
+    real table_offset[0:2][0:1];
+    real table_delays[0:2][0:1][0:63];
+
+    function automatic string corner_name(input int index);
+        return index == 0 ? "tt" : index == 1 ? "ss_cold" : "ff_hot";
+    endfunction
+
+    function automatic string range_name(input int index);
+        return index == 0 ? "fast" : "slow";
+    endfunction
+
+    task automatic split(input string text);
+        string word = "";
+        byte character;
+
+        tokens.delete();
+        for (int i = 0; i < text.len(); i++) begin
+            character = text[i];
+            if (character == " " || character == "\t" || character == "\n"
+                    || character == "\r") begin
+                if (word.len() > 0)
+                    tokens.push_back(word);
+                word = "";
+            end else begin
+                word = {word, string'(character)};
+            end
+        end
+        if (word.len() > 0)
+            tokens.push_back(word);
+    endtask
+
+    // Decimal real: sign, digits with at most one point, then an optional exponent
+    function automatic logic is_number(input string word);
+        int i = 0;
+        int digits = 0;
+        int exponent_digits = 0;
+
+        if (i < word.len() && (word[i] == "+" || word[i] == "-"))
+            i++;
+        while (i < word.len() && word[i] >= "0" && word[i] <= "9") begin
+            i++;
+            digits++;
+        end
+        if (i < word.len() && word[i] == ".") begin
+            i++;
+            while (i < word.len() && word[i] >= "0" && word[i] <= "9") begin
+                i++;
+                digits++;
+            end
+        end
+        if (digits == 0)
+            return 1'b0;
+        if (i < word.len() && (word[i] == "e" || word[i] == "E")) begin
+            i++;
+            if (i < word.len() && (word[i] == "+" || word[i] == "-"))
+                i++;
+            while (i < word.len() && word[i] >= "0" && word[i] <= "9") begin
+                i++;
+                exponent_digits++;
+            end
+            if (exponent_digits == 0)
+                return 1'b0;
+        end
+        return i == word.len();
+    endfunction
+
+    task automatic table_error(input int line_number, input string message);
+        table_failures++;
+        $display("  error in %s line %0d: %s", line_model_path, line_number, message);
+    endtask
+
+    task automatic read_line_model();
+        int file;
+        int line_number = 0;
+        string text;
+        string first;
+        int corner;
+        int range_index;
+        real value;
+        real delays[0:63];
+        real offset;
+        logic good;
+
+        for (int c = 0; c < 3; c++)
+            for (int r = 0; r < 2; r++)
+                table_given[c][r] = 1'b0;
+
+        file = $fopen(line_model_path, "r");
+        if (file == 0) begin
+            table_failures++;
+            $display("  error: line model table %s cannot be read", line_model_path);
+            return;
+        end
+
+        while ($fgets(text, file)) begin
+            line_number++;
+            split(text);
+            if (tokens.size() == 0)
+                continue;
+            first = tokens[0];
+            if (first[0] == "#")
+                continue;
+
+            if (tokens.size() != 68) begin
+                table_error(line_number, $sformatf("%0d fields, expected 68", tokens.size()));
+                continue;
+            end
+
+            corner = -1;
+            for (int c = 0; c < 3; c++)
+                if (tokens[0] == corner_name(c))
+                    corner = c;
+            range_index = -1;
+            for (int r = 0; r < 2; r++)
+                if (tokens[1] == range_name(r))
+                    range_index = r;
+            if (corner < 0 || range_index < 0) begin
+                table_error(line_number, {"unknown corner or range ", tokens[0], " ", tokens[1]});
+                continue;
+            end
+
+            good = 1'b1;
+            for (int i = 2; i < 68; i++)
+                if (!is_number(tokens[i]))
+                    good = 1'b0;
+            if (!good) begin
+                table_error(line_number, "a field is not a decimal number");
+                continue;
+            end
+
+            value = tokens[2].atoreal();
+            if (value < (range_index == 0 ? 4999.5 : 19999.5)
+                    || value > (range_index == 0 ? 5000.5 : 20000.5)) begin
+                table_error(line_number, $sformatf("period %.1f ps does not match the %s range",
+                                                   value, range_name(range_index)));
+                continue;
+            end
+            offset = tokens[3].atoreal();
+            for (int code = 0; code < 64; code++) begin
+                delays[code] = tokens[code + 4].atoreal();
+                if (delays[code] <= 0.0)
+                    good = 1'b0;
+            end
+            if (!good) begin
+                table_error(line_number, "a delay is not positive");
+                continue;
+            end
+            if (table_given[corner][range_index]) begin
+                table_error(line_number, {"second line for ", tokens[0], " ", tokens[1]});
+                continue;
+            end
+
+            table_given[corner][range_index] = 1'b1;
+            table_offset[corner][range_index] = offset;
+            for (int code = 0; code < 64; code++)
+                table_delays[corner][range_index][code] = delays[code];
+        end
+        $fclose(file);
+    endtask
+
+    // A search on the model's line of one corner and range, which must end within one code of
+    // the code whose delay lies nearest the period.
+    task automatic model_case(input int corner, input int range_index);
+        string name;
+        int best = 0;
+        real error_ps;
+        real best_error_ps = 1.0e12;
+        logic [5:0] final_code;
+
+        name = {"model line, ", corner_name(corner), ", ", range_name(range_index), " range"};
+        if (!table_given[corner][range_index]) begin
+            cases_failed++;
+            $display("FAIL %s (no good line in the table)", name);
+            return;
+        end
+
+        set_range(range_index == 0);
+        cycles(10);
+        use_table = 1'b1;
+        table_offset_ps = table_offset[corner][range_index];
+        for (int code = 0; code < 64; code++) begin
+            table_delay_ps[code] = table_delays[corner][range_index][code];
+            error_ps = table_delay_ps[code] - period_ps;
+            if (error_ps < 0.0)
+                error_ps = -error_ps;
+            if (error_ps < best_error_ps) begin
+                best_error_ps = error_ps;
+                best = code;
+            end
+        end
+
+        final_code = expected_code(6);
+        search(range_index == 0 ? 44 : 14, final_code);
+        check(trim >= best - 1 && trim <= best + 1,
+              $sformatf("ended at code %0d, best code %0d", trim, best));
+        end_case($sformatf("%s, ended at code %0d, best code %0d", name, trim, best));
+    endtask
+
     initial begin
         // Reset, in both ranges
         #1000;
@@ -291,6 +506,18 @@ module tb_wt_cal;
         set_line(26000, 200);
         search(14, 6'd30);
         end_case("range change in the middle of a search");
+
+        // Searches on the model's line
+        if ($value$plusargs("line_model=%s", line_model_path))
+            $display("line model table %s", line_model_path);
+        read_line_model();
+        for (int c = 0; c < 3; c++)
+            for (int r = 0; r < 2; r++)
+                model_case(c, r);
+        if (table_failures != 0) begin
+            cases_failed += table_failures;
+            $display("FAIL line model table (%0d errors)", table_failures);
+        end
 
         $display("wt_cal: %0d passed, %0d failed", cases_passed, cases_failed);
         $display("failures = %0d", cases_failed);

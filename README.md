@@ -116,8 +116,9 @@ the model is in. The calibration itself has run when the code and total_ns are p
 
 `bash .ci/run` runs the second command, which is what CI runs. `make setup` installs the Python
 packages that the benches and tests import (numpy, scipy, pytest, and klayout where it is missing)
-and checks that ngspice, Icarus, Verilator and signoff are on the path. Both commands build the
-layouts first (`make gds`), because the benches simulate their extracted netlists.
+and checks that ngspice, Icarus, Verilator, Yosys, OpenROAD, OpenSTA and signoff are on the path.
+Both commands build the layouts first (`make gds`), because the benches simulate their extracted
+netlists.
 
 ## Ports of wt_top
 
@@ -211,9 +212,10 @@ and 16 to 21 s with them (three runs each, beside other runs, doc/design_notes.m
 | spice/ | one subcircuit a block (wt_line is typed out by scripts/gen_line.py) |
 | layout/ | the klayout.db scripts that draw wt_line and wt_bias (`make gds`) |
 | scripts/ | the line's netlist writer, the layout rule script and the layout picture script |
-| rtl/ | wt_cal, and in rtl/sim the models that only simulation uses |
+| rtl/ | wt_cal, and in rtl/sim its d_cosim wrapper and the lint settings for the kit's cell models |
+| flow/ | wt_cal through the stock ORFS flow, with its constraints, timing and power steps |
 | benches/ | ngspice decks and the calibration bench |
 | wtmodel/ | edge timing of waveforms |
-| tests/ | pytest cases, the Icarus testbench of wt_cal, the d_cosim bit-order check and the planted faults |
+| tests/ | pytest cases, the Icarus testbenches of wt_cal, the d_cosim bit-order check and the planted faults |
 | signoff/ | the sign-off configuration, its benches, the locked limits copy, the pending list, and the crossings and sweep configurations |
-| doc/ | design review, design notes, layout, crossing runs |
+| doc/ | design review, design notes, layout, crossing runs, the logic |
