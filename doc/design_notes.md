@@ -621,3 +621,19 @@ does not scale with the current. 112 fingers put the fitted extremes at 58.1 (ss
 9.8 (tt, 20 ns), and the calibrations then locked at 57 and 9 (first runs) and 56 and 9 (CI run of
 80d81fc). 108 fingers would have put tt's 20 ns lock below 8 and 116 the ss_cold 5 ns lock above
 59, so the window holds at the three corners with one to three codes to spare at its ends.
+
+## The first reset test read every check as unknown
+
+The first run of tests/sar/tb_wt_cal_reset.sv counted all 258,085 checks as unknown outputs,
+although trim, cal_en and done were known from the first reset on. Icarus 13 returns true for
+`$isunknown` of a concatenation even when every bit is known (a three-line module showed
+`$isunknown({a, b, c})` as 1 with a = 32, b = 0 and c = 0, while `$isunknown(a)` was 0). The test
+now compares the XOR reduction of the outputs with 1'bx, which is unknown when any bit is X or Z.
+
+## Verilator stopped on the kit's timescale
+
+With the kit's cell models in place of our own clock gate model, vlnggen stopped on TIMESCALEMOD
+and built no library, because the kit's files set `timescale 1ns/10ps` and wt_cal.sv and the
+d_cosim wrapper set none. Both Verilator commands in Makefile.cal now pass `--timescale 1ns/1ps`,
+and the library built. The kit's own lint warnings (specify blocks that Verilator ignores, file
+names, an undriven notifier) are switched off for the kit's files alone in rtl/sim/kit_cells.vlt.
