@@ -60,12 +60,12 @@ crossings: cal-so $(GDS)
 		--samples 0 --out build/crossings > build/crossings.log 2>&1; \
 		status=$$?; cat build/crossings.log; exit $$status
 
-# The untrimmed total delay at codes 0, 32 and 63 in both ranges, at the sign-off corners, for
-# centring the current and for the datasheet. Not part of CI.
+# The untrimmed total delay at nine codes in both ranges, at the sign-off corners, for centring
+# the current and for the datasheet. Not part of CI.
 sweep: $(GDS)
 	mkdir -p build
-	signoff sim signoff/sweep/wharf_taps_sweep.toml sweep -j 3 --samples 0 --out build/sweep \
-		> build/sweep.log 2>&1; status=$$?; cat build/sweep.log; exit $$status
+	signoff sim signoff/sweep/wharf_taps_sweep.toml sweep_fast sweep_slow -j 3 --samples 0 \
+		--out build/sweep > build/sweep.log 2>&1; status=$$?; cat build/sweep.log; exit $$status
 
 clean:
 	rm -rf build
