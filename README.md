@@ -210,10 +210,10 @@ and 16 to 21 s with them (three runs each, beside other runs, doc/design_notes.m
 |---|---|
 | spice/ | one subcircuit a block (wt_line is typed out by scripts/gen_line.py) |
 | layout/ | the klayout.db scripts that draw wt_line and wt_bias (`make gds`) |
-| scripts/ | the line's netlist writer, the layout rule script and the layout picture script |
+| scripts/ | the line's netlist writer, the layout rule script, the layout picture script and the datasheet's plot scripts |
 | rtl/ | wt_cal, and in rtl/sim the models that only simulation uses |
 | benches/ | ngspice decks and the calibration bench |
 | wtmodel/ | edge timing of waveforms |
 | tests/ | pytest cases, the Icarus testbench of wt_cal, the d_cosim bit-order check and the planted faults |
 | signoff/ | the sign-off configuration, its benches, the locked limits copy, the pending list, and the crossings and sweep configurations |
-| doc/ | design review, design notes, layout, crossing runs |
+| doc/ | datasheet draft, design review, design notes, layout, crossing runs |

@@ -621,3 +621,55 @@ does not scale with the current. 112 fingers put the fitted extremes at 58.1 (ss
 9.8 (tt, 20 ns), and the calibrations then locked at 57 and 9 (first runs) and 56 and 9 (CI run of
 80d81fc). 108 fingers would have put tt's 20 ns lock below 8 and 116 the ss_cold 5 ns lock above
 59, so the window holds at the three corners with one to three codes to spare at its ends.
+
+## The untrimmed delay at nine codes
+
+The sweep now runs codes 0, 8, 16, 24, 32, 40, 48, 56 and 63, and it is split into one deck a range
+(benches/sweep_fast.sp and benches/sweep_slow.sp, benches sweep_fast and sweep_slow), so that its
+six runs spread over the cores. `make sweep` on 9558b56 (the circuit of 80d81fc: extracted line
+and bias, the routes in wt_top, mirror at 112 fingers) read the total tap0 to tap16 in ns, the
+mean of one rising and one falling edge:
+
+5 ns range, sixth reference edge:
+
+| Corner | 0 | 8 | 16 | 24 | 32 | 40 | 48 | 56 | 63 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 7.477 | 6.709 | 6.166 | 5.766 | 5.340 | 5.011 | 4.751 | 4.543 | 4.356 |
+| ss_cold | 8.580 | 7.782 | 7.008 | 6.460 | 6.050 | 5.709 | 5.350 | 5.066 | 4.864 |
+| ff_hot | 7.207 | 6.419 | 5.902 | 5.393 | 4.975 | 4.693 | 4.449 | 4.194 | 4.003 |
+
+20 ns range, third reference edge:
+
+| Corner | 0 | 8 | 16 | 24 | 32 | 40 | 48 | 56 | 63 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 23.47 | 20.54 | 18.59 | 16.91 | 15.51 | 14.49 | 13.44 | 12.71 | 12.10 |
+| ss_cold | 25.98 | 23.44 | 20.97 | 19.14 | 17.85 | 16.43 | 15.40 | 14.57 | 13.77 |
+| ff_hot | 25.15 | 22.20 | 19.79 | 18.01 | 16.41 | 15.16 | 14.07 | 13.12 | 12.44 |
+
+Interpolated linearly between the points, the sweep reaches the period at codes 40.3, 58.3 and 31.5
+in the 5 ns range and 10.2, 20.2 and 15.3 in the 20 ns range (tt, ss_cold, ff_hot), 0.3 to 2.3 codes
+above the locks of the CI run of 80d81fc (39, 56 and 30, and 9, 19 and 15). At those lock codes the
+sweep reads 0.9% more than the calibrated totals in the 5 ns range (5.066 ns at code 56 and ss_cold
+against 5.019 ns, for example) and 0.5 to 1.3% more in the 20 ns range. The sweep takes its edge 30
+or 60 ns after the operating point with the reference path off, and the calibration 1.5 us or more
+after it with the reference path and the arbiter running. Which of these makes the difference was
+not run down. The sweep is therefore a guide for centring, and the lock codes come from the
+calibration benches.
+
+The runs went three at a time (-j 3) beside other work on the 8-core machine. Wall times are from
+each run folder's files. The process CPU comes from ps, sampled every 5 s (so each figure may be
+a few seconds short), which began after the 5 ns runs at tt and ss_cold had ended. `time make
+sweep` read 23.6 minutes of wall time and 3824 s of CPU (user and system), which leaves about
+1455 s for those two runs and signoff itself.
+
+| Run | Wall | CPU |
+|---|---|---|
+| sweep_fast, tt | 754 s | |
+| sweep_fast, ss_cold | 723 s | |
+| sweep_fast, ff_hot | 809 s | 784 s |
+| sweep_slow, tt | 541 s | 503 s |
+| sweep_slow, ss_cold | 553 s | 515 s |
+| sweep_slow, ff_hot | 604 s | 567 s |
+
+The configuration's limits are 1.5 times the longest run of each bench, 21 minutes for
+sweep_fast and 16 for sweep_slow.

@@ -1,0 +1,236 @@
+# wharf-taps datasheet (draft)
+
+wharf-taps is a 16-tap delay line for the time-to-digital converter of an all-digital
+synthesizer, built as a hard macro on IHP SG13G2 with sg13_lv devices. After calibration the
+sixteen stages from tap0 to tap16 span one reference period within 3%, either 5 ns against a
+200 MHz reference or 20 ns against 50 MHz. The macro (wt_top) holds the line, its bias and trim
+DAC, the sixteen sampling flip-flops and the arbiter that compares the line with the reference.
+The search logic (wt_cal) is a separate SystemVerilog block that runs on the reference clock and
+sets the 6-bit trim code.
+
+Each stage is an output-split inverter. Its switching pair sits at the rails and its current
+limiters next to the output, so every edge ramps from the rail at the limiter current and the
+stage delay follows the bias current. The trim DAC sets that current from 0.70 to 1.50 times
+nominal in 63 steps, and the range pin switches bias legs for a 4:1 step in current between the
+two ranges.
+
+This draft is written from the sign-off run of 80d81fc (`bash .ci/run` on a clean clone) and from
+`make sweep` on 9558b56, whose circuit is that of 80d81fc. Figures marked "extracted" come from
+the extracted line (wt_line) and bias mirror (wt_bias), with the DAC, the arbiter and the kit
+cells on their schematics and the routes between the blocks as capacitors from the floorplan.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| supply (vdd) | 1.08 to 1.32 V, 1.2 V typical |
+| temperature | -20 to 85 C |
+| bias input (ibias) | 10 uA sourced into the pin (the benches use a 10 MOhm source impedance) |
+| reference (ref) | 200 MHz in the 5 ns range, 50 MHz in the 20 ns range, 50% duty cycle |
+
+The sign-off corners are tt (1.2 V, 25 C), ss_cold (ss, 1.08 V, -20 C, worst-case passives) and
+ff_hot (ff, 1.32 V, 85 C, best-case passives). Other crossings of supply, temperature and
+passives are covered once by `make crossings` and reported in doc/crossings.md.
+
+## Ports
+
+wt_top:
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| ibias | input | 10 uA bias current, sourced into the pin |
+| ref | input | reference clock; its edges enter the line and time the arbiter |
+| sample | input | clock of the tap flip-flops |
+| rst_n | input | flip-flop reset, active low |
+| range | input | 1 selects the 5 ns range, 0 the 20 ns range |
+| trim5 to trim0 | input | trim code, from wt_cal |
+| cal_en | input | enables the reference path and the arbiter, from wt_cal |
+| early | output | 1 when tap17 led rep, so the line is too fast |
+| q0 to q15 | output | taps 1 to 16 as sampled on sample |
+
+wt_cal:
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | the reference clock, ref |
+| rst_n | input | reset, active low |
+| start | input | a rising edge starts a search |
+| range | input | the same level as wt_top's range |
+| early | input | from wt_top |
+| trim[5:0] | output | trim code, to wt_top |
+| cal_en | output | high while a search runs, to wt_top |
+| done | output | high after a search has ended |
+
+Every cell of the line inverts, so taps of one parity carry the reference edge and taps of the
+other its complement. With ref's rising edge entering the line, the odd taps rise and the even
+taps fall. A thermometer code is therefore read from q0 to q15 with every second bit (q1, q3 and
+so on) inverted. tap0 carries a dummy flip-flop, so c0 has the load of every tap and c1 sees the
+same input ramp as the stages after it.
+
+## Ranges
+
+| range pin | Period | Reference | Stage delay at lock | Wait per trial code | Search |
+|---|---|---|---|---|---|
+| 1 | 5 ns | 200 MHz | 312.5 ps | 44 cycles (220 ns) | 308 cycles (1.54 us) |
+| 0 | 20 ns | 50 MHz | 1.25 ns | 14 cycles (280 ns) | 98 cycles (1.96 us) |
+
+Both ranges use the same sixteen taps. The range pin switches bias legs, which changes the
+limiter current 4:1 for the same trim code, and sets the search's wait. A range change clears done
+and cal_en, and wt_cal then waits for start, because the new reference may not have arrived yet.
+The line must be calibrated again after every range change.
+
+## Calibration
+
+The procedure is:
+
+1. Set range and run ref at the matching rate.
+2. After reset or a range change, hold start low for at least four reference cycles, so that
+   wt_cal's synchroniser has seen it low.
+3. Raise start. wt_cal takes the edge about three reference cycles later, raises cal_en and runs
+   the search.
+4. Wait for done, 308 reference cycles (1.54 us) in the 5 ns range or 98 (1.96 us) in the 20 ns
+   range after start's edge is taken. The trim code then holds, cal_en falls and wt_cal stops its
+   own clock.
+
+wt_cal starts at code 32 and decides one bit at a time, from bit 5 to bit 0. Each trial code is
+held for one wait (44 or 14 cycles), so that the edge that decides it leaves the line input
+200 ns after the code changed, when the bias has settled. The arbiter compares tap17 of one
+reference edge with the reference path's copy of the next, and early then passes two synchroniser
+stages. Six decisions and a final wait make seven waits, after which done rises.
+
+start is taken as a rising edge only, after reset, after done and after every range change, so a
+start left high never restarts a search. A new search needs start low and then high again. The
+trim code is static after done, so the macro does not follow later changes of supply or
+temperature until the next search. While a search runs, the line's delay steps with each trial
+code, and tap samples taken before done are not calibrated.
+
+![Calibration trace](cal_trace.png)
+
+The plot shows the calibration runs at tt from the sign-off run of 80d81fc (extracted line and
+bias). The upper panels give the trim code, the lower ones the delay from tap0 to tap16 of every
+rising and falling edge, with the 3% band shaded. In the 5 ns range the search visits 32, 48, 40,
+36, 38 and 39 and locks at 39 (5.006 ns), and in the 20 ns range it visits 32, 16, 8, 12, 10 and 9
+and locks at 9 (20.136 ns). In the first 0.1 us of each trace the line settles from its operating
+point, before the search begins. The plot is drawn from the runs' waves.txt after `signoff run`:
+
+```
+python3 scripts/plot_cal_trace.py doc/cal_trace.png build/signoff/wharf_taps/spec/cal_fast/tt \
+    build/signoff/wharf_taps/spec/cal_slow/tt
+```
+
+## Untrimmed delay
+
+The total delay tap0 to tap16 without calibration, from `make sweep` on 9558b56 (extracted line
+and bias, the mean of one rising and one falling edge, the sixth reference edge in the 5 ns range
+and the third in the 20 ns range):
+
+| Corner | 5 ns range, codes 0 / 32 / 63 | 20 ns range, codes 0 / 32 / 63 |
+|---|---|---|
+| tt | 7.477 / 5.340 / 4.356 ns | 23.47 / 15.51 / 12.10 ns |
+| ss_cold | 8.580 / 6.050 / 4.864 ns | 25.98 / 17.85 / 13.77 ns |
+| ff_hot | 7.207 / 4.975 / 4.003 ns | 25.15 / 16.41 / 12.44 ns |
+
+At code 32, where every search starts, the untrimmed line misses the period by -0.5 to +21% in
+the 5 ns range and by -22 to -11% in the 20 ns range over the three corners. At every corner code 0
+is slower and code 63 faster than the period in both ranges, so the period lies inside the trim
+range, and with steps of about 1% a code lands within the band. The tightest end is the 5 ns range
+at ss_cold, where code 63 is 2.7% faster than the period. The sign-off run locked at codes 30 to 56
+in the 5 ns range and 9 to 19 in the 20 ns range, inside the window of 8 to 59 that the project
+holds every lock code to. The sweep takes its edges soon after the operating point and reads about
+1% more than the calibrated runs at the same code, so it puts the lock 0.3 to 2.3 codes above the
+calibrated one (doc/design_notes.md, which also gives all nine codes).
+
+![Delay against trim code](delay_code.png)
+
+The plot is drawn by `python3 scripts/plot_delay_code.py build/sweep.log doc/delay_code.png` from
+the same run, with the 3% band around each target shaded.
+
+## Results
+
+Every row of the specification, from the sign-off run of 80d81fc at the three corners. The
+limits are the specification's, and rows marked "own" are the project's. "Extracted" means the
+extracted line and bias with the rest on schematics, as above. A row's single figure at tt is a
+row that the specification asks at the typical corner only.
+
+| Row | Limit | Source | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| function_tt, calibrated total, 5 ns range | 4.85 to 5.15 ns | extracted | 5.006 (code 39) | | | met |
+| cal_fast, calibrated total, 5 ns range | 4.85 to 5.15 ns | extracted | 5.006 (code 39) | 5.019 (code 56) | 5.033 (code 30) | met |
+| cal_slow, calibrated total, 20 ns range | 19.4 to 20.6 ns | extracted | 20.136 (code 9) | 20.024 (code 19) | 19.998 (code 15) | met |
+| lock_fast (own), final code, 5 ns range | 8 to 59 | extracted | 39 | 56 | 30 | met |
+| lock_slow (own), final code, 20 ns range | 8 to 59 | extracted | 9 | 19 | 15 | met |
+| stage_sigma_fall, sigma over mean, 40 mismatch draws, code 39 | 0.03 | extracted | 0.0190 | | | met |
+| stage_sigma_rise, sigma over mean, 40 mismatch draws, code 39 | 0.03 | extracted | 0.0149 | | | met |
+| arb_fast, decision offset (latch part), code 39 | -10 to 10 ps | extracted | 0.87 (0.67) | 0.21 (0.42) | -0.25 (-0.56) | met |
+| arb_slow, decision offset (latch part), code 9 | -10 to 10 ps | extracted | -0.01 (-0.41) | -1.20 (-0.02) | -0.18 (3.23) | met |
+| settle_code, error 200 ns after a full-scale code step | 1% | extracted | 0.224% | 0.407% | 0.177% | met |
+| settle_range, error 200 ns after a range step, code 39 | 1% | extracted | 0.098% | 0.151% | 0.113% | met |
+| power, 5 ns range, 200 MHz, code 39 | 360 uW | extracted | 332.9 uW | | | met |
+| bias_ratio (own), limiter current ratio between ranges, error | 4.0 within 5% | extracted bias | 2.74% | 3.89% | 4.29% | met |
+| startup (own), limiter currents after a supply ramp, error | 1% | extracted bias | 0.0036% | 0.0046% | 0.0014% | met |
+| sar_bench, failures of the Icarus bench of wt_cal | 0 | RTL | 0 | | | met |
+| tap_spread (own), worst two-stage delay against the mean | 1.5% | extracted wt_line | 0.82% | 0.77% | 0.91% | met |
+| bias_block_ratio (own), ratio error of the bias alone | 5% | extracted wt_bias | 2.55% | 3.89% | 4.13% | met |
+| inl, worst-tap INL after trim, 99th percentile | 0.5 tap | model | not built | | | pending |
+| jitter (stretch), accumulated line jitter, 5 ns range | 5 ps rms | model | not built | | | stretch |
+| model_fast, model_slow, model against transistors, calibrated total | 2% | model | not built | | | pending |
+| sar_reset, sar_route, sar_setup, sar_hold | | RTL and flow | not built | | | pending |
+
+The arbiter's offset is tap16 of one edge minus tap0 of the next at the spacing where the decision
+flips, so it holds both the latch and any difference between the line and the reference path.
+The figure in parentheses is the latch's own part. A second set of 40 mismatch draws of the stage
+bench (seed 4101, on 0ed4296, the same circuit) read 0.0205 for the fall and 0.0149 for the rise.
+
+The spread of the stage delay over mismatch is drawn in doc/stage_spread.png.
+
+![Stage delay over mismatch](stage_spread.png)
+
+## Power
+
+At tt in the 5 ns range, with ref and sample at 200 MHz, the trim at code 39 and the arbiter idle
+(cal_en low), the macro draws 332.9 uW (extracted, sign-off run of 80d81fc). The 10 uA bias input
+is counted as drawn from vdd.
+
+| Part | Power |
+|---|---|
+| line, cs and c0 to c17 (the reference path is idle) | 137.1 uW |
+| 16 tap flip-flops | 120.2 uW |
+| bias and DAC | 35.8 uW |
+| input buffers, input gates and the dummy flip-flops' inputs | 36.6 uW |
+| arbiter, idle, and the squarer dummy on tap17 | 3.2 uW |
+| total | 332.9 uW |
+
+The power in the 20 ns range has not been simulated.
+
+## Layout
+
+The line and the bias mirror are drawn. The DAC, the arbiter, the flip-flops and the gates are
+placed on paper around them (doc/layout.md), and their routes are carried as capacitors.
+
+| Block | Size |
+|---|---|
+| wt_line, the line and the reference path in two rows of 3.2 um cells | 67.68 x 23.14 um |
+| wt_bias, the mirror, its legs and the range switches, common-centroid with dummies | 168.4 x 101.9 um |
+
+![wt_line](wt_line.png)
+
+![wt_bias](wt_bias.png)
+
+## Model figures
+
+The Python model of per-tap delay error, INL and jitter is not built yet. This section will
+give its worst-tap INL after trim in each range, the accumulated jitter in the 5 ns range, its
+agreement with the transistors on the calibrated total at each corner, and the spread of the
+calibrated delay over mismatch in both ranges.
+
+## Comparison with the current-starved cell
+
+The current-starved inverter of equal sizes (wt_csi) and its bench are not built yet. This section
+will compare its delay spread and linearity with the output-split cell's at matched mean delay.
+
+## Power of wt_cal
+
+wt_cal has not been through the kit's flow yet, so its power is not known. This section will give
+it from the flow's report, during a search and after done, when the block's clock is gated off and
+only leakage remains.
