@@ -625,10 +625,10 @@ does not scale with the current. 112 fingers put the fitted extremes at 58.1 (ss
 ## The untrimmed delay at nine codes
 
 The sweep now runs codes 0, 8, 16, 24, 32, 40, 48, 56 and 63, and it is split into one deck a range
-(benches/sweep_fast.sp and benches/sweep_slow.sp, benches sweep_fast and sweep_slow), so that its
-six runs spread over the cores. `make sweep` on 9558b56 (the circuit of 80d81fc: extracted line
-and bias, the routes in wt_top, mirror at 112 fingers) read the total tap0 to tap16 in ns, the
-mean of one rising and one falling edge:
+(benches/sweep_fast.sp and benches/sweep_slow.sp, which replace benches/sweep.sp, and the benches
+sweep_fast and sweep_slow), so that its six runs spread over the cores. `make sweep` on 9558b56 (the
+circuit of 80d81fc: extracted line and bias, the routes in wt_top, mirror at 112 fingers) read the
+total tap0 to tap16 in ns, the mean of one rising and one falling edge:
 
 5 ns range, sixth reference edge:
 
