@@ -211,11 +211,11 @@ and 16 to 21 s with them (three runs each, beside other runs, doc/design_notes.m
 |---|---|
 | spice/ | one subcircuit a block (wt_line is typed out by scripts/gen_line.py) |
 | layout/ | the klayout.db scripts that draw wt_line and wt_bias (`make gds`) |
-| scripts/ | the line's netlist writer, the layout rule script and the layout picture script |
+| scripts/ | the line's netlist writer, the layout rule script, the layout picture script and the datasheet's plot scripts |
 | rtl/ | wt_cal, and in rtl/sim its d_cosim wrapper and the lint settings for the kit's cell models |
 | flow/ | wt_cal through the stock ORFS flow, with its constraints, timing and power steps |
 | benches/ | ngspice decks and the calibration bench |
 | wtmodel/ | edge timing of waveforms |
 | tests/ | pytest cases, the Icarus testbenches of wt_cal, the d_cosim bit-order check and the planted faults |
 | signoff/ | the sign-off configuration, its benches, the locked limits copy, the pending list, and the crossings and sweep configurations |
-| doc/ | design review, design notes, layout, crossing runs, the logic |
+| doc/ | datasheet, design review, design notes, layout, crossing runs, the logic |
