@@ -9,7 +9,7 @@ CORES ?= $(shell nproc)
 DRAWN := wt_line wt_bias
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: setup calibrate test check signoff crossings sweep gds rules layout-png clean
+.PHONY: setup calibrate test check signoff crossings sweep sar-table gds rules layout-png clean
 
 include Makefile.cal
 
@@ -66,6 +66,16 @@ sweep: $(GDS)
 	mkdir -p build
 	signoff sim signoff/sweep/wharf_taps_sweep.toml sweep_fast sweep_slow -j 3 --samples 0 \
 		--out build/sweep > build/sweep.log 2>&1; status=$$?; cat build/sweep.log; exit $$status
+
+# The model's line against code at the three corners, for the search bench's table
+# (tests/sar/line_model.txt), with the arbiter offsets of a sign-off run. Not part of CI.
+ARBITER_RUNS ?= build/signoff/wharf_taps/spec
+
+sar-table: $(GDS)
+	mkdir -p build
+	signoff sim signoff/fit/wharf_taps_fit.toml line_fit -j 3 --samples 0 --out build/fit \
+		> build/fit.log 2>&1; status=$$?; cat build/fit.log; exit $$status
+	$(PYTHON) -m wtmodel.sar_table build/fit/spec/line_fit $(ARBITER_RUNS)
 
 clean:
 	rm -rf build

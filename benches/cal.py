@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Calibration bench: wt_top with wt_cal acting through d_cosim, from reset to done."""
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -9,7 +8,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from wtmodel import predict  # noqa: E402
 from wtmodel.edges import WaveformError, calibrated_total, crossings, read_table  # noqa: E402
+from wtmodel.spice import SimulationError, kit_cells, nominal_header  # noqa: E402
 
 # The search takes start's edge at the third reference edge after start rises (50 and 150 ns),
 # and done rises 7 waits of 44 or 14 cycles later (1590 and 2110 ns). The run stops 12 periods
@@ -29,26 +30,6 @@ PROBES = ["v(xtop.xcore.tap0)", "v(xtop.xcore.tap16)", "v(done)"] + [f"v({name})
 # leaves reset high and must see start low before it can take an edge.
 RESET_NS = 15
 START_CYCLES = 4.5
-
-
-def kit_cells(netlist, work):
-    """Copies the kit cells that the macro uses and the cells file lacks into the run folder."""
-    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
-    used = set()
-    for name in ("wt_line", "wt_top", "wt_cal_dig"):
-        used |= set(re.findall(r"\b(sg13g2_\w+)\s*$", (ROOT / "spice" / f"{name}.spice").read_text(), re.M))
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    text = kit.read_text()
-    out = []
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends[^\n]*$", text, re.M | re.S | re.I):
-        if match.group(1) in used - defined:
-            out.append(match.group(0))
-    missing = used - defined - set(re.findall(r"^\.subckt\s+(\S+)", "\n".join(out), re.M))
-    if missing:
-        raise SystemExit(f"cal: kit cells not found: {sorted(missing)}")
-    path = work / "kit_cells.spice"
-    path.write_text("* kit cells used by the macro, copied from the PDK\n" + "\n".join(out) + "\n")
-    return path
 
 
 def write_deck(path, setting, header, netlist, cells):
@@ -109,7 +90,8 @@ quit
 
 
 def main():
-    setting = RANGES[sys.argv[1]]
+    span = sys.argv[1]
+    setting = RANGES[span]
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     library = ROOT / "build" / "cosim" / "wt_cal_cosim.so"
@@ -123,6 +105,17 @@ def main():
 
     deck = work / "cal.sp"
     cells = kit_cells(os.environ["SIGNOFF_NETLIST"], work)
+    header = work / "model_header.spice"
+    header.write_text(nominal_header(Path(os.environ["SIGNOFF_HEADER"]).read_text()))
+    # the model's prediction first, from short line runs at two codes
+    try:
+        stage, model_cpu = predict.fit_range(span, work, header, Path(os.environ["SIGNOFF_NETLIST"]),
+                                             cells, vdd)
+        model_code, model_total = predict.calibrated(span, stage)
+    except (SimulationError, WaveformError) as error:
+        print(f"cal: model: {error}", file=sys.stderr)
+        return 1
+
     write_deck(deck, setting, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cells)
     with open(work / "ngspice.log", "w") as log:
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=log,
@@ -156,6 +149,12 @@ def main():
     print(f"total_fall_ns = {fall * 1e9:.4f}")
     print(f"code = {code}")
     print(f"done_ns = {done[0] * 1e9:.1f}")
+    print(f"model_total_ns = {model_total * 1e9:.4f}")
+    print(f"model_code = {model_code}")
+    print(f"model_error_pct = {100 * abs(model_total - total) / total:.3f}")
+    print(f"model_fixed_ps = {stage.fixed * 1e12:.2f}")
+    print(f"model_charge_ps = {stage.charge_time * 1e12:.2f}")
+    print(f"model_cpu_s = {model_cpu:.0f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
     return 0
 
