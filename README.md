@@ -93,7 +93,7 @@ list, and the project is not signed off while any row stands there.
 
 | Configuration | Judges |
 |---|---|
-| signoff/wharf_taps.toml | every row of the specification, on the extracted line and bias, and the DAC fault |
+| signoff/wharf_taps.toml | every row of the specification, on the extracted line and bias, the model, wt_cal's benches and flow, and three planted faults (the DAC's fixed switch off, tap1's route capacitor given its length, wt_cal's decision inverted) |
 | signoff/wt_line.toml | the drawn line: DRC, LVS, extraction and its row tap_spread |
 | signoff/wt_bias.toml | the drawn bias: DRC, LVS, extraction, its row bias_block_ratio and the layout fault |
 
@@ -109,10 +109,9 @@ make setup calibrate    # a 5 ns calibration at the typical corner; prints the c
 make setup check        # the project's tests, then signoff run on each configuration
 ```
 
-`make setup calibrate` prints the calibration's code and total delay and then exits with make's
-error 2 today, because cal_fast also carries the row model_fast, whose figure (the model's
-prediction against the transistors) is not printed until the model is built. It will exit 0 once
-the model is in. The calibration itself has run when the code and total_ns are printed.
+`make setup calibrate` first runs the model's two line runs (about 3 minutes), then the
+calibration (about 45 minutes of CPU), and prints the final code, the calibrated total and the
+model's prediction of both (model_code, model_total_ns, model_error_pct).
 
 `bash .ci/run` runs the second command, which is what CI runs. `make setup` installs the Python
 packages that the benches and tests import (numpy, scipy, pytest, and klayout where it is missing)
@@ -215,7 +214,7 @@ and 16 to 21 s with them (three runs each, beside other runs, doc/design_notes.m
 | rtl/ | wt_cal, and in rtl/sim its d_cosim wrapper and the lint settings for the kit's cell models |
 | flow/ | wt_cal through the stock ORFS flow, with its constraints, timing and power steps |
 | benches/ | ngspice decks and the calibration bench |
-| wtmodel/ | edge timing of waveforms |
-| tests/ | pytest cases, the Icarus testbenches of wt_cal, the d_cosim bit-order check and the planted faults |
-| signoff/ | the sign-off configuration, its benches, the locked limits copy, the pending list, and the crossings and sweep configurations |
+| wtmodel/ | the line model: edge timing of waveforms, INL, the block runs' decks, the stage-delay equations, the search and the Monte Carlo (doc/model.md) |
+| tests/ | pytest cases and their synthetic waveforms (tests/cases/, with the script that writes them), the Icarus testbenches of wt_cal with the model's line table, the d_cosim bit-order check and the planted faults |
+| signoff/ | the sign-off configuration, its benches, the locked limits copy, the pending list, and the crossings, sweep and line-fit configurations |
 | doc/ | datasheet, design review, design notes, layout, crossing runs, the logic |

@@ -689,3 +689,47 @@ sweep` read 23.6 minutes of wall time and 3824 s of CPU (user and system), which
 
 The configuration's limits are 1.5 times the longest run of each bench, 21 minutes for
 sweep_fast and 16 for sweep_slow.
+
+## The model's short lines kicked the bias four times as hard
+
+The first mismatch run of the model launched its four short lines from one reference edge. Every
+cell of a column then switched at once, the kicks on vp and vn were four times those of the line,
+and on the plain models the odd cells ran 25% slower than the even ones (400 against 327 ps at
+code 39, tt). Each line now has its own reference and buffer, launched a quarter period after the
+one before, so that about two edges are in flight as in the line at lock. Even so the plain cells
+spread 2% by position and line, as much as their draws, so the same deck also runs on the plain
+models and each cell's draw is taken against its own plain delay. Without that the 5 ns range's
+stage sigma read 2.8% rather than 1.8% on one sample.
+
+## The line settles for over 100 ns from its operating point
+
+The model's first line runs took their total from a few edges after the operating point. From
+there the kicks on vp and vn pull the total down for 100 ns or more: at tt and code 39 in the
+5 ns range from 5138 ps at the first edge to 5024 ps, settled about 70 ns in, and at ss_cold by
+1% an edge at code 24 and by 2% an edge at code 0 in the 20 ns range. With runs of 36 and 100 ns
+the fit of t_fixed plus C V / I put the 20 ns locks six codes above the calibrations' (15, 25 and
+21 against 9, 19 and 15). The runs are now 52 ns and 128 ns long, and the last three edges'
+geometric tail is added (`settled` in wtmodel/line_model.py). With 60 and 140 ns runs the fit put
+every lock within one code of the calibrations of the CI run of 80d81fc (doc/model.md). Note that
+settle_code takes its final delay 60 ns after an operating point, when the line still moves by
+about 0.2% an edge at tt.
+
+## The stage's noise at its switching point
+
+.noise of a stage held at its switching point, integrated from 1 MHz to 100 GHz, read 11.2 mV rms
+at code 39 and tt, which over the output slope of 2.8 mV/ps makes 4 ps a stage and 16 ps over
+sixteen stages. Most of it lies below 200 MHz, where the output node has its pole at the
+switching point, and amplified low-frequency noise of that kind moves every edge of a period
+alike. The model integrates from the reference frequency (1.4 mV, 2.0 ps over the line) and says
+so. A hand estimate of the limiter's current noise over one ramp, 4kT gamma t_ramp / (I V_ov),
+gives 0.6 ps a stage (2.3 ps over the line) at 54 uA, 0.2 V of overdrive and a 210 ps ramp.
+
+## The model's fault
+
+A dummy flip-flop left off tap0, the first fault considered, moved c1 by 2 ps (0.7%) and the
+line's INL by less than 0.01 tap at tt in the 5 ns range, far inside the INL row. The planted
+model fault is instead tap1's route capacitor given the route's length from its comment,
+14.82 fF for 0.965 fF. With it the model bench read an INL of 0.53 tap (5 ns) and 0.77 tap
+(20 ns) at tt against 0.12 and 0.22 without (`signoff sim signoff/wharf_taps.toml model --corner
+tt` on a patched copy of 3c240c2). A value of 9.65 fF moved the 20 ns INL to 0.52 tap, too close
+to the limit to be caught reliably.
