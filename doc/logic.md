@@ -60,11 +60,14 @@ number, an unknown corner or range, a period that is not the range's (5000 or 20
 that is not positive, a second line for one corner and range, and every corner and range without a
 good line.
 
-The table is not in the tree yet, so sar_bench prints `failures = 7` today (the missing file and
-the six searches), and the row stands in signoff/pending. On a development table under build/
-(d_c = t0 + k/(55 + c), not committed) the six searches ended within one code of the best, and
-every garbled copy counted at least one failure (`make -f Makefile.cal test-sar
-LINE_MODEL=build/sar/dev/good.txt` on e430d6f).
+The table comes from `make sar-table`: the line_fit bench fits t_fixed and C V / I to line runs
+at two codes of each range at each corner (doc/model.md), and the offsets are the arbiter benches'
+of a sign-off run. The committed table was written from the line_fit runs on 6166a73 and the
+arbiter runs of the CI run of 80d81fc (the same circuit). On it the six searches ended within one
+code of the best (39, 9, 57, 20, 30 and 15 against best codes 40, 10, 57, 20, 31 and 15), and
+`make test-sar` read 15 passed, 0 failed on 3c240c2. On a development table under build/
+(d_c = t0 + k/(55 + c), not committed) every garbled copy counted at least one failure (`make -f
+Makefile.cal test-sar LINE_MODEL=build/sar/dev/good.txt` on e430d6f).
 
 ### Reset
 
@@ -142,12 +145,11 @@ with its default activity and the clock always running, gives 361 uW at the slow
 
 `make -f Makefile.cal cal-so`, `make -f Makefile.cal test-sar test-cosim-order` and the two Icarus
 benches through `signoff sim signoff/wharf_taps.toml sar_bench sar_reset --corner tt -j 2` were
-run on e430d6f as well. cosim_order passed, sar_reset read 0, and sar_bench read 7 for the reason
-above. The calibration benches, which load the d_cosim library, were not run after the change to
+run on e430d6f as well. cosim_order passed, sar_reset read 0, and sar_bench read 7, because the
+model's table was not in yet. The calibration benches, which load the d_cosim library, were not run after the change to
 the kit's clock gate model. A short d_cosim deck with early held low (under build/, not committed)
 ran a 5 ns search from 32 to 63 with done on the new library.
 
 The planted fault tests/faults/sar_decision_inverted.patch inverts the decision. Applied by hand to
 a copy of e430d6f, it took sar_bench from 0 to 14 failures on the development table, and from 7 to
-15 without a table. `signoff run --only faults` was not run, because it would also run the analog
-fault's benches, and because sar_bench does not pass without the fault until the table is in.
+15 without a table.
