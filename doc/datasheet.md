@@ -219,10 +219,42 @@ placed on paper around them (doc/layout.md), and their routes are carried as cap
 
 ## Model figures
 
-The Python model of per-tap delay error, INL and jitter is not built yet. This section will
-give its worst-tap INL after trim in each range, the accumulated jitter in the 5 ns range, its
-agreement with the transistors on the calibrated total at each corner, and the spread of the
-calibrated delay over mismatch in both ranges.
+The Python model (doc/model.md) takes its stage delay, per-tap error, stage sigma and noise from
+block runs at each corner, emulates the search on 4000 mismatch draws and reads the INL after
+trim. The figures below are from `signoff sim signoff/wharf_taps.toml model --corner CORNER -j 2`
+on 3c240c2, two mismatch samples at each corner (extracted line and bias for the line runs,
+schematic cells for the short lines of the mismatch run).
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| worst-tap INL after trim, 99th percentile, 5 ns range | 0.5 tap | 0.120 to 0.124 | 0.102 to 0.109 | 0.159 to 0.160 |
+| the same, 20 ns range | 0.5 tap | 0.212 to 0.224 | 0.197 to 0.221 | 0.202 |
+| systematic INL alone (no draw), 5 ns / 20 ns | | 0.039 / 0.059 | 0.031 / 0.045 | 0.084 / 0.048 |
+| accumulated jitter, 5 ns range, rms (stretch, estimate) | 5 ps | 1.98 | 1.31 | 2.36 |
+| stage sigma over mean from the short lines, 5 ns, rise / fall | | 1.2-1.6% / 1.6-2.1% | 1.0-1.3% / 1.5-1.9% | 1.4-1.7% / 1.4-1.7% |
+| the same, 20 ns range | | 2.3-3.0% / 3.1-3.9% | 2.0-2.7% / 3.1-4.3% | 2.4-2.9% / 2.9-3.4% |
+| calibrated total over mismatch, 3 sigma, 5 ns range | | 0.81-0.83% | 0.73-0.82% | 0.95-0.97% |
+| the same, 20 ns range | | 1.59-1.62% | 1.32-1.43% | 1.47% |
+| of which the six unshared cells, 5 ns / 20 ns | 0.85% | 0.53-0.56% / 1.01-1.06% | 0.45-0.50% / 0.96-1.09% | 0.50-0.51% / 0.95-0.96% |
+
+The calibrated spread holds the trim step as well as the unshared cells (cs, c0 and c17 against
+rs, r1 and r2), whose draws the search cannot see. In the 20 ns range the unshared cells spend
+about 1% of the period at 3 sigma, more than the 0.85% that the calibration budget gives them,
+because the limiters run at lower overdrive there. With the trim step the whole spread stays
+under 1.7%, inside the 3% row, and it stands on the pending list as unshared_spread. At ss_cold
+the model bench's one-code line puts the 5 ns lock at code 63 (the two-code fit of the calibration
+bench puts it at 57, and the transistors at 56), so that corner's 5 ns spread is read at code 63.
+
+The jitter is an estimate: one stage's output noise at its switching point, integrated from
+200 MHz to 100 GHz, over its output slope, for sixteen independent stages. ngspice has no
+periodic noise analysis, and noise below the reference frequency, which would make about 16 ps
+from 1 MHz, is a wander of the delay rather than jitter between edges.
+
+The model's prediction of the calibrated total, from two line runs in each calibration bench,
+is compared with the transistors in the rows model_fast and model_slow (Results). The same fit,
+run by `make sar-table` on 6166a73, predicted codes 40, 57 and 30 (5 ns) and 9, 20 and 15 (20 ns)
+at tt, ss_cold and ff_hot, against the calibrations' 39, 56 and 30 and 9, 19 and 15, and
+calibrated totals within 0.35% of theirs.
 
 ## Comparison with the current-starved cell
 
@@ -231,6 +263,16 @@ will compare its delay spread and linearity with the output-split cell's at matc
 
 ## Power of wt_cal
 
-wt_cal has not been through the kit's flow yet, so its power is not known. This section will give
-it from the flow's report, during a search and after done, when the block's clock is gated off and
-only leakage remains.
+wt_cal runs through the kit's stock OpenROAD flow (doc/logic.md): 168 cells, 25 of them
+flip-flops, in 2645 um2, with no routing violation and setup and hold slack of 0.929 and 0.351 ns
+at the slow corner and 1.552 and 0.115 ns at the fast corner, with a 5% derate. Its power, from
+OpenSTA on the routed netlist with its parasitics at the typical corner and the activity of a
+gate-level simulation, with ref at 200 MHz (`signoff sim signoff/wharf_taps.toml sar_flow` on
+e430d6f):
+
+| State | Power |
+|---|---|
+| during a 5 ns search (1.54 us) | 422 uW, about 0.65 nJ a search |
+| after done, clock gated | 3.22 uW, nearly all the clock gate's own clock input, 0.032 uW of leakage |
+
+In normal use the macro and wt_cal together draw 332.9 + 3.2 = 336.1 uW at tt in the 5 ns range.
