@@ -78,7 +78,9 @@ that is on the pending list.
      - The term carried in the budget, and the four cells enlarged if the model's 3-sigma spread
        passes 3%. Lock codes of 16 or above were aimed at, but R13's centring puts the 20 ns range
        at codes 10 to 19 (CI run of a2b4cb7), so the model must carry the spread at code 10.
-     - The model bench's spread figures in the datasheet (not built yet).
+     - The model bench's spread figures in the datasheet: at 3 sigma, 0.73 to 0.97% of the period
+       in the 5 ns range and 1.32 to 1.62% in the 20 ns range, trim step included, at the three
+       corners (model bench on 3c240c2). The four cells were not enlarged.
    * - S1
      - start left high. A search that runs whenever start is high starts again at once after a
        range change, with the old reference still running, and repeats after every done.
@@ -147,7 +149,9 @@ that is on the pending list.
        mechanism of R10.
      - serious
      - Every cell is the one wt_osi, so any limiter change reaches all cells alike.
-     - The model's spread of the calibrated delay in both ranges (not built yet).
+     - The model's spread of the six unshared cells, at 3 sigma: 0.45 to 0.56% of the period in
+       the 5 ns range and 0.95 to 1.09% in the 20 ns range (model bench on 3c240c2), so the
+       20 ns range misses the 0.85% and stands on the pending list as unshared_spread.
    * - R16
      - power at tt. The input buffers measured 36.8 uW against 15 uW budgeted, because their supply
        also drives the sampling clock buffer.
@@ -163,7 +167,8 @@ that is on the pending list.
        first: an NMOS limiter of 2u/0.65u with vn legs of eight 4.2u/1.24u devices lowers vn at code
        63 by about 50 mV. Then the mirror went to 112 fingers, which centres the current.
      - lock_fast and lock_slow at every corner: codes 39, 56 and 30 in the 5 ns range and 9, 19 and 15 in the 20 ns range (tt, ss_cold, ff_hot, CI run of 80d81fc). bias_ratio, with the copy's margin
-       at code 63 printed (0.172, 0.046 and 0.274 V). arb_fast and arb_slow. inl (not built yet).
+       at code 63 printed (0.172, 0.046 and 0.274 V). arb_fast and arb_slow. inl (0.10 to 0.22
+       tap at the three corners, model bench on 3c240c2).
    * - R18
      - The bias mirror's arrays had no dummies, so the edge effects of their outer rows and row
        ends, which the kit's models leave out, fell on live legs.
@@ -186,7 +191,7 @@ that is on the pending list.
      - `make setup calibrate` printed a calibration and then exited with make's error 2, because
        cal_fast also carries model_fast, which is not measured yet.
      - serious
-     - The README says so beside the command, and that it will exit 0 once the model is in.
+     - The model is in, and cal_fast prints model_error_pct beside the calibration's figures.
      - `make setup calibrate` on a clean clone (not run again here).
    * - R21
      - arb_slow with gr at the reference buffer and r1o's dummy flip-flop across the line from
