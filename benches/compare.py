@@ -100,7 +100,7 @@ def figures(table, level):
         variance[line], freedom[line] = residual_variance(times)
         out[f"{line}_sigma"] = np.sqrt(variance[line])
         out[f"{line}_inl_tap"] = worst_inl(times[0])
-    out["mean_offset_pct"] = abs(mean["csi"] / mean["osi"] - 1) * 100
+    out["mean_offset_pct"] = (mean["csi"] / mean["osi"] - 1) * 100
     if not variance["csi"] > 0:
         raise WaveformError("the current-starved line's stages show no spread")
     # A ratio of two variance estimates reads high on average, by nu/(nu - 2) for nu degrees of

@@ -47,7 +47,8 @@ def test_known_stage_delays():
     assert result["osi_rise_ps"] == pytest.approx(300, abs=0.05)
     assert result["csi_rise_ps"] == pytest.approx(310, abs=0.05)
     assert result["osi_stage_ps"] == pytest.approx(320 - 10 / 32, abs=0.05)
-    assert result["mean_offset_pct"] == pytest.approx(100 * (1 - 310 / (320 - 10 / 32)), abs=0.02)
+    assert result["mean_offset_pct"] == pytest.approx(100 * (310 / (320 - 10 / 32) - 1), abs=0.02)
+    assert result["mean_offset_pct"] < 0
 
 
 def test_rise_and_fall_split_by_cell():
