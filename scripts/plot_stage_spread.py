@@ -71,7 +71,7 @@ def plot(data, path):
             axis.plot(position + jitter, spread, "o", ms=4, color=colour, alpha=0.75)
             sigma = spread.std(ddof=1)
             axis.errorbar(position + 0.3, 0, yerr=sigma, color="k", capsize=4, lw=1.2)
-            axis.text(position + 0.36, sigma, f"{sigma:.2f}%", fontsize=8, va="bottom")
+            axis.text(position + 0.36, sigma, f"sigma {sigma:.2f}%", fontsize=8, va="bottom")
         axis.set_xticks(range(len(PANELS)))
         axis.set_xticklabels([label for _, label, _ in PANELS], fontsize=8)
         axis.set_xlim(-0.5, len(PANELS) - 0.3)

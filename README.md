@@ -73,6 +73,13 @@ stage --corner tt --seed 4101` on 0ed4296 (the same circuit and benches as 80d81
 0.0205 and the rise 0.0149 of their means (296 to 323 ps and 312 to 330 ps). Both draw sets keep
 the fall within the 2.4% that the stage's share of the calibration budget allows.
 
+The output-split cell is compared with a current-starved inverter of the same four devices
+(spice/wt_csi.spice) at matched mean delay, in the stretch rows compare_* of
+signoff/wharf_taps.toml. Over 40 draws at tt the output-split line's stage delay variance came out
+0.55 of the starved line's, and its worst-tap INL 0.132 tap against 0.238, with the output-split
+line extracted and the starved line on its schematic (`signoff sim signoff/wharf_taps.toml compare
+--corner tt` on 8d2c5a4, doc/design_notes.md).
+
 The bias bench reads the PMOS copy's drain-end margin at code 63 as 0.172, 0.046 and 0.274 V (in
 saturation at every corner), with vn at 0.665, 0.696 and 0.651 V and vp at 0.480, 0.304 and
 0.671 V there. The power at tt divides into 137.1 uW for the line, 120.2 uW for the tap
@@ -210,7 +217,7 @@ and 16 to 21 s with them (three runs each, beside other runs, doc/design_notes.m
 |---|---|
 | spice/ | one subcircuit a block (wt_line is typed out by scripts/gen_line.py) |
 | layout/ | the klayout.db scripts that draw wt_line and wt_bias (`make gds`) |
-| scripts/ | the line's netlist writer, the layout rule script and the layout picture script |
+| scripts/ | the line's netlist writer, the layout rule script, the layout picture script and the comparison's stage spread plot |
 | rtl/ | wt_cal, and in rtl/sim the models that only simulation uses |
 | benches/ | ngspice decks and the calibration bench |
 | wtmodel/ | edge timing of waveforms |

@@ -621,3 +621,116 @@ does not scale with the current. 112 fingers put the fitted extremes at 58.1 (ss
 9.8 (tt, 20 ns), and the calibrations then locked at 57 and 9 (first runs) and 56 and 9 (CI run of
 80d81fc). 108 fingers would have put tt's 20 ns lock below 8 and 116 the ss_cold 5 ns lock above
 59, so the window holds at the three corners with one to three codes to spare at its ends.
+
+## The current-starved comparison cell
+
+wt_csi (spice/wt_csi.spice) has the four devices of wt_osi at the same sizes, with the limiters at
+the rails and the switching pair at the output, which is the classic current-starved inverter.
+wt_csi_line (spice/wt_csi_line.spice, written by hand) strings cs, c0 to c17 of it like wt_line,
+without the reference path. benches/compare.sp drives both lines from one reference buffer through
+their own kit NAND gates. Each tap carries a sg13g2_dfrbpq_1 (tap0's the dummy) and the route
+capacitance that wt_top gives it, tap17 has 3 fF for the arbiter's input as in the line bench, and
+each line has its own wt_bias and wt_dac at code 39 with the vp and vn routes of wt_top. The
+output-split line and both biases run on their extracted netlists, while the starved line has no
+layout and runs on its schematic with the route estimates alone. The DAC and the kit cells are
+schematics as in every other bench.
+
+At code 39 and 10 uA the starved cell took 177 ps a stage against 323 ps for the output-split cell
+(nominal, `signoff sim signoff/wharf_taps.toml compare --corner tt --samples 0` on an early form of
+the bench with the edges 2.5 ns apart, uncommitted tree of branch csi). Its limiters sit on the
+rails and see the whole of vp's and vn's Vgs, and the node between limiter and switch, held at the
+rail while that side is off, dumps its charge into the output when the switch closes. Code 0 carries
+55/94 of code 39's current, so the code alone cannot slow the starved line enough. Its bias
+therefore stays at code 39 and takes 4.97 uA at its input in place of 10 uA, interpolated between
+two nominal runs of the deck with 4.95 and 5.0 uA (325.1 and 322.1 ps against 324.1 ps), made with
+ngspice on copies of a signoff run folder. The nominal run of the bench on 8d2c5a4 (`--samples 0`)
+read a mean stage of 324.08 ps for the output-split line and 323.88 ps for the starved one.
+
+The bench launches one rising and one falling edge from the operating point, 6.1 ns apart, and the
+post script (benches/compare.py, tested in tests/test_compare.py) prints from the tap waveforms:
+
+| Figure | Meaning |
+|---|---|
+| osi_rise_ps, osi_fall_ps, csi_rise_ps, csi_fall_ps | c8's delay, tap7 to tap8 at mid-supply, by output direction |
+| osi_stage_ps, csi_stage_ps | mean of the 32 delays of c1 to c16 |
+| mean_offset_pct | starved mean over output-split mean, less one, in % |
+| osi_inl_tap, csi_inl_tap | worst tap INL, end-point fit over taps 0 to 16, on the edge that the reference's rising edge launches (tap0 falling) |
+| osi_sigma, csi_sigma | sigma over mean of the 32 delays about straight-line fits, see below |
+| variance_ratio | osi_sigma squared over csi_sigma squared, times 22/24 |
+
+The delays are those of the first edges after the operating point, measured alike on both lines. The
+output-split line's mean stage of 324 ps lies 3.5% above the 312.9 ps a stage that cal_fast's
+calibrated 5.006 ns at code 39 gives, partly because the first edge after an operating point runs
+slow (see the note on the delay moving after any operating point).
+
+The variance ratio is taken within each sample, so that signoff can judge it as the mean over
+samples. The 32 delays of a line fall into four groups of eight (edge, and odd or even cell), each
+switching in one direction on one edge. Each group is fitted with a straight line and the residuals,
+scaled by the group's mean, are pooled with 24 degrees of freedom. The fit is needed, because even
+without mismatch the extracted line's cells that rise on the first edge take 337 to 340 ps and those
+that rise on the second 325 to 330 ps, and the first edge's falls creep from 311 to 319 ps along the
+line. With the fits, the nominal run reads 0.19% (output-split) and 0.27% (starved), which adds
+under 2% to either line's variance at the spread seen with mismatch. The mean of a ratio of two
+variance estimates reads high by 24/22 with 24 degrees of freedom in the denominator, so the figure
+is scaled back by that factor. The within-line figure leaves out the bias chain, which moves all
+cells of a sample together, while the c8 rows include it.
+
+### Result
+
+`signoff sim signoff/wharf_taps.toml compare --corner tt -j 3` on 8d2c5a4, 40 mismatch samples
+(seeds 1 to 40), tt (1.2 V, 25 C). Output-split line and both biases extracted, starved line
+schematic:
+
+| Row | Limit (stretch) | Output-split | Current-starved |
+|---|---|---|---|
+| c8 rise, sigma over mean | 0.03 | 0.0142 (mean 327.8 ps) | 0.0175 (mean 298.5 ps) |
+| c8 fall, sigma over mean | 0.03 | 0.0201 (mean 315.2 ps) | 0.0258 (mean 350.0 ps) |
+| worst-tap INL, largest of 40 | 0.5 tap | 0.132 | 0.238 |
+| mean stage delay, mean of 40 | | 323.84 ps | 323.59 ps |
+| compare_variance, output-split over starved | 0.9 | 0.552 | |
+| compare_match, mean offset | -1 to 1% | -0.077% | |
+
+The output-split cell came out better. Its within-line variance is 0.55 of the starved cell's (0.566
+as the ratio of the two lines' mean variances over the 40 samples), and from c8 alone the ratio is
+0.66 on the rise and 0.61 on the fall. That is 34 to 45% less normalised variance, inside the 10 to
+50% reduction that the reference report expects (FOSSEE eSim, "Design and Simulation of a Tunable
+Low-Power CMOS Delay Line Using Current-Starved Inverter Cells in eSim", section "Expected
+Outcome/outputs"). The starved line's INL is larger mostly because its rise and fall differ by 17%,
+and along a line of alternating cells that puts every odd tap off the end-point line by the rise
+minus the fall over their sum, about 0.08 tap. The output-split cell's rise and fall differ by 4%.
+
+Each sample took 61 to 106 s of ngspice analysis time (mean 76 s), and the 40 took 3231 s of CPU
+(user and system, from `time`) and 18.8 minutes of wall time with three runs side by side on a
+machine shared with other work. On eight cores that would be about 7 to 8 minutes (an estimate, not
+run), and the bench's run limit is 3 minutes, 1.5 times the longest run (112 s) rounded up. The same
+command on b4cbe8b, whose bench differed only in taking the mean offset without its sign, read the
+same figures apart from that one in 3009 s of CPU. scripts/plot_stage_spread.py draws doc/stage_spread.png from the run
+folders of the run on 8d2c5a4 and prints the summary above.
+
+## The second edge kicked the first one's bias
+
+The first comparison bench launched the two edges 2.5 ns apart, as at 200 MHz. On the nominal
+output-split line, the first edge's rise delay dropped from 339 to 331 ps in one step at c7, just as
+the second edge entered the line and its cs and c0 kicked vp and vn, and the second edge's fall
+stepped from 318 to 309 ps as the first edge left it. Steps like these are systematic per-tap error
+in the running macro, but they swamp a within-line spread of about 1.6%, and a straight-line fit
+cannot remove them. The falling edge now leaves 6.1 ns after the rising one, once the rising edge
+has passed tap16 on both lines, which costs 2.8 ns more of simulation.
+
+## The comparison's operating point took a fifth of the run
+
+Newton's first attempt at the comparison bench's operating point failed with hints at the actual
+bias levels, without hints, and with 1000 iterations allowed, and ngspice's gmin stepping then took
+about 600 iterations (17 s of a 93 s run at tt, nominal). With the hints and `gminsteps=0 noopiter`,
+source stepping finds the same operating point in about 200 iterations (4 s nominal, up to 11 s with
+mismatch). All 40 samples of the run above found it this way.
+
+## The trapezoidal method moved the spread figures
+
+At reltol 1e-3 with a 25 ps step, the trapezoidal method took 59 s of analysis time against 76 s for
+gear at 1e-4 on the first mismatch sample (seed 10001) of the bench as it stood before b4cbe8b
+(uncommitted tree of branch csi, which also saved vp and vn), and every one of the 64 stage delays
+agreed with gear's within 0.47% (rms 0.15% on the output-split line and 0.22% on the starved one).
+The differences do not cancel in the spread figures, though: osi_sigma moved by 4.7% and the
+variance ratio by 10% on that sample. At a 50 ps step the output-split c8 fall moved by 0.9% already
+on the nominal run. The bench keeps gear at 1e-4, which fits the time budget.
