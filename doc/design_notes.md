@@ -704,8 +704,8 @@ Each sample took 61 to 106 s of ngspice analysis time (mean 76 s), and the 40 to
 machine shared with other work. On eight cores that would be about 7 to 8 minutes (an estimate, not
 run), and the bench's run limit is 3 minutes, 1.5 times the longest run (112 s) rounded up. The same
 command on b4cbe8b, whose bench differed only in taking the mean offset without its sign, read the
-same figures apart from that one in 3009 s of CPU. scripts/plot_stage_spread.py draws doc/stage_spread.png from the run
-folders of the run on 8d2c5a4 and prints the summary above.
+same figures apart from that one in 3009 s of CPU. scripts/plot_stage_spread.py draws
+doc/stage_spread.png from the run folders of the run on 8d2c5a4 and prints the summary above.
 
 ## The second edge kicked the first one's bias
 
