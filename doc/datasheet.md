@@ -1,4 +1,4 @@
-# wharf-taps datasheet (draft)
+# wharf-taps datasheet
 
 wharf-taps is a 16-tap delay line for the time-to-digital converter of an all-digital
 synthesizer, built as a hard macro on IHP SG13G2 with sg13_lv devices. After calibration the
@@ -182,9 +182,7 @@ flips, so it holds both the latch and any difference between the line and the re
 The figure in parentheses is the latch's own part. A second set of 40 mismatch draws of the stage
 bench (seed 4101, on 0ed4296, the same circuit) read 0.0205 for the fall and 0.0149 for the rise.
 
-The spread of the stage delay over mismatch is drawn in doc/stage_spread.png.
-
-![Stage delay over mismatch](stage_spread.png)
+The spread of the stage delay of both cells over mismatch is drawn in the comparison below.
 
 ## Power
 
@@ -258,8 +256,29 @@ calibrated totals within 0.35% of theirs.
 
 ## Comparison with the current-starved cell
 
-The current-starved inverter of equal sizes (wt_csi) and its bench are not built yet. This section
-will compare its delay spread and linearity with the output-split cell's at matched mean delay.
+The output-split cell is compared with a current-starved inverter of the same four devices at
+the same sizes (wt_csi, limiters at the rails, switching pair at the output), in a line of its own
+with the same flip-flop loads and routes. At code 39 and 10 uA the starved cell ran 177 ps a stage
+against 323 ps, so its bias takes 4.97 uA to match the mean stage delay (323.6 against 323.8 ps
+over the 40 samples). From `signoff sim signoff/wharf_taps.toml compare --corner tt -j 3` on
+8d2c5a4, 40 mismatch samples at tt, the output-split line and both biases extracted and the
+starved line on its schematic with the route estimates:
+
+| Figure (stretch rows) | Limit | Output-split | Current-starved |
+|---|---|---|---|
+| c8 rise, sigma over mean | 0.03 | 0.0142 | 0.0175 |
+| c8 fall, sigma over mean | 0.03 | 0.0201 | 0.0258 |
+| worst-tap INL, largest of 40 | 0.5 tap | 0.132 | 0.238 |
+| stage delay variance over mean squared within a line, output-split over starved | 0.9 | 0.552 | |
+
+The output-split cell shows 34 to 45% less normalised variance (0.55 within the line, 0.61 to
+0.66 from c8 alone), inside the 10 to 50% less that the reference report expects ("Design and
+Simulation of a Tunable Low-Power CMOS Delay Line Using Current-Starved Inverter Cells in eSim",
+section "Expected Outcome/outputs"). The starved line's INL is larger mostly because its rise and
+fall differ by 17% against 4%. The within-line ratio leaves out the bias chain, which moves every
+cell of a sample alike, while the c8 figures include it.
+
+![Stage delay over mismatch](stage_spread.png)
 
 ## Power of wt_cal
 
