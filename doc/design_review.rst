@@ -78,9 +78,9 @@ that is on the pending list.
      - The term carried in the budget, and the four cells enlarged if the model's 3-sigma spread
        passes 3%. Lock codes of 16 or above were aimed at, but R13's centring puts the 20 ns range
        at codes 10 to 19 (CI run of a2b4cb7), so the model must carry the spread at code 10.
-     - The model bench's spread figures in the datasheet: at 3 sigma, 0.73 to 0.97% of the period
+     - The model bench's spread figures in the datasheet: at 3 sigma, 0.73 to 0.88% of the period
        in the 5 ns range and 1.32 to 1.62% in the 20 ns range, trim step included, at the three
-       corners (model bench on 3c240c2). The four cells were not enlarged.
+       corners (model bench, CI run of 35633e2). The four cells were not enlarged.
    * - S1
      - start left high. A search that runs whenever start is high starts again at once after a
        range change, with the old reference still running, and repeats after every done.
@@ -150,7 +150,7 @@ that is on the pending list.
      - serious
      - Every cell is the one wt_osi, so any limiter change reaches all cells alike.
      - The model's spread of the six unshared cells, at 3 sigma: 0.45 to 0.56% of the period in
-       the 5 ns range and 0.95 to 1.09% in the 20 ns range (model bench on 3c240c2), so the
+       the 5 ns range and 0.95 to 1.09% in the 20 ns range (model bench, CI run of 35633e2), so the
        20 ns range misses the 0.85% and stands on the pending list as unshared_spread.
    * - R16
      - power at tt. The input buffers measured 36.8 uW against 15 uW budgeted, because their supply
@@ -168,7 +168,7 @@ that is on the pending list.
        63 by about 50 mV. Then the mirror went to 112 fingers, which centres the current.
      - lock_fast and lock_slow at every corner: codes 39, 56 and 30 in the 5 ns range and 9, 19 and 15 in the 20 ns range (tt, ss_cold, ff_hot, CI run of 80d81fc). bias_ratio, with the copy's margin
        at code 63 printed (0.172, 0.046 and 0.274 V). arb_fast and arb_slow. inl (0.10 to 0.22
-       tap at the three corners, model bench on 3c240c2).
+       tap at the three corners, model bench, CI run of 35633e2).
    * - R18
      - The bias mirror's arrays had no dummies, so the edge effects of their outer rows and row
        ends, which the kit's models leave out, fell on live legs.
@@ -184,9 +184,11 @@ that is on the pending list.
        the kit flip-flops carry most of each calibration run.
      - serious
      - The flip-flops stay kit cells, and every bench sets `minutes` at 1.5 times its longest run
-       in CI. The budget of 45 minutes of CPU a bench run and of 75 minutes of CI (90 at most) is
-       not met yet.
-     - The README's table of CPU time per bench and corner, and CI's wall time: 90.4 minutes on 80d81fc, with cal_fast at 45 to 51 minutes of CPU, both on the pending list.
+       in CI. On 35633e2 every bench run kept under 45 minutes of CPU (cal_fast 37.1 at most, its
+       model's line runs included), and CI took 80.9 minutes, inside the 90 allowed but over the 75
+       aimed at.
+     - The README's table of CPU time per bench and corner, and CI's wall time (ci_time on the
+       pending list).
    * - R20
      - `make setup calibrate` printed a calibration and then exited with make's error 2, because
        cal_fast also carries model_fast, which is not measured yet.

@@ -13,7 +13,7 @@ RANGE_PIN = {"fast": True, "slow": False}
 # kicks on vp and vn pull the total down for 100 ns or more (0.2% an edge at tt and code 39 in
 # the 5 ns range, 1% at ss_cold and code 24, 2% at ss_cold and code 0 in the 20 ns range), so
 # each run keeps its last edges (line_model.settled).
-LINE_RUN = {"fast": (52e-9, 50e-12), "slow": (128e-9, 100e-12)}
+LINE_RUN = {"fast": (52e-9, 50e-12), "slow": (112e-9, 100e-12)}
 TAPS = [f"v(xtop.xcore.tap{k})" for k in range(18)]
 
 # Mismatch run: short lines of the line's cell, each with its own draw. Each line is a gate, a

@@ -38,10 +38,11 @@ kit cells on their schematics), and every locked transistor row is met at every 
 are the specification's, rows marked "own" are the project's, and the rows marked pending are
 listed in `signoff/pending` with their reasons.
 
-The figures are from `bash .ci/run` on a clean clone of 80d81fc, at tt (1.2 V, 25 C), ss_cold
+The figures are from `bash .ci/run` on a clean clone of 35633e2, at tt (1.2 V, 25 C), ss_cold
 (1.08 V, -20 C) and ff_hot (1.32 V, 85 C). It runs `signoff run` on signoff/wharf_taps.toml,
 signoff/wt_bias.toml and signoff/wt_line.toml. wt_top carries the routes between the blocks as
-capacitors from the floorplan in doc/layout.md.
+capacitors from the floorplan in doc/layout.md. The model's figures come from its block runs at
+each corner (doc/model.md): the line runs are extracted, its mismatch run's short lines schematic.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -54,19 +55,35 @@ capacitors from the floorplan in doc/layout.md.
 | stage_sigma_rise, sigma over mean, 40 mismatch samples, code 39 | 0.03 | extracted | 0.0149 |  |  | met |
 | arb_fast, decision offset (latch part), code 39 | -10 to 10 ps | extracted | 0.87 (0.67) | 0.21 (0.42) | -0.25 (-0.56) | met |
 | arb_slow, decision offset (latch part), code 9 | -10 to 10 ps | extracted | -0.01 (-0.41) | -1.20 (-0.02) | -0.18 (3.23) | met |
+| inl, worst-tap INL after trim, 99th percentile, worse range, 2 samples | 0.5 tap | model | 0.212, 0.224 | 0.196, 0.221 | 0.202, 0.201 | met |
 | settle_code, error 200 ns after a full-scale step | 1% | extracted | 0.224 | 0.407 | 0.177 | met |
 | settle_range, error 200 ns after a range step, code 39 | 1% | extracted | 0.098 | 0.151 | 0.113 | met |
 | power, 5 ns range, 200 MHz, code 39 | 360 uW | extracted | 332.9 |  |  | met |
+| model_fast, model against transistors, calibrated total (model's code) | 2% | model | 0.110% (40) | 0.195% (56) | 0.105% (30) | met |
+| model_slow, the same, 20 ns range | 2% | model | 0.024% (9) | 0.118% (20) | 0.098% (15) | met |
+| jitter (stretch), accumulated, 5 ns range, rms, estimate | 5 ps | model | 1.99 | 1.27 | 2.40 | met |
+| sar_bench, Icarus bench failures | 0 | RTL | 0 |  |  | met |
+| sar_reset, unknown outputs from reset on | 0 | RTL | 0 |  |  | met |
+| sar_route, routing violations of wt_cal | 0 | flow | 0 |  |  | met |
+| sar_setup, worst setup slack, slow and fast, 5% derate | 0 ns | flow | 0.929 |  |  | met |
+| sar_hold, worst hold slack, slow and fast, 5% derate | 0 ns | flow | 0.115 |  |  | met |
 | bias_ratio (own), limiter current ratio, error | 4.0 within 5% | extracted bias | 2.74% | 3.89% | 4.29% | met |
 | startup (own), currents after a supply ramp, error | 1% | extracted bias | 0.0036% | 0.0046% | 0.0014% | met |
-| sar_bench, Icarus bench failures | 0 | RTL | 0 |  |  | met |
+| compare_* (own, stretch), output-split against current-starved cell | see below | extracted and schematic | 0.552 | | | met |
 | tap_spread (own), worst two-stage delay against the mean | 1.5% | extracted wt_line | 0.82% | 0.77% | 0.91% | met |
 | bias_block_ratio (own), ratio error of the bias alone | 5% | extracted wt_bias | 2.55% | 3.89% | 4.13% | met |
-| inl, jitter, model_fast, model_slow | | model | not built | | | pending |
-| sar_reset, sar_route, sar_setup, sar_hold | | RTL and flow | not built | | | pending |
 
-The verdicts were SIGNOFF OPEN for wharf_taps (15 of 22 items, the 7 open ones on the pending
-list) and SIGNOFF PASS for wt_bias and wt_line, and both planted faults were caught.
+The verdicts were SIGNOFF PASS for wharf_taps (22 of 22 rows, lock and three planted faults), wt_bias
+(with the layout fault) and wt_line. signoff/pending still lists the project's own open items: the
+unshared cells' spread in the 20 ns range and the CI time.
+
+The INL in the 5 ns range read 0.119 and 0.123 tap at tt, 0.101 and 0.109 at ss_cold and 0.158
+and 0.159 at ff_hot, and the 20 ns range gives the row's figure at every corner. The model's
+spread of the calibrated total at 3 sigma, trim step included, is 0.73 to 0.88% of the period in
+the 5 ns range and 1.32 to 1.62% in the 20 ns range. Of that, the six unshared cells spend 0.45 to
+0.56% and 0.95 to 1.09%, and the 20 ns figure is over the 0.85% that the calibration budget gives
+them (signoff/pending, unshared_spread). The calibration figures, the arbiter, settling, power and
+bias figures are the same as in the CI run of 80d81fc, whose circuit this is.
 
 The stage bench was also run on a second set of 40 draws, `signoff sim signoff/wharf_taps.toml
 stage --corner tt --seed 4101` on 0ed4296 (the same circuit and benches as 80d81fc): the fall read
@@ -177,39 +194,41 @@ took a cal_fast run from 2800 s to 1971 s of CPU and moved its total by 0.19% (d
 The calibration deck damps the trapezoidal method slightly (xmu 0.49), because without it the
 20 ns search at ss_cold once stopped on "timestep too small".
 
-The table gives each bench's time in the CI run of 80d81fc, beside seven other runs on 8 cores.
-The calibration figures are the benches' own `cpu_s`, and the stage and power figures ngspice's
-analysis time, both CPU. The other decks print no CPU time, so their figure is the wall time of
-the run, from its folder's files; with eight runs on eight cores that is close to its CPU time.
+The table gives each bench's time in the CI run of 35633e2, beside seven other runs on 8 cores.
+The calibration and model figures are the benches' own `cpu_s`, and the stage, power and compare
+figures ngspice's analysis time, both CPU. The other decks print no CPU time, so their figure is the
+wall time of the run, from its folder's files; with eight runs on eight cores that is close to its
+CPU time.
 
 | Bench | tt | ss_cold | ff_hot | Sum |
 |---|---|---|---|---|
-| cal_fast (1.65 us with wt_cal), CPU | 2974 s | 2702 s | 3039 s | 145.3 min |
-| cal_slow (2.35 us with wt_cal), CPU | 1866 s | 1688 s | 1862 s | 90.3 min |
-| stage, 40 samples, CPU | 6203 s, 155 s a sample | | | 103.4 min |
-| power, CPU | 234 s | | | 3.9 min |
-| settle_code, wall | 34.0 min | 31.7 min | 34.1 min | 99.8 min |
-| settle_range, wall | 14.9 min | 13.6 min | 15.6 min | 44.1 min |
-| arb_fast, wall | 9.7 min | 11.8 min | 13.2 min | 34.7 min |
-| arb_slow, wall | 11.9 min | 16.4 min | 13.2 min | 41.5 min |
-| bias, wall | 0.9 min | 1.0 min | 1.0 min | 2.9 min |
-| startup, wall | 0.6 min | 0.5 min | 0.6 min | 1.7 min |
-| sum of the figures above | | | | 567.5 min |
+| cal_fast (model's line runs, then 1.65 us with wt_cal), CPU | 2200 s | 2040 s | 2227 s | 107.8 min |
+| of which the model's two line runs | 159 s | 156 s | 174 s | |
+| cal_slow (model's line runs, then 2.35 us with wt_cal), CPU | 1544 s | 1444 s | 1620 s | 76.8 min |
+| of which the model's two line runs | 191 s | 178 s | 179 s | |
+| stage, 40 samples, CPU | 3890 s, 75 to 142 s a sample | | | 64.8 min |
+| model, 2 samples, CPU | 261 s, 274 s | 240 s, 242 s | 250 s, 236 s | 25.1 min |
+| compare, 40 samples, CPU | 2928 s, 54 to 104 s a sample | | | 48.8 min |
+| power, CPU | 180 s | | | 3.0 min |
+| settle_code, wall | 21.8 min | 21.1 min | 23.5 min | 66.4 min |
+| settle_range, wall | 10.2 min | 9.6 min | 10.7 min | 30.5 min |
+| arb_fast, wall | 6.1 min | 7.1 min | 8.0 min | 21.2 min |
+| arb_slow, wall | 7.3 min | 10.0 min | 7.5 min | 24.8 min |
+| bias, wall | 0.9 min | 0.9 min | 0.8 min | 2.6 min |
+| startup, wall | 0.4 min | 0.3 min | 0.3 min | 1.0 min |
+| sar_flow, wall | 1.1 min | | | 1.1 min |
+| sum of the figures above | | | | 473.9 min |
 
-The whole `bash .ci/run` took 90.4 minutes (5423 s) of wall time and 558.5 minutes of CPU (user
-and system, from `time`). `make crossings` was started beside it 69 minutes in and ran at normal
-priority for 13 minutes, then at nice 19, so the run was somewhat slower than CI alone. signoff
-starts the runs in the order of the rows, so settle_code started 49 to 52 minutes in, once the
-calibrations had freed their cores, and its last run ended 86 minutes in. That is over the 75
-minutes aimed at and at the 90 allowed, and cal_fast is over the 45 minutes of CPU that one bench
-run may take; both stay on the pending list (ci_time, bench_cpu).
-
-The run before the routes, the larger NMOS limiter and the mirror's dummies (`bash .ci/run` on
-83b5586) took 64 minutes, with cal_fast at 2117 to 2448 s and cal_slow at 1444 to 1596 s of CPU,
-settle_code at 20.7 to 22.5 minutes and the stage at 85 s a sample. The extracted bias has 600 MOS
-devices with its 230 dummy fingers against 386 without them, beside 156 in the line and 576 in the
-18 kit flip-flops. On the bias alone, one bias_block run at tt took 11 to 13 s without the dummies
-and 16 to 21 s with them (three runs each, beside other runs, doc/design_notes.md).
+The whole `bash .ci/run` took 80.9 minutes (4855 s) of wall time and 516.6 minutes of CPU (user
+and system, from `time`), with nothing else running on the machine. signoff starts the runs in the
+order of the rows, so settle_code, whose row follows the model's, started 39 to 41 minutes in and
+ended 61 to 64 minutes in, and the spec check took 63.8 minutes. The planted faults run after
+it, one corner at a time: the model fault reruns the model bench at the three corners and took
+most of their 15.2 minutes. That is over the 75 minutes aimed at and under the 90 allowed, and it
+stays on the pending list (ci_time). Every bench run now stays under the 45 minutes of CPU that
+one run may take (cal_fast at 37.1 at most). The model's two line runs inside cal_slow took 178 to
+191 s against the 3 minutes allowed them, so the 20 ns line runs were shortened from 128 to 112 ns
+after this run.
 
 ## Layout of the repository
 

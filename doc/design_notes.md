@@ -708,9 +708,12 @@ there the kicks on vp and vn pull the total down for 100 ns or more: at tt and c
 5 ns range from 5138 ps at the first edge to 5024 ps, settled about 70 ns in, and at ss_cold by
 1% an edge at code 24 and by 2% an edge at code 0 in the 20 ns range. With runs of 36 and 100 ns
 the fit of t_fixed plus C V / I put the 20 ns locks six codes above the calibrations' (15, 25 and
-21 against 9, 19 and 15). The runs are now 52 ns and 128 ns long, and the last three edges'
+21 against 9, 19 and 15). The runs are now 52 ns and 112 ns long, and the last three edges'
 geometric tail is added (`settled` in wtmodel/line_model.py). With 60 and 140 ns runs the fit put
-every lock within one code of the calibrations of the CI run of 80d81fc (doc/model.md). Note that
+every lock within one code of the calibrations of the CI run of 80d81fc (doc/model.md). In the CI
+run of 35633e2 the 20 ns runs were 128 ns long and the two of a calibration bench took 178 to
+191 s of CPU against the 3 minutes that they may take, so they were cut to 112 ns, which still
+leaves four to five whole edges of each kind at codes 12 and 36. Note that
 settle_code takes its final delay 60 ns after an operating point, when the line still moves by
 about 0.2% an edge at tt.
 

@@ -40,7 +40,7 @@ the Monte Carlo. The arbiter benches hold the whole decision offset, latch and p
 
 | Run | Where | What it gives |
 |---|---|---|
-| wt_top at codes 32 and 56 (5 ns) or 12 and 36 (20 ns), 60 or 140 ns from the operating point, plain models | cal_fast, cal_slow (model_error_pct) and line_fit (make sar-table) | t_fixed and C V / I by a least-squares fit |
+| wt_top at codes 32 and 56 (5 ns) or 12 and 36 (20 ns), 52 or 112 ns from the operating point, plain models | cal_fast, cal_slow (model_error_pct) and line_fit (make sar-table) | t_fixed and C V / I by a least-squares fit |
 | wt_top at code 40 (5 ns) and 16 (20 ns), same length, plain models | model | s_k for both edges, the total and tap8's slope, from which t_fixed and C V / I are split |
 | four short lines, every cell its own instance, on the plain models and on the sample's draw | model | the stage sigma of each output direction in each range |
 | one stage at its switching point with its load, .noise | model | the output noise, for the jitter |
@@ -52,10 +52,11 @@ geometrically later. Each run is long enough for the steps to shrink, and the re
 the last three edges is added (wtmodel/line_model.py, `settled`).
 
 In the model bench one code a range suffices for INL and spread. There the C V / I part at that
-code is half the supply over tap8's slope at mid-supply, and the fixed part is the rest. At tt
-this split gave a fixed part of 105 ps in the 5 ns range, against 105 ps from the two-code fit of
-line_fit, and 115 ps in the 20 ns range against 172 ps, so the model bench's step in the 20 ns
-range reads about 6% large, which makes its spread a little pessimistic.
+code is half the supply over tap8's slope at mid-supply, and the fixed part is the rest. In the
+sign-off run of 35633e2 at tt this split gave a fixed part of 104 ps in the 5 ns range, against 106
+ps from the calibration bench's two-code fit, and 115 ps in the 20 ns range against 172 ps, so the
+model bench's step in the 20 ns range reads about 6% large, which makes its spread a little
+pessimistic.
 
 The short lines carry a gate, cs, c0, the measured cells c1 to c5 and c6 as their load, each tap
 with a kit flip-flop and a tap route of 0.96 fF, on one bias at the run's code. Each line has its
@@ -83,24 +84,37 @@ switching point has its pole, which would make 16 ps.
 
 ## Results
 
-From `signoff sim signoff/wharf_taps.toml model --corner CORNER -j 2` on 3c240c2 (the tree of
-3c240c2 for tt), two mismatch samples at each corner, extracted line and bias, schematic short
-lines. The INL is the 99th percentile of 4000 draws of the model's Monte Carlo (seed 20261226),
-and the spreads are three sigma of the same draws, as a share of the period.
+From the model bench in `bash .ci/run` on a clean clone of 35633e2 (its 20 ns line runs then
+128 ns long), two mismatch samples at each corner (seeds 1 and 2), extracted line and bias,
+schematic short lines. The INL is the 99th percentile of 4000 draws of the model's Monte Carlo
+(seed 20261226), and the spreads are three sigma of the same draws, as a share of the period.
+Each cell gives the two samples.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-RESULTS_TABLE
+| worst-tap INL after trim, 5 ns range, tap | 0.119, 0.123 | 0.101, 0.109 | 0.158, 0.159 |
+| worst-tap INL after trim, 20 ns range, tap (row inl, limit 0.5) | 0.212, 0.224 | 0.196, 0.221 | 0.202, 0.201 |
+| INL of the line without draws, 5 ns / 20 ns, tap | 0.039 / 0.059 | 0.030 / 0.045 | 0.083 / 0.048 |
+| stage sigma, 5 ns range, rise / fall | 1.63 / 1.59%, 1.25 / 2.09% | 1.27 / 1.46%, 0.97 / 1.90% | 1.65 / 1.38%, 1.44 / 1.68% |
+| stage sigma, 20 ns range, rise / fall | 2.98 / 3.12%, 2.33 / 3.92% | 2.68 / 3.14%, 2.00 / 4.27% | 2.87 / 2.91%, 2.35 / 3.41% |
+| calibrated total, 3 sigma, 5 ns range | 0.80%, 0.82% | 0.73%, 0.82% | 0.88%, 0.88% |
+| calibrated total, 3 sigma, 20 ns range | 1.58%, 1.62% | 1.32%, 1.43% | 1.47%, 1.47% |
+| six unshared cells alone, 3 sigma, 5 ns / 20 ns | 0.53 / 1.01%, 0.56 / 1.06% | 0.45 / 0.96%, 0.50 / 1.09% | 0.50 / 0.95%, 0.51 / 0.96% |
+| accumulated jitter, 5 ns range (stretch row, limit 5 ps) | 1.99 ps | 1.27 ps | 2.40 ps |
+| model bench CPU | 261 s, 274 s | 240 s, 242 s | 250 s, 236 s |
 
-The model's code and calibrated total against the transistors, from the line_fit runs of
-`make sar-table` on 6166a73 (the same circuit) and the calibration runs of the CI run of
-80d81fc:
+The one-code split of the model bench put the 5 ns lock at code 63 at ss_cold, where the two-code
+fit and the transistors put it at 56, so that corner's 5 ns spread is read at code 63, where the
+step is smallest.
 
-| Corner | 5 ns: model code, total | 5 ns: transistors | 20 ns: model code, total | 20 ns: transistors |
-|---|---|---|---|---|
-| tt | 40, 5.000 ns | 39, 5.006 ns | 9, 20.140 ns | 9, 20.136 ns |
-| ss_cold | 57, 5.002 ns | 56, 5.019 ns | 20, 20.001 ns | 19, 20.024 ns |
-| ff_hot | 30, 5.040 ns | 30, 5.033 ns | 15, 20.018 ns | 15, 19.998 ns |
+The model's prediction against the transistors, each from the calibration bench's own two line
+runs and its transistor run in the same CI run (rows model_fast and model_slow, limit 2%):
 
-The rows model_fast and model_slow hold the same comparison, made inside each calibration bench
-from its own block runs, to 2%.
+| Corner | 5 ns: model code, total | transistors | error | 20 ns: model code, total | transistors | error |
+|---|---|---|---|---|---|---|
+| tt | 40, 5.0009 ns | 39, 5.0064 ns | 0.110% | 9, 20.1410 ns | 9, 20.1361 ns | 0.024% |
+| ss_cold | 56, 5.0290 ns | 56, 5.0192 ns | 0.195% | 20, 20.0005 ns | 19, 20.0242 ns | 0.118% |
+| ff_hot | 30, 5.0383 ns | 30, 5.0330 ns | 0.105% | 15, 20.0177 ns | 15, 19.9980 ns | 0.098% |
+
+The model's two line runs took 156 to 174 s of CPU in cal_fast and 178 to 191 s in cal_slow,
+against the 3 minutes allowed, so the 20 ns runs were then cut from 128 to 112 ns.
