@@ -73,7 +73,7 @@ each corner (doc/model.md): the line runs are extracted, its mismatch run's shor
 | tap_spread (own), worst two-stage delay against the mean | 1.5% | extracted wt_line | 0.82% | 0.77% | 0.91% | met |
 | bias_block_ratio (own), ratio error of the bias alone | 5% | extracted wt_bias | 2.55% | 3.89% | 4.13% | met |
 
-The verdicts were SIGNOFF PASS for wharf_taps (22 of 22 rows, lock and three planted faults), wt_bias
+The verdicts were SIGNOFF PASS for wharf_taps (22 of 22 spec items, lock, three planted faults), wt_bias
 (with the layout fault) and wt_line. signoff/pending still lists the project's own open items: the
 unshared cells' spread in the 20 ns range and the CI time.
 
@@ -95,7 +95,7 @@ The output-split cell is compared with a current-starved inverter of the same fo
 signoff/wharf_taps.toml. Over 40 draws at tt the output-split line's stage delay variance came out
 0.55 of the starved line's, and its worst-tap INL 0.132 tap against 0.238, with the output-split
 line extracted and the starved line on its schematic (`signoff sim signoff/wharf_taps.toml compare
---corner tt` on 8d2c5a4, doc/design_notes.md).
+--corner tt` on 8d2c5a4, doc/design_notes.md, and the same figures in the CI run of 35633e2).
 
 The bias bench reads the PMOS copy's drain-end margin at code 63 as 0.172, 0.046 and 0.274 V (in
 saturation at every corner), with vn at 0.665, 0.696 and 0.651 V and vp at 0.480, 0.304 and
