@@ -184,11 +184,10 @@ that is on the pending list.
        the kit flip-flops carry most of each calibration run.
      - serious
      - The flip-flops stay kit cells, and every bench sets `minutes` at 1.5 times its longest run
-       in CI. On 35633e2 every bench run kept under 45 minutes of CPU (cal_fast 37.1 at most, its
-       model's line runs included), and CI took 80.9 minutes, inside the 90 allowed but over the 75
-       aimed at.
-     - The README's table of CPU time per bench and corner, and CI's wall time (ci_time on the
-       pending list).
+       in CI. On 7d5ea3b every bench run kept under 45 minutes of CPU (cal_fast 36.0 at most, its
+       model's line runs included), and CI took 68.9 minutes (80.9 on 35633e2, with longer model
+       runs and a slower machine), against the 75 aimed at.
+     - The README's table of CPU time per bench and corner, and CI's wall time.
    * - R20
      - `make setup calibrate` printed a calibration and then exited with make's error 2, because
        cal_fast also carries model_fast, which is not measured yet.

@@ -38,7 +38,7 @@ kit cells on their schematics), and every locked transistor row is met at every 
 are the specification's, rows marked "own" are the project's, and the rows marked pending are
 listed in `signoff/pending` with their reasons.
 
-The figures are from `bash .ci/run` on a clean clone of 35633e2, at tt (1.2 V, 25 C), ss_cold
+The figures are from `bash .ci/run` on a clean clone of 7d5ea3b, at tt (1.2 V, 25 C), ss_cold
 (1.08 V, -20 C) and ff_hot (1.32 V, 85 C). It runs `signoff run` on signoff/wharf_taps.toml,
 signoff/wt_bias.toml and signoff/wt_line.toml. wt_top carries the routes between the blocks as
 capacitors from the floorplan in doc/layout.md. The model's figures come from its block runs at
@@ -55,12 +55,12 @@ each corner (doc/model.md): the line runs are extracted, its mismatch run's shor
 | stage_sigma_rise, sigma over mean, 40 mismatch samples, code 39 | 0.03 | extracted | 0.0149 |  |  | met |
 | arb_fast, decision offset (latch part), code 39 | -10 to 10 ps | extracted | 0.87 (0.67) | 0.21 (0.42) | -0.25 (-0.56) | met |
 | arb_slow, decision offset (latch part), code 9 | -10 to 10 ps | extracted | -0.01 (-0.41) | -1.20 (-0.02) | -0.18 (3.23) | met |
-| inl, worst-tap INL after trim, 99th percentile, worse range, 2 samples | 0.5 tap | model | 0.212, 0.224 | 0.196, 0.221 | 0.202, 0.201 | met |
+| inl, worst-tap INL after trim, 99th percentile, worse range, 2 samples | 0.5 tap | model | 0.212, 0.224 | 0.199, 0.223 | 0.202, 0.201 | met |
 | settle_code, error 200 ns after a full-scale step | 1% | extracted | 0.224 | 0.407 | 0.177 | met |
 | settle_range, error 200 ns after a range step, code 39 | 1% | extracted | 0.098 | 0.151 | 0.113 | met |
 | power, 5 ns range, 200 MHz, code 39 | 360 uW | extracted | 332.9 |  |  | met |
 | model_fast, model against transistors, calibrated total (model's code) | 2% | model | 0.110% (40) | 0.195% (56) | 0.105% (30) | met |
-| model_slow, the same, 20 ns range | 2% | model | 0.024% (9) | 0.118% (20) | 0.098% (15) | met |
+| model_slow, the same, 20 ns range | 2% | model | 0.028% (9) | 0.955% (19) | 0.082% (15) | met |
 | jitter (stretch), accumulated, 5 ns range, rms, estimate | 5 ps | model | 1.99 | 1.27 | 2.40 | met |
 | sar_bench, Icarus bench failures | 0 | RTL | 0 |  |  | met |
 | sar_reset, unknown outputs from reset on | 0 | RTL | 0 |  |  | met |
@@ -74,13 +74,16 @@ each corner (doc/model.md): the line runs are extracted, its mismatch run's shor
 | bias_block_ratio (own), ratio error of the bias alone | 5% | extracted wt_bias | 2.55% | 3.89% | 4.13% | met |
 
 The verdicts were SIGNOFF PASS for wharf_taps (22 of 22 spec items, lock, three planted faults), wt_bias
-(with the layout fault) and wt_line. signoff/pending still lists the project's own open items: the
-unshared cells' spread in the 20 ns range and the CI time.
+(with the layout fault) and wt_line. signoff/pending still lists one item of the project's own, the
+unshared cells' spread in the 20 ns range. The CI run of 35633e2, whose only differences were the
+model's 20 ns line runs (128 ns long there) and documents, gave the same verdicts and figures, but
+for the model's 20 ns figures (model_slow 0.024, 0.118 and 0.098%, INL 0.196 and 0.221 tap at
+ss_cold).
 
 The INL in the 5 ns range read 0.119 and 0.123 tap at tt, 0.101 and 0.109 at ss_cold and 0.158
 and 0.159 at ff_hot, and the 20 ns range gives the row's figure at every corner. The model's
 spread of the calibrated total at 3 sigma, trim step included, is 0.73 to 0.88% of the period in
-the 5 ns range and 1.32 to 1.62% in the 20 ns range. Of that, the six unshared cells spend 0.45 to
+the 5 ns range and 1.31 to 1.62% in the 20 ns range. Of that, the six unshared cells spend 0.45 to
 0.56% and 0.95 to 1.09%, and the 20 ns figure is over the 0.85% that the calibration budget gives
 them (signoff/pending, unshared_spread). The calibration figures, the arbiter, settling, power and
 bias figures are the same as in the CI run of 80d81fc, whose circuit this is.
@@ -194,7 +197,7 @@ took a cal_fast run from 2800 s to 1971 s of CPU and moved its total by 0.19% (d
 The calibration deck damps the trapezoidal method slightly (xmu 0.49), because without it the
 20 ns search at ss_cold once stopped on "timestep too small".
 
-The table gives each bench's time in the CI run of 35633e2, beside seven other runs on 8 cores.
+The table gives each bench's time in the CI run of 7d5ea3b, beside seven other runs on 8 cores.
 The calibration and model figures are the benches' own `cpu_s`, and the stage, power and compare
 figures ngspice's analysis time, both CPU. The other decks print no CPU time, so their figure is the
 wall time of the run, from its folder's files; with eight runs on eight cores that is close to its
@@ -202,33 +205,37 @@ CPU time.
 
 | Bench | tt | ss_cold | ff_hot | Sum |
 |---|---|---|---|---|
-| cal_fast (model's line runs, then 1.65 us with wt_cal), CPU | 2200 s | 2040 s | 2227 s | 107.8 min |
-| of which the model's two line runs | 159 s | 156 s | 174 s | |
-| cal_slow (model's line runs, then 2.35 us with wt_cal), CPU | 1544 s | 1444 s | 1620 s | 76.8 min |
-| of which the model's two line runs | 191 s | 178 s | 179 s | |
-| stage, 40 samples, CPU | 3890 s, 75 to 142 s a sample | | | 64.8 min |
-| model, 2 samples, CPU | 261 s, 274 s | 240 s, 242 s | 250 s, 236 s | 25.1 min |
-| compare, 40 samples, CPU | 2928 s, 54 to 104 s a sample | | | 48.8 min |
-| power, CPU | 180 s | | | 3.0 min |
-| settle_code, wall | 21.8 min | 21.1 min | 23.5 min | 66.4 min |
-| settle_range, wall | 10.2 min | 9.6 min | 10.7 min | 30.5 min |
-| arb_fast, wall | 6.1 min | 7.1 min | 8.0 min | 21.2 min |
-| arb_slow, wall | 7.3 min | 10.0 min | 7.5 min | 24.8 min |
-| bias, wall | 0.9 min | 0.9 min | 0.8 min | 2.6 min |
-| startup, wall | 0.4 min | 0.3 min | 0.3 min | 1.0 min |
-| sar_flow, wall | 1.1 min | | | 1.1 min |
-| sum of the figures above | | | | 473.9 min |
+| cal_fast (model's line runs, then 1.65 us with wt_cal), CPU | 2059 s | 1887 s | 2160 s | 101.8 min |
+| of which the model's two line runs | 147 s | 140 s | 153 s | |
+| cal_slow (model's line runs, then 2.35 us with wt_cal), CPU | 1438 s | 1432 s | 1515 s | 73.1 min |
+| of which the model's two line runs | 149 s | 167 s | 142 s | |
+| stage, 40 samples, CPU | 3736 s, 69 to 130 s a sample | | | 62.3 min |
+| model, 2 samples, CPU | 212 s, 223 s | 213 s, 204 s | 233 s, 219 s | 21.7 min |
+| compare, 40 samples, CPU | 2363 s, 48 to 76 s a sample | | | 39.4 min |
+| power, CPU | 171 s | | | 2.9 min |
+| settle_code, wall | 18.0 min | 17.4 min | 18.9 min | 54.3 min |
+| settle_range, wall | 8.8 min | 8.4 min | 9.6 min | 26.8 min |
+| arb_fast, wall | 5.8 min | 7.0 min | 7.1 min | 19.9 min |
+| arb_slow, wall | 6.0 min | 9.8 min | 6.9 min | 22.7 min |
+| bias, wall | 0.8 min | 0.8 min | 0.8 min | 2.4 min |
+| startup, wall | 0.3 min | 0.5 min | 0.3 min | 1.1 min |
+| sar_flow, wall | 1.2 min | | | 1.2 min |
+| sum of the figures above | | | | 429.6 min |
 
-The whole `bash .ci/run` took 80.9 minutes (4855 s) of wall time and 516.6 minutes of CPU (user
-and system, from `time`), with nothing else running on the machine. signoff starts the runs in the
-order of the rows, so settle_code, whose row follows the model's, started 39 to 41 minutes in and
-ended 61 to 64 minutes in, and the spec check took 63.8 minutes. The planted faults run after
-it, one corner at a time: the model fault reruns the model bench at the three corners and took
-most of their 15.2 minutes. That is over the 75 minutes aimed at and under the 90 allowed, and it
-stays on the pending list (ci_time). Every bench run now stays under the 45 minutes of CPU that
-one run may take (cal_fast at 37.1 at most). The model's two line runs inside cal_slow took 178 to
-191 s against the 3 minutes allowed them, so the 20 ns line runs were shortened from 128 to 112 ns
-after this run.
+The whole `bash .ci/run` took 68.9 minutes (4134 s) of wall time and 462.2 minutes of CPU (user
+and system, from `time`), with nothing else running on the machine, inside the 75 minutes aimed
+at. signoff starts the runs in the order of the rows, so settle_code, whose row follows the
+model's, started 37 minutes in and ended 57 minutes in, and the spec check took 56.5 minutes. The
+planted faults run after it, one corner at a time, and took 11.0 minutes, most of it the model
+fault's three corners of the model bench. Every bench run stays under the 45 minutes of CPU that
+one run may take (cal_fast at 36.0 at most), and the model's line runs in the calibration benches
+under their 3 minutes.
+
+The run before it, on 35633e2, took 80.9 minutes and 516.6 minutes of CPU, with the model's 20 ns
+line runs 128 ns long (178 to 191 s for the two in cal_slow, over their 3 minutes, so they were
+shortened) and each bench 5 to 20% slower than here, so the machine's own speed moves CI by about
+as much as the 75-minute aim leaves. The CI time of 45 minutes once planned cannot hold with six
+full calibrations of 24 to 36 minutes each and the faults run after the spec check.
 
 ## Layout of the repository
 

@@ -14,7 +14,7 @@ stage delay follows the bias current. The trim DAC sets that current from 0.70 t
 nominal in 63 steps, and the range pin switches bias legs for a 4:1 step in current between the
 two ranges.
 
-The figures are from the sign-off run of 35633e2 (`bash .ci/run` on a clean clone) unless a
+The figures are from the sign-off run of 7d5ea3b (`bash .ci/run` on a clean clone) unless a
 section names another run, and from `make sweep` on 9558b56, whose circuit is the same. Figures marked "extracted" come from
 the extracted line (wt_line) and bias mirror (wt_bias), with the DAC, the arbiter and the kit
 cells on their schematics and the routes between the blocks as capacitors from the floorplan.
@@ -148,7 +148,7 @@ the same run, with the 3% band around each target shaded.
 
 ## Results
 
-Every row of the specification, from the sign-off run of 35633e2 at the three corners, which
+Every row of the specification, from the sign-off run of 7d5ea3b at the three corners, which
 read SIGNOFF PASS. The
 limits are the specification's, and rows marked "own" are the project's. "Extracted" means the
 extracted line and bias with the rest on schematics, as above. A row's single figure at tt is a
@@ -173,10 +173,10 @@ row that the specification asks at the typical corner only.
 | sar_bench, failures of the Icarus bench of wt_cal | 0 | RTL | 0 | | | met |
 | tap_spread (own), worst two-stage delay against the mean | 1.5% | extracted wt_line | 0.82% | 0.77% | 0.91% | met |
 | bias_block_ratio (own), ratio error of the bias alone | 5% | extracted wt_bias | 2.55% | 3.89% | 4.13% | met |
-| inl, worst-tap INL after trim, 99th percentile, worse range, 2 samples | 0.5 tap | model | 0.212, 0.224 | 0.196, 0.221 | 0.202, 0.201 | met |
+| inl, worst-tap INL after trim, 99th percentile, worse range, 2 samples | 0.5 tap | model | 0.212, 0.224 | 0.199, 0.223 | 0.202, 0.201 | met |
 | jitter (stretch), accumulated line jitter, 5 ns range, estimate | 5 ps rms | model | 1.99 | 1.27 | 2.40 | met |
 | model_fast, model against transistors, calibrated total | 2% | model | 0.110% | 0.195% | 0.105% | met |
-| model_slow, the same, 20 ns range | 2% | model | 0.024% | 0.118% | 0.098% | met |
+| model_slow, the same, 20 ns range | 2% | model | 0.028% | 0.955% | 0.082% | met |
 | sar_reset, unknown outputs of wt_cal from reset on | 0 | RTL | 0 | | | met |
 | sar_route, routing violations of wt_cal in the stock flow | 0 | flow | 0 | | | met |
 | sar_setup, worst setup slack at slow and fast, 5% derate | 0 ns | flow | 0.929 | | | met |
@@ -192,7 +192,7 @@ The spread of the stage delay of both cells over mismatch is drawn in the compar
 ## Power
 
 At tt in the 5 ns range, with ref and sample at 200 MHz, the trim at code 39 and the arbiter idle
-(cal_en low), the macro draws 332.9 uW (extracted, sign-off run of 35633e2). The 10 uA bias input
+(cal_en low), the macro draws 332.9 uW (extracted, sign-off run of 7d5ea3b). The 10 uA bias input
 is counted as drawn from vdd.
 
 | Part | Power |
@@ -224,29 +224,29 @@ placed on paper around them (doc/layout.md), and their routes are carried as cap
 
 The Python model (doc/model.md) takes its stage delay, per-tap error, stage sigma and noise from
 block runs at each corner, emulates the search on 4000 mismatch draws and reads the INL after
-trim. The figures below are from the model bench of the sign-off run of 35633e2, two mismatch
+trim. The figures below are from the model bench of the sign-off run of 7d5ea3b, two mismatch
 samples at each corner (extracted line and bias for the line runs, schematic cells for the short
 lines of the mismatch run); each cell gives both samples.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | worst-tap INL after trim, 99th percentile, 5 ns range | 0.5 tap | 0.119, 0.123 | 0.101, 0.109 | 0.158, 0.159 |
-| the same, 20 ns range | 0.5 tap | 0.212, 0.224 | 0.196, 0.221 | 0.202, 0.201 |
-| INL without draws, 5 ns / 20 ns | | 0.039 / 0.059 | 0.030 / 0.045 | 0.083 / 0.048 |
+| the same, 20 ns range | 0.5 tap | 0.212, 0.224 | 0.199, 0.223 | 0.202, 0.201 |
+| INL without draws, 5 ns / 20 ns | | 0.039 / 0.060 | 0.030 / 0.048 | 0.083 / 0.048 |
 | accumulated jitter, 5 ns range, rms (stretch, estimate) | 5 ps | 1.99 | 1.27 | 2.40 |
 | stage sigma over mean from the short lines, 5 ns, rise / fall | | 1.2-1.6% / 1.6-2.1% | 1.0-1.3% / 1.5-1.9% | 1.4-1.7% / 1.4-1.7% |
 | the same, 20 ns range | | 2.3-3.0% / 3.1-3.9% | 2.0-2.7% / 3.1-4.3% | 2.4-2.9% / 2.9-3.4% |
 | calibrated total over mismatch, 3 sigma, 5 ns range | | 0.80-0.82% | 0.73-0.82% | 0.88% |
-| the same, 20 ns range | | 1.58-1.62% | 1.32-1.43% | 1.47% |
+| the same, 20 ns range | | 1.59-1.62% | 1.31-1.43% | 1.48-1.49% |
 | of which the six unshared cells, 5 ns / 20 ns | 0.85% | 0.53-0.56% / 1.01-1.06% | 0.45-0.50% / 0.96-1.09% | 0.50-0.51% / 0.95-0.96% |
 
-The calibrated spread holds the trim step as well as the unshared cells (cs, c0 and c17 against
-rs, r1 and r2), whose draws the search cannot see. In the 20 ns range the unshared cells spend
-about 1% of the period at 3 sigma, more than the 0.85% that the calibration budget gives them,
-because the limiters run at lower overdrive there. With the trim step the whole spread stays
-under 1.7%, inside the 3% row, and it stands on the pending list as unshared_spread. At ss_cold
+The calibrated spread holds the trim step as well as the unshared cells (cs, c0 and c17 against rs,
+r1 and r2), whose draws the search cannot see. In the 20 ns range the unshared cells spend about 1%
+of the period at 3 sigma, more than the 0.85% that the calibration budget gives them, because the
+limiters run at lower overdrive there. With the trim step the whole spread stays under 1.7%, inside
+the 3% row, and the unshared cells' part stands on the pending list as unshared_spread. At ss_cold
 the model bench's one-code line puts the 5 ns lock at code 63 (the two-code fit of the calibration
-bench puts it at 57, and the transistors at 56), so that corner's 5 ns spread is read at code 63.
+bench puts it at 56, as do the transistors), so that corner's 5 ns spread is read at code 63.
 
 The jitter is an estimate: one stage's output noise at its switching point, integrated from
 200 MHz to 100 GHz, over its output slope, for sixteen independent stages. ngspice has no
@@ -255,9 +255,10 @@ from 1 MHz, is a wander of the delay rather than jitter between edges.
 
 The model's prediction of the calibrated total, from two line runs in each calibration bench,
 is compared with the transistors in the rows model_fast and model_slow (Results). In the sign-off
-run it predicted codes 40, 56 and 30 (5 ns) and 9, 20 and 15 (20 ns) at tt, ss_cold and ff_hot,
+run it predicted codes 40, 56 and 30 (5 ns) and 9, 19 and 15 (20 ns) at tt, ss_cold and ff_hot,
 against the calibrations' 39, 56 and 30 and 9, 19 and 15, and calibrated totals within 0.2% of
-theirs.
+theirs, but for 0.96% in the 20 ns range at ss_cold, where the model's short line run had not
+quite settled (doc/model.md).
 
 ## Comparison with the current-starved cell
 

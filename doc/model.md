@@ -53,8 +53,8 @@ the last three edges is added (wtmodel/line_model.py, `settled`).
 
 In the model bench one code a range suffices for INL and spread. There the C V / I part at that
 code is half the supply over tap8's slope at mid-supply, and the fixed part is the rest. In the
-sign-off run of 35633e2 at tt this split gave a fixed part of 104 ps in the 5 ns range, against 106
-ps from the calibration bench's two-code fit, and 115 ps in the 20 ns range against 172 ps, so the
+sign-off run of 7d5ea3b at tt this split gave a fixed part of 104 ps in the 5 ns range, against 106
+ps from the calibration bench's two-code fit, and 114 ps in the 20 ns range against 173 ps, so the
 model bench's step in the 20 ns range reads about 6% large, which makes its spread a little
 pessimistic.
 
@@ -84,8 +84,8 @@ switching point has its pole, which would make 16 ps.
 
 ## Results
 
-From the model bench in `bash .ci/run` on a clean clone of 35633e2 (its 20 ns line runs then
-128 ns long), two mismatch samples at each corner (seeds 1 and 2), extracted line and bias,
+From the model bench in `bash .ci/run` on a clean clone of 7d5ea3b, two mismatch samples at each
+corner (seeds 1 and 2), extracted line and bias,
 schematic short lines. The INL is the 99th percentile of 4000 draws of the model's Monte Carlo
 (seed 20261226), and the spreads are three sigma of the same draws, as a share of the period.
 Each cell gives the two samples.
@@ -93,15 +93,15 @@ Each cell gives the two samples.
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | worst-tap INL after trim, 5 ns range, tap | 0.119, 0.123 | 0.101, 0.109 | 0.158, 0.159 |
-| worst-tap INL after trim, 20 ns range, tap (row inl, limit 0.5) | 0.212, 0.224 | 0.196, 0.221 | 0.202, 0.201 |
-| INL of the line without draws, 5 ns / 20 ns, tap | 0.039 / 0.059 | 0.030 / 0.045 | 0.083 / 0.048 |
+| worst-tap INL after trim, 20 ns range, tap (row inl, limit 0.5) | 0.212, 0.224 | 0.199, 0.223 | 0.202, 0.201 |
+| INL of the line without draws, 5 ns / 20 ns, tap | 0.039 / 0.060 | 0.030 / 0.048 | 0.083 / 0.048 |
 | stage sigma, 5 ns range, rise / fall | 1.63 / 1.59%, 1.25 / 2.09% | 1.27 / 1.46%, 0.97 / 1.90% | 1.65 / 1.38%, 1.44 / 1.68% |
 | stage sigma, 20 ns range, rise / fall | 2.98 / 3.12%, 2.33 / 3.92% | 2.68 / 3.14%, 2.00 / 4.27% | 2.87 / 2.91%, 2.35 / 3.41% |
 | calibrated total, 3 sigma, 5 ns range | 0.80%, 0.82% | 0.73%, 0.82% | 0.88%, 0.88% |
-| calibrated total, 3 sigma, 20 ns range | 1.58%, 1.62% | 1.32%, 1.43% | 1.47%, 1.47% |
+| calibrated total, 3 sigma, 20 ns range | 1.59%, 1.62% | 1.31%, 1.43% | 1.48%, 1.49% |
 | six unshared cells alone, 3 sigma, 5 ns / 20 ns | 0.53 / 1.01%, 0.56 / 1.06% | 0.45 / 0.96%, 0.50 / 1.09% | 0.50 / 0.95%, 0.51 / 0.96% |
 | accumulated jitter, 5 ns range (stretch row, limit 5 ps) | 1.99 ps | 1.27 ps | 2.40 ps |
-| model bench CPU | 261 s, 274 s | 240 s, 242 s | 250 s, 236 s |
+| model bench CPU | 212 s, 223 s | 213 s, 204 s | 233 s, 219 s |
 
 The one-code split of the model bench put the 5 ns lock at code 63 at ss_cold, where the two-code
 fit and the transistors put it at 56, so that corner's 5 ns spread is read at code 63, where the
@@ -112,9 +112,11 @@ runs and its transistor run in the same CI run (rows model_fast and model_slow, 
 
 | Corner | 5 ns: model code, total | transistors | error | 20 ns: model code, total | transistors | error |
 |---|---|---|---|---|---|---|
-| tt | 40, 5.0009 ns | 39, 5.0064 ns | 0.110% | 9, 20.1410 ns | 9, 20.1361 ns | 0.024% |
-| ss_cold | 56, 5.0290 ns | 56, 5.0192 ns | 0.195% | 20, 20.0005 ns | 19, 20.0242 ns | 0.118% |
-| ff_hot | 30, 5.0383 ns | 30, 5.0330 ns | 0.105% | 15, 20.0177 ns | 15, 19.9980 ns | 0.098% |
+| tt | 40, 5.0009 ns | 39, 5.0064 ns | 0.110% | 9, 20.1304 ns | 9, 20.1361 ns | 0.028% |
+| ss_cold | 56, 5.0290 ns | 56, 5.0192 ns | 0.195% | 19, 20.2155 ns | 19, 20.0242 ns | 0.955% |
+| ff_hot | 30, 5.0383 ns | 30, 5.0330 ns | 0.105% | 15, 20.0145 ns | 15, 19.9980 ns | 0.082% |
 
-The model's two line runs took 156 to 174 s of CPU in cal_fast and 178 to 191 s in cal_slow,
-against the 3 minutes allowed, so the 20 ns runs were then cut from 128 to 112 ns.
+The model's two line runs took 140 to 153 s of CPU in cal_fast and 142 to 167 s in cal_slow,
+against the 3 minutes allowed. In the CI run of 35633e2 the 20 ns runs were 128 ns long and took
+178 to 191 s. The shorter runs left the 20 ns line at ss_cold about 1% slower in the model than
+settled, which puts the model's total there 0.955% above the transistors' (0.118% with 128 ns).
