@@ -40,6 +40,22 @@ def _preamble(title, header, netlist, cells, top=True):
     return "\n".join(lines)
 
 
+def _transient(probes, step, stop, out):
+    """The trapezoidal transient that every timing deck runs, its probes written to out."""
+    names = " ".join(probes)
+    return f""".options method=trap reltol=1e-3
+.control
+save {names}
+tran {step:.6g} {stop:.6g}
+set wr_singlescale
+set wr_vecnames
+wrdata {out} {names}
+quit
+.endc
+.end
+"""
+
+
 def line_deck(path, header, netlist, cells, code, span):
     """wt_top at a fixed code with the reference path off and the sampling clock held."""
     stop, step = LINE_RUN[span]
@@ -56,17 +72,7 @@ rsample sample 0 1k
 xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias early
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss wt_top
 .nodeset v(ibias)=0.5 v(xtop.xcore.vbn)=0.32 v(xtop.xcore.vp)=0.48 v(xtop.xcore.vn)=0.74
-.options method=trap reltol=1e-3
-.control
-save {' '.join(TAPS)}
-tran {step:.6g} {stop:.6g}
-set wr_singlescale
-set wr_vecnames
-wrdata {out} {' '.join(TAPS)}
-quit
-.endc
-.end
-"""
+{_transient(TAPS, step, stop, out)}"""
     Path(path).write_text(text)
     return Path(path).parent / out
 
@@ -165,17 +171,7 @@ xtie_off zero vdd vss sg13g2_tielo
 
 {chr(10).join(body)}
 .nodeset v(ibias)=0.5 v(vbn)=0.32 v(vp)=0.48 v(vn)=0.74
-.options method=trap reltol=1e-3
-.control
-save {' '.join(probes)}
-tran {step:.6g} {stop:.6g}
-set wr_singlescale
-set wr_vecnames
-wrdata {out} {' '.join(probes)}
-quit
-.endc
-.end
-"""
+{_transient(probes, step, stop, out)}"""
     Path(path).write_text(text)
     return Path(path).parent / out, probes
 
