@@ -52,7 +52,7 @@ def main():
         table = blocks.line_deck(deck, nominal, netlist, cells, code, span)
         cpu += run(deck, work)
         stages, totals, slope = blocks.line_edges(table, vdd / 2, blocks.PERIOD[span])
-        total = np.mean([line_model.settled(totals[edge]) for edge in ("rise", "fall")])
+        total = line_model.settled_total(totals)
         slopes[span] = np.mean(list(slope.values()))
         stage = line_model.stage_from_slope(code, total, slopes[span], vdd)
         sigma, seconds = stage_draws(work, header, nominal, netlist, cells, code, span, vdd)

@@ -151,7 +151,10 @@ that is on the pending list.
      - Every cell is the one wt_osi, so any limiter change reaches all cells alike.
      - The model's spread of the six unshared cells, at 3 sigma: 0.45 to 0.56% of the period in
        the 5 ns range and 0.95 to 1.09% in the 20 ns range (model bench, CI run of 35633e2), so the
-       20 ns range misses the 0.85% and stands on the pending list as unshared_spread.
+       20 ns range misses the 0.85% and stands on the pending list as unshared_spread. Three
+       attempts at larger limiters (design notes) read 0.76 to 0.90% at tt on the model bench's
+       short lines, schematic cell, but spread the needed current 1.93 to 2.17 times against the
+       1.81 of codes 8 to 59, so the fix breaks the lock window and is not built.
    * - R16
      - power at tt. The input buffers measured 36.8 uW against 15 uW budgeted, because their supply
        also drives the sampling clock buffer.

@@ -5,7 +5,7 @@ import pytest
 
 from wtmodel import blocks, line_model
 from wtmodel.edges import WaveformError
-from wtmodel.inl import tap_inl, worst_inl, worst_of_edges
+from wtmodel.inl import tap_inl, worst_inl, worst_of_edges, worst_tap_inl
 
 CASES = Path(__file__).resolve().parent / "cases"
 LSB = 312.5e-12
@@ -66,6 +66,18 @@ def test_swapped_taps_fail():
 def test_short_or_broken_taps_fail(times):
     with pytest.raises(WaveformError):
         tap_inl(times)
+
+
+def test_rows_of_taps_give_each_row_its_worst_tap():
+    rows = np.array([taps({3: 0.2, 10: -0.4}), taps({6: 0.1}) * 4, taps()])
+    assert worst_tap_inl(rows) == pytest.approx([0.4, 0.1, 0.0], abs=1e-12)
+
+
+def test_a_row_with_swapped_taps_fails():
+    bad = taps()
+    bad[[7, 8]] = bad[[8, 7]]
+    with pytest.raises(WaveformError):
+        worst_tap_inl(np.array([taps(), bad]))
 
 
 def test_no_edges_fail():

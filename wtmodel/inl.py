@@ -22,6 +22,23 @@ def tap_inl(times):
     return (times - ideal) / lsb
 
 
+def worst_tap_inl(rows):
+    """The largest INL magnitude of each row of tap arrival times (rows by taps), end-point fit.
+
+    The same fit as tap_inl, taken over every row at once for the model's Monte Carlo."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] < 3:
+        raise WaveformError("INL needs rows of tap0, tapN and at least one tap between")
+    if not np.all(np.isfinite(rows)):
+        raise WaveformError("a tap time is not a number")
+    if np.any(np.diff(rows, axis=1) <= 0):
+        raise WaveformError("tap times are not in order")
+    count = rows.shape[1] - 1
+    lsb = (rows[:, -1:] - rows[:, :1]) / count
+    ideal = rows[:, :1] + lsb * np.arange(count + 1)
+    return np.max(np.abs((rows - ideal) / lsb), axis=1)
+
+
 def worst_inl(times):
     """The largest INL magnitude over the taps, in taps, and the tap where it falls."""
     inl = tap_inl(times)

@@ -13,11 +13,16 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from wtmodel.edges import WaveformError
-from wtmodel.inl import tap_inl
+from wtmodel.inl import worst_tap_inl
 
 FIXED_UNITS = 55
 STAGES = 16
 BITS = 6
+
+# The 22 cells of delays(): cs, c0, c1..c16, c17, then rs, r1, r2. Cell k of c0..c17 has output
+# tap k and rises with tap0 when k is even; rs, r1 and r2 switch as cs, c0 and c17 do.
+_POSITIONS = np.arange(-1, 18)
+_RISES_WITH_TAP0 = np.concatenate([_POSITIONS % 2 == 0, (_POSITIONS % 2 == 0)[[0, 1, 18]]])
 
 
 @dataclass
@@ -50,6 +55,11 @@ def stage_from_slope(code, total, slope, vdd):
     charge = (vdd / 2) / slope
     return StageDelay(fixed=total / STAGES - charge,
                       charge_time=charge * (FIXED_UNITS + code) / FIXED_UNITS)
+
+
+def settled_total(edges):
+    """The settled total of a line run, the mean of its rising and falling edges' settled totals."""
+    return float(np.mean([settled(edges[edge]) for edge in ("rise", "fall")]))
 
 
 def settled(totals, limit=0.9):
@@ -91,11 +101,7 @@ class LineModel:
         base = self.stage.at(np.asarray(code))[..., None]
         out = {}
         for edge, tap0_rises in (("rise", True), ("fall", False)):
-            # cell k of c0..c17 has output tap k; it rises with tap0 when k is even
-            rises = np.empty(22, dtype=bool)
-            positions = np.arange(-1, 18)
-            rises[:19] = (positions % 2 == 0) == tap0_rises
-            rises[19:] = rises[[0, 1, 18]]
+            rises = _RISES_WITH_TAP0 == tap0_rises
             systematic = np.ones(22)
             systematic[2:18] += self.pattern[edge]
             random = np.where(rises, draws[:, :, 0], draws[:, :, 1])
@@ -127,6 +133,11 @@ class LineModel:
 
     def calibrate(self, draws):
         """Final code, calibrated total (mean of both edges) and worst-tap INL for each draw."""
+        code, total, worst, _ = self._calibrated_cells(draws)
+        return code, total, worst
+
+    def _calibrated_cells(self, draws):
+        """calibrate's figures and the cells' delays at each draw's final code."""
         code = self.search(draws)
         cells = self.delays(code, draws)
         total = 0.0
@@ -135,16 +146,12 @@ class LineModel:
             line = edge_cells[:, 2:18]
             total = total + line.sum(axis=1) / 2
             taps = np.concatenate([np.zeros((line.shape[0], 1)), np.cumsum(line, axis=1)], axis=1)
-            inl = np.array([np.max(np.abs(tap_inl(row))) for row in taps])
-            worst = np.maximum(worst, inl)
-        return code, total, worst
+            worst = np.maximum(worst, worst_tap_inl(taps))
+        return code, total, worst, cells
 
     def path_difference(self, code, draws):
         """rs + r1 + r2 minus cs + c0 + c17, both edges averaged: what the trim cannot see."""
-        difference = 0.0
-        for cells in self.delays(code, draws).values():
-            difference = difference + (cells[:, 19:].sum(axis=1) - cells[:, [0, 1, 18]].sum(axis=1)) / 2
-        return difference
+        return _path_difference(self.delays(code, draws))
 
     def nominal(self):
         code, total, worst = self.calibrate(np.zeros((1, 22, 2)))
@@ -154,8 +161,15 @@ class LineModel:
         """Final code, calibrated total, worst-tap INL and unshared-cell difference of each draw."""
         rng = np.random.default_rng(seed)
         draws = self.draws(count, rng)
-        code, total, worst = self.calibrate(draws)
-        return code, total, worst, self.path_difference(code, draws)
+        code, total, worst, cells = self._calibrated_cells(draws)
+        return code, total, worst, _path_difference(cells)
+
+
+def _path_difference(cells):
+    difference = 0.0
+    for edge_cells in cells.values():
+        difference = difference + (edge_cells[:, 19:].sum(axis=1) - edge_cells[:, [0, 1, 18]].sum(axis=1)) / 2
+    return difference
 
 
 def pattern_from_stages(stages):

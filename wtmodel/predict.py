@@ -18,7 +18,7 @@ def fit_range(span, work, header, netlist, cells, vdd):
         table = blocks.line_deck(deck, header, netlist, cells, code, span)
         cpu += run(deck, work)
         _, edges, _ = blocks.line_edges(table, vdd / 2, blocks.PERIOD[span])
-        totals.append(np.mean([line_model.settled(edges[edge]) for edge in ("rise", "fall")]))
+        totals.append(line_model.settled_total(edges))
     return line_model.fit_stage(CODES[span], totals), cpu
 
 

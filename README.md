@@ -85,7 +85,10 @@ and 0.159 at ff_hot, and the 20 ns range gives the row's figure at every corner.
 spread of the calibrated total at 3 sigma, trim step included, is 0.73 to 0.88% of the period in
 the 5 ns range and 1.31 to 1.62% in the 20 ns range. Of that, the six unshared cells spend 0.45 to
 0.56% and 0.95 to 1.09%, and the 20 ns figure is over the 0.85% that the calibration budget gives
-them (signoff/pending, unshared_spread). The calibration figures, the arbiter, settling, power and
+them (signoff/pending, unshared_spread). Three attempts at larger limiters on the model bench's
+short lines (schematic cell, doc/design_notes.md) brought it to 0.76 to 0.90% at tt, but every one
+spread the current needed at the three corners 1.93 to 2.17 times, past the 1.81 that codes 8 to
+59 span, so the figure stands unmet at its best, the cell as built. The calibration figures, the arbiter, settling, power and
 bias figures are the same as in the CI run of 80d81fc, whose circuit this is.
 
 The stage bench was also run on a second set of 40 draws, `signoff sim signoff/wharf_taps.toml

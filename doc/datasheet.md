@@ -244,7 +244,10 @@ The calibrated spread holds the trim step as well as the unshared cells (cs, c0 
 r1 and r2), whose draws the search cannot see. In the 20 ns range the unshared cells spend about 1%
 of the period at 3 sigma, more than the 0.85% that the calibration budget gives them, because the
 limiters run at lower overdrive there. With the trim step the whole spread stays under 1.7%, inside
-the 3% row, and the unshared cells' part stands on the pending list as unshared_spread. At ss_cold
+the 3% row, and the unshared cells' part stands on the pending list as unshared_spread, unmet at
+the figures above: limiters large enough for 0.85% add so much to the fast range's fixed delay that
+the lock codes leave the 8 to 59 window (three attempts on the model bench's short lines, schematic
+cell, doc/design_notes.md). At ss_cold
 the model bench's one-code line puts the 5 ns lock at code 63 (the two-code fit of the calibration
 bench puts it at 56, as do the transistors), so that corner's 5 ns spread is read at code 63.
 

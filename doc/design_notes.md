@@ -849,3 +849,55 @@ agreed with gear's within 0.47% (rms 0.15% on the output-split line and 0.22% on
 The differences do not cancel in the spread figures, though: osi_sigma moved by 4.7% and the
 variance ratio by 10% on that sample. At a 50 ps step the output-split c8 fall moved by 0.9% already
 on the nominal run. The bench keeps gear at 1e-4, which fits the time budget.
+
+## Larger limiters for the unshared cells' spread in the 20 ns range
+
+The six unshared cells (cs, c0 and c17 against rs, r1 and r2) spread 0.95 to 1.09% of the period at
+3 sigma in the 20 ns range (model bench, CI runs of 35633e2, 7d5ea3b and c920602), against the 0.85%
+that the calibration budget gives them (R15). The 20 ns range runs every limiter at a quarter of
+its fast-range current, so at lower overdrive and higher gm/Id, and the stage sigma there is about
+twice the 5 ns range's. With each cell's rising and falling draw averaged over the two edges, the
+six cells' difference has a sigma of sqrt(1.5 (sigma_rise^2 + sigma_fall^2)) stages, so 0.85% at
+3 sigma needs the stage sigma about 14% lower than the cell's (22% at the worst model sample).
+
+Every run below is a scratch study outside the repository: the model bench's short-line deck
+(wtmodel.blocks.short_lines_deck, four staggered lines of gate, cs, c0 and c1 to c6, each output on
+a kit flip-flop and a 0.96 fF route) with the schematic wt_osi, whose limiters were scaled, on the
+extracted wt_bias, DAC and kit cells of the CI run of c920602. Stage delays are each range's mean
+of rise and fall. The needed current at each corner and range comes from a fit of t_fixed +
+C V / I through codes 0 and 63 (5 ns runs 14 ns long, 20 ns runs 40 ns), taken relative to the
+same fit of the cell as built and applied to the locks of the CI runs (39, 56, 30 and 9, 19, 15 at
+tt, ss_cold, ff_hot). The spread is the highest needed current over the lowest; codes 8 to 59 of
+I = I_unit (55 + code) span 1.81 times, and the centred locks are those of the best mirror ratio.
+The stage sigma comes from 8 mismatch seeds (160 cells a direction) at tt, 20 ns range, code 16,
+with the 10 uA input scaled so that the stage keeps the cell's delay, each cell's draw against the
+same deck on the plain models, the bias's common draw taken out as in the model bench.
+
+| Limiters, PMOS / NMOS | stage sigma, rise / fall | unshared cells, 3 sigma | fast-range t_fixed, tt | needed current spread | centred locks, highest / lowest |
+|---|---|---|---|---|---|
+| 4.8u/0.24u / 2u/0.65u (the cell) | 2.69 / 3.36% | 0.99% | 111 ps | 1.73 | 56.6 / 9.4 |
+| 1: both x 1.25 in W and L (6u/0.3u, 2.5u/0.8125u) | 2.07 / 2.56% | 0.76% | 150 ps | 2.17 | 69.7 / 2.6 |
+| 2: both x 1.15 (5.52u/0.276u, 2.3u/0.7475u) | 2.28 / 2.84% | 0.84% | 134 ps | 1.97 | 63.8 / 5.4 |
+| 3a: PMOS only x 1.25 | 2.10 / 3.31% | 0.90% | 130 ps | 1.93 | 62.6 / 6.1 |
+| 3b: NMOS only x 1.25 | 2.66 / 2.61% | 0.86% | 132 ps | 1.94 | 63.0 / 5.9 |
+
+The unshared figure in the table is the sigmas' estimate at tt; the model bench read 1.01 and
+1.06% at tt for the cell. A limiter's W/L sets its overdrive at a given current, so growing both
+W and L alike keeps the current and lowers the draw as one over the length, as expected. It also
+adds to the part of the stage delay that does not scale with the current: the 5 ns range's fixed
+part rose from 111 ps to 134 and 150 ps at tt, and the fast range, whose stage is a quarter as
+long, feels it four times as much. Against the window's 1.81 the needed current then spreads 1.93
+to 2.17 times, and no mirror ratio keeps both ss_cold's 5 ns lock under 59 and tt's 20 ns lock
+over 8. Attempts 1 and 2 bring the figure to 0.76 and 0.84% at tt, with no margin for the worse
+model samples in attempt 2, and their centred locks leave the window by 11 and 5 codes at the top
+and 5 and 3 at the bottom; attempts 3a and 3b stay over 0.85% and still leave it by 4 and 2 codes.
+One limiter alone also leaves rise and fall 12 to 17% apart, which the bias legs would have to take
+back. Growing the NMOS limiter (and its legs) was already the stage_sigma fix,
+and the note on the larger NMOS limiter records the same trade in the 5 ns range.
+
+So within the lock window of the architecture (a 6-bit trim of 55 fixed units, a 4:1 range step in
+the limiter current) the limiters cannot grow enough for 0.85%. The way out would change the
+architecture, a trim that spans more than 1.81 times or a range step that does not lower the
+limiters' overdrive, and is not built. The whole calibrated spread, trim step included, is 1.31 to
+1.62% at 3 sigma in the 20 ns range, inside the 3% row, and unshared_spread stays on the pending
+list with its best figure, 0.95 to 1.09% (the cell as built).
