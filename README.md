@@ -238,7 +238,9 @@ The run before it, on 35633e2, took 80.9 minutes and 516.6 minutes of CPU, with 
 line runs 128 ns long (178 to 191 s for the two in cal_slow, over their 3 minutes, so they were
 shortened) and each bench 5 to 20% slower than here, so the machine's own speed moves CI by about
 as much as the 75-minute aim leaves. The CI time of 45 minutes once planned cannot hold with six
-full calibrations of 24 to 36 minutes each and the faults run after the spec check.
+full calibrations of 24 to 36 minutes each and the faults run after the spec check: the benches'
+CPU alone, 430 to 460 minutes, takes at least 54 to 58 minutes on eight cores however the runs are
+packed, so CI is held to the architecture's budget of 75 minutes aimed at and 90 at most.
 
 ## Layout of the repository
 
