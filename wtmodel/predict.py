@@ -1,5 +1,4 @@
 """The model's calibrated total from line runs at two codes of one range."""
-import numpy as np
 
 from wtmodel import blocks, line_model
 from wtmodel.spice import run
