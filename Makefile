@@ -9,7 +9,7 @@ CORES ?= $(shell nproc)
 DRAWN := wt_line wt_bias
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: setup calibrate test check signoff crossings sweep sar-table gds rules layout-png clean
+.PHONY: setup calibrate test check signoff crossings sweep power-table sar-table gds rules layout-png clean
 
 include Makefile.cal
 
@@ -54,11 +54,27 @@ check: test signoff
 # the sign-off corners leave out. Not part of CI; the figures are kept in doc/crossings.md.
 CROSSING_BENCHES := bias startup stage arb_fast arb_slow cal_fast cal_slow
 
+# The bias input's tolerance, run beside the crossings: each range calibrated at the end of the
+# window that it nears, the 5 ns range at ss_cold with ibias low and the 20 ns range at ff, 85 C,
+# 1.08 V with ibias high.
+IBIAS_LOW ?= 9.45u
+IBIAS_HIGH ?= 10.6u
+
 crossings: cal-so $(GDS)
 	mkdir -p build
-	signoff sim signoff/crossings/wharf_taps_crossings.toml $(CROSSING_BENCHES) -j $(CORES) \
-		--samples 0 --out build/crossings > build/crossings.log 2>&1; \
-		status=$$?; cat build/crossings.log; exit $$status
+	( signoff sim signoff/crossings/wharf_taps_crossings.toml $(CROSSING_BENCHES) \
+		-j $$(( $(CORES) > 4 ? $(CORES) - 2 : 2 )) --samples 0 --out build/crossings \
+		> build/crossings.log 2>&1; echo $$? > build/crossings.status ) & \
+	( signoff sim signoff/wharf_taps.toml cal_fast --corner ss_cold --at ibias=$(IBIAS_LOW) \
+		--samples 0 --out build/ibias_low > build/ibias_low.log 2>&1; \
+		echo $$? > build/ibias_low.status ) & \
+	( signoff sim signoff/crossings/wharf_taps_crossings.toml cal_slow --corner ff_hot_lowv \
+		--at ibias=$(IBIAS_HIGH) --samples 0 --out build/ibias_high > build/ibias_high.log 2>&1; \
+		echo $$? > build/ibias_high.status ) & \
+	wait
+	cat build/crossings.log build/ibias_low.log build/ibias_high.log
+	@for run in crossings ibias_low ibias_high; do \
+	  [ "$$(cat build/$$run.status)" = 0 ] || { echo "crossings: $$run failed"; exit 1; }; done
 
 # The untrimmed total delay at nine codes in both ranges, at the sign-off corners, for centring
 # the current and for the datasheet. Not part of CI.
@@ -66,6 +82,21 @@ sweep: $(GDS)
 	mkdir -p build
 	signoff sim signoff/sweep/wharf_taps_sweep.toml sweep_fast sweep_slow -j 3 --samples 0 \
 		--out build/sweep > build/sweep.log 2>&1; status=$$?; cat build/sweep.log; exit $$status
+
+# The macro's power in both ranges at the sign-off corners, each point as corner, fastrange,
+# period and the lock code of that corner's calibration in the CI run. Not part of CI.
+POWER_POINTS ?= tt:1:5n:39 ss_cold:1:5n:56 ff_hot:1:5n:30 tt:0:20n:9 ss_cold:0:20n:19 ff_hot:0:20n:15
+
+power-table: $(GDS)
+	mkdir -p build/power
+	for point in $(POWER_POINTS); do \
+	  set -- $$(echo $$point | tr : ' '); \
+	  ( signoff sim signoff/power/wharf_taps_power.toml power_table --corner $$1 --at fastrange=$$2 \
+	      --at period=$$3 --at code=$$4 --out build/power/$$1_$$2 > build/power/$$1_$$2.log 2>&1; \
+	    echo $$? > build/power/$$1_$$2.status ) & \
+	done; wait
+	@for log in build/power/*.log; do grep -h 'power_table' $$log; done
+	@for status in build/power/*.status; do [ "$$(cat $$status)" = 0 ] || { echo "power-table: $$status"; exit 1; }; done
 
 # The model's line against code at the three corners, for the search bench's table
 # (tests/sar/line_model.txt), with the arbiter offsets of a sign-off run. Not part of CI.

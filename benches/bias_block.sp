@@ -22,7 +22,7 @@ xbias ibias vbn vcn vp vn range vdd vss wt_bias
 
 * limiter replicas behind a switch of the cell's size, drain held at vdd/2 by the ammeter source
 xreplp drainp vp replp_source vdd sg13_lv_pmos w=4.8u l=0.24u ng=1
-xreplp_switch replp_source vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xreplp_switch replp_source vss vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2
 vammp drainp 0 {vdd/2}
 xrepln drainn vn repln_source vss sg13_lv_nmos w=2u l=0.65u ng=1
 xrepln_switch repln_source vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=2

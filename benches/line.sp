@@ -16,7 +16,7 @@ xgr gr refb vdd vdd vss sg13g2_nand2_1
 * bias legs, so without the 1 pF the kicks that passing edges give vp and vn set the figure
 * (4.4% extracted and 4.9% schematic at tt, against 0.8% and 1.0% with it).
 xreplp vp vp replp_source vdd sg13_lv_pmos w=4.8u l=0.24u ng=1
-xreplp_switch replp_source vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xreplp_switch replp_source vss vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2
 ip vp vss 52u
 xrepln vn vn repln_source vss sg13_lv_nmos w=2u l=0.65u ng=1
 xrepln_switch repln_source vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=2

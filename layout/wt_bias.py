@@ -243,12 +243,12 @@ def stack_nets(count, ng, first, last, prefix):
     return nets
 
 
-def pleg(name, drain, gate, supply="vdd", off="vss"):
-    items = [dummy("pmos", "7.2u", "0.36u", 3, supply)]
+def pleg(name, drain, gate, width, switch, switch_l, supply="vdd", off="vss"):
+    items = [dummy("pmos", width, "0.36u", 3, supply)]
     for nets in stack_nets(7, 3, drain, f"{name}_n7", f"{name}_n"):
-        items.append(device("pmos", "7.2u", "0.36u", 3, nets, gate))
-    items.append(device("pmos", "0.74u", "0.13u", 1, [f"{name}_n7", supply], off))
-    items.append(dummy("pmos", "7.2u", "0.36u", 3, supply))
+        items.append(device("pmos", width, "0.36u", 3, nets, gate))
+    items.append(device("pmos", switch, switch_l, 1, [f"{name}_n7", supply], off))
+    items.append(dummy("pmos", width, "0.36u", 3, supply))
     return items
 
 
@@ -326,8 +326,10 @@ legs_bottom = y + 600
 order = [("xpd1", "vp", "gp"), ("xpc1", "vn", "gp"), ("xpc2", "vn", "gp"), ("xpd0", "vp", "vp"),
          ("xpc0", "vn", "vp"), ("xpd2", "vp", "gp"), ("xpd3", "vp", "gp"), ("xpc3", "vn", "gp")]
 ptracks = {"tracks": [400, 1000, 1600, 2200], "bottom": "vdd", "pmos": True}
-plegs = [pleg(name, drain, gate) for name, drain, gate in order]
-plength = row_length(plegs[0])
+# the vp legs are half as wide as the copy legs (spice/wt_bias.spice)
+plegs = [pleg(name, drain, gate, *(("3.6u", "0.3u", "0.19u") if drain == "vp" else ("7.2u", "0.52u", "0.13u")))
+         for name, drain, gate in order]
+plength = max(row_length(items) for items in plegs)
 y = ntap(legs_bottom, plength)
 y = stack_rows(y + 600, [(items, ptracks) for items in [dummy_row(plegs[0], "vdd")] + plegs[:4]])
 y = ntap(y + 600, plength)
@@ -343,7 +345,7 @@ ch = right = Channel(left.array_x + 51000, ["vss", "vdd", "mid", "vbn", "vcn", "
 # The finger count is the one in spice/wt_bias.spice and will move in steps of four when the
 # current is centred. Substrate ties split the rows into groups of at most 12, so every row stays
 # within LU.b's 20 um of a tie for any count.
-MIRROR_FINGERS = 112
+MIRROR_FINGERS = 228
 assert MIRROR_FINGERS % 4 == 0
 mirror = [dummy("nmos", "0.3u", "16u", 1, "vss"),
           device("nmos", "1.2u", "16u", 4, ["vss" if s % 2 == 0 else "mid" for s in range(5)], "vbn"),

@@ -30,6 +30,9 @@ VDD_RAIL = (9.8, 11.0)
 # drains on the output lie at the right, joined by the output stub
 PS_AT, PL_AT = (0.23, 4.2), (2.02, 4.2)
 NS_AT = (0.23, 1.6)
+# PMOS switch, as in spice/wt_osi.spice; its source strips run up to the vdd rail from its top
+PS_W = 3.5
+PS_TOP = PS_AT[1] + PS_W / 2
 # NMOS limiter, as in spice/wt_osi.spice; its drain contact lies 0.11 um past the gate
 NL_W, NL_L = 2.0, 0.65
 # The limiter's top is level with the output stub, so its own drain strip reaches the stub and
@@ -57,7 +60,7 @@ def poly_contact(cell, x, y):
 
 
 def devices(layout):
-    specs = {"ps": ("pmos", {"w": "4u", "l": "0.13u", "ng": "2"}),
+    specs = {"ps": ("pmos", {"w": f"{PS_W:g}u", "l": "0.13u", "ng": "2"}),
              "pl": ("pmos", {"w": "4.8u", "l": "0.24u", "ng": "1"}),
              "nl": ("nmos", {"w": f"{NL_W}u", "l": f"{NL_L}u", "ng": "1"}),
              "ns": ("nmos", {"w": "2u", "l": "0.13u", "ng": "2"}),
@@ -92,7 +95,7 @@ def common(cell, parts):
 
     # switch sources to the rails
     for x in (0.3, 1.32):
-        box(cell, METAL1, x, 6.2, x + 0.16, VDD_RAIL[0])
+        box(cell, METAL1, x, PS_TOP, x + 0.16, VDD_RAIL[0])
         box(cell, METAL1, x, VSS_RAIL[1], x + 0.16, 1.6)
 
 
@@ -135,13 +138,13 @@ def draw_dummy(layout, parts):
 
     # switch gates: PMOS fingers up to a contact under the vdd rail, NMOS fingers down
     for x in (0.57, 1.08):
-        box(cell, GATPOLY, x, 6.2, x + 0.13, 6.7)
+        box(cell, GATPOLY, x, PS_TOP, x + 0.13, PS_TOP + 0.5)
         box(cell, GATPOLY, x, 1.1, x + 0.13, 1.6)
-    box(cell, GATPOLY, 0.57, 6.45, 1.21, 6.75)
+    box(cell, GATPOLY, 0.57, PS_TOP + 0.25, 1.21, PS_TOP + 0.55)
     box(cell, GATPOLY, 0.57, 1.05, 1.21, 1.35)
-    poly_contact(cell, 0.89, 6.6)
+    poly_contact(cell, 0.89, PS_TOP + 0.4)
     poly_contact(cell, 0.89, 1.2)
-    box(cell, METAL1, 0.3, 6.0, 1.48, VDD_RAIL[0])
+    box(cell, METAL1, 0.3, PS_TOP - 0.2, 1.48, VDD_RAIL[0])
     box(cell, METAL1, 0.3, VSS_RAIL[1], 1.48, 1.8)
 
     # limiters: gate pad and both strips under one plate on the rail

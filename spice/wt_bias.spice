@@ -1,13 +1,32 @@
 * wt_bias: cascode input mirror, vp diode, PMOS copy and vn diode with four range legs
 
-* PMOS leg: seven devices of 7.2u/0.36u in series under a copy of the cell's switch
+* PMOS leg of the vp diode: seven devices of 3.6u/0.36u in series under a copy of the cell's
+* switch
 * A stack of short devices keeps the limiter's halo threshold, and 0.36u a device (against the
 * limiter's 0.24u) makes up for the diode running at a larger Vds than the limiter, so the leg
-* current scales 4:1 like a limiter's. The stack length (7 x 0.36u) sets the limiter/leg current
-* ratio, about 7 as W/L goes, and gives 18.1 um2 of gate for matching. The switch at the rail is
-* about the cell's switch scaled by that ratio, so vp carries about the drop that the cell's
-* switch takes from its limiter.
+* current scales 4:1 like a limiter's. The stack length (7 x 0.36u) and the width set the
+* limiter/leg current ratio, about 14 as W/L goes, so the DAC carries half the current of a
+* 7.2u leg for the same limiter current, and the leg keeps 9.1 um2 of gate for matching. The
+* switch at the rail copies the drop that the cell's switch takes from its limiter. 0.3u is
+* the narrowest device that the layout draws, so the length sets its strength. 0.3u/0.19u,
+* a little weaker than the cell's switch scaled by the leg ratio, lifts the range ratio at the
+* top codes, where the fast range at ss_cold needs the most current. At 0.13u the ratio fell to
+* 3.80 at ss_cold and code 63 (bias bench, schematic).
 .subckt wt_bias_pleg d g s b on
+xm1 d g n1 b sg13_lv_pmos w=3.6u l=0.36u ng=3
+xm2 n1 g n2 b sg13_lv_pmos w=3.6u l=0.36u ng=3
+xm3 n2 g n3 b sg13_lv_pmos w=3.6u l=0.36u ng=3
+xm4 n3 g n4 b sg13_lv_pmos w=3.6u l=0.36u ng=3
+xm5 n4 g n5 b sg13_lv_pmos w=3.6u l=0.36u ng=3
+xm6 n5 g n6 b sg13_lv_pmos w=3.6u l=0.36u ng=3
+xm7 n6 g n7 b sg13_lv_pmos w=3.6u l=0.36u ng=3
+xsw n7 on s b sg13_lv_pmos w=0.3u l=0.19u ng=1
+.ends wt_bias_pleg
+
+* PMOS copy leg: the vp leg at twice the width, so the copy feeds the vn diode twice the DAC's
+* current and the vn legs keep their size. 7.2u devices give 18.1 um2 of gate. Its switch is
+* twice the vp leg's in strength, so the copy follows the vp legs in both ranges.
+.subckt wt_bias_pcopy d g s b on
 xm1 d g n1 b sg13_lv_pmos w=7.2u l=0.36u ng=3
 xm2 n1 g n2 b sg13_lv_pmos w=7.2u l=0.36u ng=3
 xm3 n2 g n3 b sg13_lv_pmos w=7.2u l=0.36u ng=3
@@ -15,8 +34,8 @@ xm4 n3 g n4 b sg13_lv_pmos w=7.2u l=0.36u ng=3
 xm5 n4 g n5 b sg13_lv_pmos w=7.2u l=0.36u ng=3
 xm6 n5 g n6 b sg13_lv_pmos w=7.2u l=0.36u ng=3
 xm7 n6 g n7 b sg13_lv_pmos w=7.2u l=0.36u ng=3
-xsw n7 on s b sg13_lv_pmos w=0.74u l=0.13u ng=1
-.ends wt_bias_pleg
+xsw n7 on s b sg13_lv_pmos w=0.52u l=0.13u ng=1
+.ends wt_bias_pcopy
 
 * NMOS leg: eight devices of 4.2u/1.24u in series over a copy of the cell's switch
 * Same argument as the PMOS leg against the 2u/0.65u limiter. The device length sets the range
@@ -47,10 +66,10 @@ xinvf fast slow vdd vss sg13g2_inv_1
 * and a drop of about 0.17 V holds the bottom device near 0.2 V of Vds, close to the DAC units'
 * lowest drain voltage. The cascode itself gets only 60 to 140 mV of Vds.
 xrset ibias vbn vss rppd w=0.5u l=35u b=0
-* 0.3u/16u fingers, 112 of them: the DAC unit, 10 uA against 89 nA a unit. The finger count
+* 0.3u/16u fingers, 228 of them: the DAC unit, 10 uA against 44 nA a unit. The finger count
 * centres the limiter current on the extracted line with the routes of the floorplan, so every
 * lock code lies between 8 and 59 at the three corners.
-xmin mid vbn vss vss sg13_lv_nmos w=33.6u l=16u ng=112
+xmin mid vbn vss vss sg13_lv_nmos w=68.4u l=16u ng=228
 * wide, so its Vgs stays below vcn by more than the bottom device needs
 xmcas vbn vcn mid vss sg13_lv_nmos w=40u l=4u ng=4
 * no DC current, a filter between the pin and the cascode gates
@@ -63,10 +82,10 @@ xpd2 vp gp vdd vdd vss wt_bias_pleg
 xpd3 vp gp vdd vdd vss wt_bias_pleg
 
 * PMOS copy into the vn diode, legs switched with the vp legs
-xpc0 vn vp vdd vdd vss wt_bias_pleg
-xpc1 vn gp vdd vdd vss wt_bias_pleg
-xpc2 vn gp vdd vdd vss wt_bias_pleg
-xpc3 vn gp vdd vdd vss wt_bias_pleg
+xpc0 vn vp vdd vdd vss wt_bias_pcopy
+xpc1 vn gp vdd vdd vss wt_bias_pcopy
+xpc2 vn gp vdd vdd vss wt_bias_pcopy
+xpc3 vn gp vdd vdd vss wt_bias_pcopy
 
 * vn diode, leg 0 always on
 xnd0 vn vn vss vss vdd wt_bias_nleg

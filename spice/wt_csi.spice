@@ -12,9 +12,9 @@ xpl np vp vdd vdd sg13_lv_pmos w=4.8u l=0.24u ng=1
 xnl nn vn vss vss sg13_lv_nmos w=2u l=0.65u ng=1
 
 * switching pair at the output
-* 4u/0.13u in two fingers, as wt_osi's PMOS switch. Here the shared drain sits on the output and
+* 3.5u/0.13u in two fingers, as wt_osi's PMOS switch. Here the shared drain sits on the output and
 * the two sources on np, which is the charge that reaches the output when the switch closes.
-xps out in np vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xps out in np vdd sg13_lv_pmos w=3.5u l=0.13u ng=2
 * 2u/0.13u in two fingers, as wt_osi's NMOS switch
 xns out in nn vss sg13_lv_nmos w=2u l=0.13u ng=2
 

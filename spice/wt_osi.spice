@@ -5,10 +5,13 @@
 .subckt wt_osi in out vp vn vdd vss
 
 * switching pair at the rails
-* 4u/0.13u in two fingers: a switch this strong drops little of the limiter's Vgs, so the
-* delay follows the limiter current closely enough for the 4:1 range step. Two fingers share
-* the drain and halve the junction on np, whose charge the idle limiter dumps into the output.
-xps np in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* 3.5u/0.13u in two fingers: its gate is the largest part of the previous tap's load, so it
+* sets much of the line's power, while a weaker switch adds to the part of the fast-range delay
+* that the current does not scale. 4u drew about 5 uW more in the line. At 3u the current that
+* the corners need spread 1.78 times against the 1.81 of codes 8 to 59, and at 2u 1.90 times.
+* Two fingers share the drain and halve the junction on np, whose charge the idle limiter dumps
+* into the output.
+xps np in vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2
 * 2u/0.13u in two fingers: the same argument for the NMOS side
 xns nn in vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 

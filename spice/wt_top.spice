@@ -12,9 +12,10 @@ xcore ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias ea
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd_line vdd_ff vdd_bias vdd_io vdd_arb vss
 
 * input buffers
-* buf_2 on ref drives the two input gates; buf_4 on sample drives 16 clock pins
+* buf_2 on ref drives the two input gates, and buf_2 on sample the 16 clock pins. A buf_4 on
+* sample drew about 3 uW more at 200 MHz, the flip-flops included (power bench, schematic).
 xbref refb ref vdd_io vss sg13g2_buf_2
-xbsample sampleb sample vdd_io vss sg13g2_buf_4
+xbsample sampleb sample vdd_io vss sg13g2_buf_2
 xbrst rstb rst_n vdd_io vss sg13g2_buf_2
 xtie one vdd_io vss sg13g2_tiehi
 xtie_off zero vdd_io vss sg13g2_tielo
