@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from wtmodel import predict  # noqa: E402
 from wtmodel.edges import WaveformError, calibrated_total, crossings, read_table  # noqa: E402
-from wtmodel.spice import SimulationError, ibias_source, kit_cells, nominal_header  # noqa: E402
+from wtmodel.spice import SimulationError, check_kit_cells, ibias_source, nominal_header  # noqa: E402
 
 # The search takes start's edge at the third reference edge after start rises (50 and 150 ns),
 # and done rises 7 waits of 44 or 14 cycles later (1590 and 2110 ns). The run stops 12 periods
@@ -32,7 +32,7 @@ RESET_NS = 15
 START_CYCLES = 4.5
 
 
-def write_deck(path, setting, header, netlist, cells):
+def write_deck(path, setting, header, netlist):
     period = setting["period"]
     half = period / 2
     start_ns = RESET_NS + START_CYCLES * period * 1e9
@@ -41,7 +41,6 @@ def write_deck(path, setting, header, netlist, cells):
     text = f"""wharf-taps calibration, {period * 1e9:g} ns range
 .include {header}
 .include {netlist}
-.include {cells}
 .include {ROOT}/spice/wt_top.spice
 .include {ROOT}/spice/wt_cal_dig.spice
 
@@ -104,19 +103,18 @@ def main():
     link.symlink_to(library)
 
     deck = work / "cal.sp"
-    cells = kit_cells(os.environ["SIGNOFF_NETLIST"], work)
     header = work / "model_header.spice"
     header.write_text(nominal_header(Path(os.environ["SIGNOFF_HEADER"]).read_text()))
     try:
-        write_deck(deck, setting, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cells)
+        check_kit_cells(os.environ["SIGNOFF_NETLIST"])
+        write_deck(deck, setting, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     except SimulationError as error:
         print(f"cal: {error}", file=sys.stderr)
         return 1
 
     # the model's prediction first, from short line runs at two codes
     try:
-        stage, model_cpu = predict.fit_range(span, work, header, Path(os.environ["SIGNOFF_NETLIST"]),
-                                             cells, vdd)
+        stage, model_cpu = predict.fit_range(span, work, header, Path(os.environ["SIGNOFF_NETLIST"]), vdd)
         model_code, model_total = predict.calibrated(span, stage)
     except (SimulationError, WaveformError) as error:
         print(f"cal: model: {error}", file=sys.stderr)

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from wtmodel import predict  # noqa: E402
 from wtmodel.edges import WaveformError  # noqa: E402
-from wtmodel.spice import SimulationError, kit_cells, nominal_header  # noqa: E402
+from wtmodel.spice import SimulationError, check_kit_cells, nominal_header  # noqa: E402
 
 
 def main():
@@ -17,10 +17,10 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     header = work / "nominal_header.spice"
     header.write_text(nominal_header(Path(os.environ["SIGNOFF_HEADER"]).read_text()))
-    cells = kit_cells(netlist, work)
+    check_kit_cells(netlist)
     cpu = 0.0
     for span in ("fast", "slow"):
-        stage, seconds = predict.fit_range(span, work, header, netlist, cells, vdd)
+        stage, seconds = predict.fit_range(span, work, header, netlist, vdd)
         cpu += seconds
         code, total = predict.calibrated(span, stage)
         print(f"fixed_{span}_ps = {stage.fixed * 1e12:.3f}")

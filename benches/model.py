@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from wtmodel import blocks, line_model  # noqa: E402
 from wtmodel.edges import WaveformError  # noqa: E402
-from wtmodel.spice import SimulationError, kit_cells, nominal_header, run  # noqa: E402
+from wtmodel.spice import SimulationError, check_kit_cells, nominal_header, run  # noqa: E402
 
 # one code a range, near the middle of the locks found at the three corners
 CODES = {"fast": 40, "slow": 16}
@@ -18,13 +18,13 @@ DRAWS = 4000
 SEED = 20261226
 
 
-def stage_draws(work, header, nominal, netlist, cells, code, span, vdd):
+def stage_draws(work, header, nominal, netlist, code, span, vdd):
     """Each short-line cell's delay on its own draw against its delay on the plain models."""
     cpu = 0.0
     delays = {}
     for name, models in (("plain", nominal), ("drawn", header)):
         deck = work / f"short_{span}_{name}.sp"
-        table, probes = blocks.short_lines_deck(deck, models, netlist, cells, code, span)
+        table, probes = blocks.short_lines_deck(deck, models, netlist, code, span)
         cpu += run(deck, work)
         delays[name] = blocks.short_line_stages(table, probes, vdd / 2, 0.5e-9)
     sigma = {}
@@ -42,20 +42,20 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     nominal = work / "nominal_header.spice"
     nominal.write_text(nominal_header(header.read_text()))
-    cells = kit_cells(netlist, work)
+    check_kit_cells(netlist)
 
     cpu = 0.0
     figures = {}
     slopes = {}
     for span, code in CODES.items():
         deck = work / f"line_{span}.sp"
-        table = blocks.line_deck(deck, nominal, netlist, cells, code, span)
+        table = blocks.line_deck(deck, nominal, netlist, code, span)
         cpu += run(deck, work)
         stages, totals, slope = blocks.line_edges(table, vdd / 2, blocks.PERIOD[span])
         total = line_model.settled_total(totals)
         slopes[span] = np.mean(list(slope.values()))
         stage = line_model.stage_from_slope(code, total, slopes[span], vdd)
-        sigma, seconds = stage_draws(work, header, nominal, netlist, cells, code, span, vdd)
+        sigma, seconds = stage_draws(work, header, nominal, netlist, code, span, vdd)
         cpu += seconds
 
         model = line_model.LineModel(stage=stage, period=blocks.PERIOD[span],
@@ -77,7 +77,7 @@ def main():
         })
 
     deck = work / "noise.sp"
-    blocks.noise_deck(deck, nominal, netlist, cells, CODES["fast"])
+    blocks.noise_deck(deck, nominal, netlist, CODES["fast"])
     cpu += run(deck, work)
     noise = blocks.noise_result(work / "noise.log")
     figures["stage_noise_mv"] = noise * 1e3

@@ -32,8 +32,8 @@ ROUTE_F = 0.96e-15
 NOISE_FROM = 200e6
 
 
-def _preamble(title, header, netlist, cells, top=True):
-    lines = [title, f".include {header}", f".include {netlist}", f".include {cells}"]
+def _preamble(title, header, netlist, top=True):
+    lines = [title, f".include {header}", f".include {netlist}"]
     if top:
         lines.append(f".include {Path(__file__).resolve().parent.parent / 'spice' / 'wt_top.spice'}")
     lines += ["vdd vdd 0 {vdd}", "vss vss 0 0"]
@@ -56,12 +56,12 @@ quit
 """
 
 
-def line_deck(path, header, netlist, cells, code, span):
+def line_deck(path, header, netlist, code, span):
     """wt_top at a fixed code with the reference path off and the sampling clock held."""
     stop, step = LINE_RUN[span]
     period = PERIOD[span]
     out = Path(path).with_suffix(".txt").name
-    text = f"""{_preamble(f"wharf-taps line at code {code}, {span} range", header, netlist, cells)}
+    text = f"""{_preamble(f"wharf-taps line at code {code}, {span} range", header, netlist)}
 {bias_sources(code, RANGE_PIN[span])}
 * reference through 1 kOhm with 30 ps edges
 vref ref_source 0 pulse(0 {{vdd}} 2n 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})
@@ -132,7 +132,7 @@ def line_edges(table_path, level, period, settle=1e-9):
     return stages, totals, slopes
 
 
-def short_lines_deck(path, header, netlist, cells, code, span):
+def short_lines_deck(path, header, netlist, code, span):
     """Several short lines in one netlist at one code, every cell its own instance and draw.
 
     Each line has its own reference and buffer, launched a quarter period after the one before.
@@ -160,7 +160,7 @@ def short_lines_deck(path, header, netlist, cells, code, span):
             body.append(f"xff{prefix}_{k} nc{prefix}_{k} zero {prefix}t{k} one vdd vss sg13g2_dfrbpq_1")
             body.append(f"cr{prefix}_{k} {prefix}t{k} vss {ROUTE_F:.4g}")
         probes += [f"v({prefix}t{k})" for k in range(SHORT_MEASURED + 1)]
-    text = f"""{_preamble(f"wharf-taps short lines at code {code}, {span} range", header, netlist, cells, top=False)}
+    text = f"""{_preamble(f"wharf-taps short lines at code {code}, {span} range", header, netlist, top=False)}
 {bias_sources(code, RANGE_PIN[span])}
 xbias ibias vbn vcn vp vn range vdd vss wt_bias
 xdac vp vbn vcn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss wt_dac
@@ -197,9 +197,9 @@ def short_line_stages(table_path, probes, level, start):
     return {edge: np.array(value) for edge, value in delays.items()}
 
 
-def noise_deck(path, header, netlist, cells, code):
+def noise_deck(path, header, netlist, code):
     """One stage held at its switching point with its load, fast range, then .noise at its output."""
-    text = f"""{_preamble(f"wharf-taps stage noise at code {code}", header, netlist, cells, top=False)}
+    text = f"""{_preamble(f"wharf-taps stage noise at code {code}", header, netlist, top=False)}
 {bias_sources(code, True)}
 xbias ibias vbn vcn vp vn range vdd vss wt_bias
 xdac vp vbn vcn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss wt_dac

@@ -8,13 +8,13 @@ from wtmodel.spice import run
 CODES = {"fast": (32, 56), "slow": (12, 36)}
 
 
-def fit_range(span, work, header, netlist, cells, vdd):
+def fit_range(span, work, header, netlist, vdd):
     """Line runs at the range's two codes on the plain models; returns the stage fit and CPU s."""
     totals = []
     cpu = 0.0
     for code in CODES[span]:
         deck = work / f"model_line_{span}_{code}.sp"
-        table = blocks.line_deck(deck, header, netlist, cells, code, span)
+        table = blocks.line_deck(deck, header, netlist, code, span)
         cpu += run(deck, work)
         _, edges, _ = blocks.line_edges(table, vdd / 2, blocks.PERIOD[span])
         totals.append(line_model.settled_total(edges))

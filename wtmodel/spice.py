@@ -26,24 +26,18 @@ def nominal_header(text):
     return "\n".join(lines) + "\n"
 
 
-def kit_cells(netlist, work, users=("wt_line", "wt_top", "wt_cal_dig")):
-    """Copies the kit cells that the named blocks use and the netlist lacks into the run folder."""
+def check_kit_cells(netlist, users=("wt_line", "wt_top", "wt_cal_dig")):
+    """Fails unless the run's netlist defines every kit cell that the named blocks place.
+
+    signoff extracts the kit cells from the kit's layout only where a bench names them, and the
+    kit's SPICE netlist carries none of their wiring, so a missing cell is an error."""
     defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
     used = set()
     for name in users:
         used |= set(re.findall(r"\b(sg13g2_\w+)\s*$", (ROOT / "spice" / f"{name}.spice").read_text(), re.M))
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    text = kit.read_text()
-    out = []
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends[^\n]*$", text, re.M | re.S | re.I):
-        if match.group(1) in used - defined:
-            out.append(match.group(0))
-    missing = used - defined - set(re.findall(r"^\.subckt\s+(\S+)", "\n".join(out), re.M))
+    missing = used - defined
     if missing:
-        raise SimulationError(f"kit cells not found: {sorted(missing)}")
-    path = Path(work) / "kit_cells.spice"
-    path.write_text("* kit cells used by the macro, copied from the PDK\n" + "\n".join(out) + "\n")
-    return path
+        raise SimulationError(f"kit cells not in the netlist, name them in the bench's cell list: {sorted(missing)}")
 
 
 def run(deck, work):

@@ -901,3 +901,59 @@ architecture, a trim that spans more than 1.81 times or a range step that does n
 limiters' overdrive, and is not built. The whole calibrated spread, trim step included, is 1.31 to
 1.62% at 3 sigma in the 20 ns range, inside the 3% row, and unshared_spread stays on the pending
 list with its best figure, 0.95 to 1.09% (the cell as built).
+
+## Power with the kit cells from their layout
+
+With every kit cell extracted from the kit's own layout (capacitance only), the power bench read
+369.5 uW at tt on the circuit of a65ee4e, against the 360 uW row (`signoff sim
+signoff/wharf_taps.toml power --corner tt` on 47f12c7): 138.8 uW in the line, 156.9 in the tap
+flip-flops, 35.8 in bias and DAC, 34.8 in the input buffers and gates and 3.2 in the arbiter.
+The flip-flops drew 117.9 uW from the kit's SPICE netlist, which carries none of a cell's wiring.
+The same run took 249 s of CPU against 171 s on the SPICE netlists.
+
+The line's share is mostly the next cell's switching pair, so the PMOS switch was the first lever.
+Halving it to 2u (its bias copies to match, mirror at 136 fingers, extracted line) brought the
+total to 342.7 uW, but the smaller switch adds to the part of the fast-range stage delay that does
+not scale with the current. A fit of t0 + K / (55 + code) through a sweep of the untrimmed total
+at each corner then needed 1.90 times as much current in the worst case (5 ns, ss_cold) as in the
+least (20 ns, tt), against the 1.81 that codes 8 to 59 span and 1.74 for the cell as it was.
+Scratch runs on the schematics (the whole macro through `--schematic`, codes 0, 32 and 63, 5 ns
+at ss_cold and 20 ns at tt) put a number on each switch:
+
+| Switches, PMOS / NMOS | needed current spread | power, code 39, schematic |
+|---|---|---|
+| 4u / 2u (as built before) | 1.777 | 342.3 uW |
+| 4u / 1.5u | 1.825 | |
+| 3u / 2u | 1.813 | 337.1 uW |
+| 3u / 1.5u | 1.857 | |
+
+The schematics read about 2% wider than the extracted blocks, and neither switch can shrink far.
+Two cheaper savings came from elsewhere. The DAC and the PMOS copy carry the trim current, which
+is set by the ratio of the limiter to its bias leg. Halving every leg's width, the mirror at 224
+fingers, cut bias and DAC from 35.8 to 24.2 uW, but the vn legs at 2.1u no longer scaled 4:1:
+bias_ratio read 5.4 to 5.9% against 5%, and vn legs of 2.1u in one finger at lengths of 1.24 to
+1.6u, with switch copies of 0.15 to 0.24u, read 3.3 to 6.7% with some corner over 5% in each of
+the eight variants. Only the vp legs are now half as wide, with the copy legs at full width, so
+the copy still feeds the vn diode its old current and the NMOS side is unchanged. That alone saves
+the DAC's half, about 6.8 uW. A buf_2 in place of the buf_4 on the sampling clock saved 3.3 uW
+(schematic), the flip-flops included.
+
+With the vp legs halved, the range ratio depends on the strength of their switch copy, and 0.3u is
+the narrowest switch that the bias layout draws. Extracted runs of the combinations, at code 39 for
+power, codes 0, 32 and 63 for the spread, and the bias bench at the three corners:
+
+| PMOS switch, vp leg switch, copy leg switch | power | bias_ratio, tt / ss_cold / ff_hot | copy margin at ss_cold | spread |
+|---|---|---|---|---|
+| 3u, 0.3u/0.16u, 0.56u (buf_4) | 354.7 uW | 2.88 / 4.04 / 2.49% | 38 mV | 1.786 |
+| 3u, 0.3u/0.2u, 0.45u | | 2.28 / 2.74 / 3.51% | 33 mV | 1.784 |
+| 3.5u, 0.3u/0.17u, 0.65u | 351.9 uW | 2.31 / 5.43 / 3.10% | 27 mV | 1.707 |
+| 3.5u, 0.3u/0.19u, 0.52u (kept) | | 3.28 / 3.99 / 4.18% | 29 mV | 1.721 |
+
+A weaker vp leg switch lifts the range ratio at the top codes, where the 5 ns range at ss_cold
+needs the most current, and the copy's switch must weaken with it or the vn side's ratio rises as
+well (5.43% in the third row). The kept design has the 3.5u switch, whose fixed part of the delay
+is small enough for a 1.72 spread, and the DAC and sample buffer savings. The copy's margin at
+code 63 and ss_cold is 29 mV, positive but below the 46 mV of the previous bias, because the
+weaker vp switch lowers vp there. A fit of the spread's ends put the mirror at 228 fingers, a
+step of four above the centre of the sweep, because the calibrations of the previous design
+locked 1.4 codes (20 ns, tt) and 2.7 codes (5 ns, ss_cold) under the sweep's fit.
