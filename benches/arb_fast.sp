@@ -1,5 +1,5 @@
 wharf-taps arbiter offset, 5 ns range
-.param code=39
+.param code=36
 .param spacing=5e-9
 * first guess of the line delay, the latch's time after rep's edge B, and a time step that
 * scales with the ramps

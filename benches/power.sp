@@ -1,6 +1,6 @@
 wharf-taps power, reference and sampling clock at the range's rate, arbiter idle
 * code, fastrange and period default to the sign-off row's point, the 5 ns range at 200 MHz
-.param code=39 fastrange=1 period=5n
+.param code=36 fastrange=1 period=5n
 .include ../spice/wt_line.spice
 .include ../spice/wt_top.spice
 

@@ -1,4 +1,4 @@
-wharf-taps settling after a range step, both ways, at code 39
+wharf-taps settling after a range step, both ways, at code 36
 .include ../spice/wt_line.spice
 .include ../spice/wt_top.spice
 
@@ -20,8 +20,8 @@ rt5 trim5 vdd 1k
 rt4 trim4 0 1k
 rt3 trim3 0 1k
 rt2 trim2 vdd 1k
-rt1 trim1 vdd 1k
-rt0 trim0 vdd 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
 vrange range_source 0 pwl(0 {vdd*fast_old} 22n {vdd*fast_old} 22.03n {vdd*fast_new})
 rrange range_source range 1k
 rcal cal_en 0 1k

@@ -1,4 +1,4 @@
-wharf-taps stage delay, 5 ns range, code 39
+wharf-taps stage delay, 5 ns range, code 36
 .include ../spice/wt_line.spice
 .include ../spice/wt_top.spice
 
@@ -13,7 +13,7 @@ rsource vdd ibias 10meg
 vref ref_source 0 pulse(0 {vdd} 2n 30p 30p 2.47n 5n)
 rref ref_source ref 1k
 
-* static controls: fast range, code 39, reference path off, sampling clock held
+* static controls: fast range, code 36, reference path off, sampling clock held
 rrange range vdd 1k
 rcal cal_en 0 1k
 rrst rst_n vdd 1k
@@ -22,8 +22,8 @@ rt5 trim5 vdd 1k
 rt4 trim4 0 1k
 rt3 trim3 0 1k
 rt2 trim2 vdd 1k
-rt1 trim1 vdd 1k
-rt0 trim0 vdd 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
 
 xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias early
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss wt_top

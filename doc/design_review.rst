@@ -211,3 +211,32 @@ that is on the pending list.
      - The NMOS limiter grew to 2u/0.65u, 1.9 times the gate area of 1.25u/0.55u (R17 needed its
        higher W/L as well), with its vn legs and the centring to match.
      - stage at tt on CI's 40 draws (fall 0.0190, rise 0.0149 on 80d81fc) and on 40 draws with seed 4101 (fall 0.0205, rise 0.0149 on 0ed4296).
+   * - R23
+     - power at tt with the tap flip-flops extracted from the kit's own layout read 369.4 uW
+       against 360 uW, and the same cells slowed the line by about 1%. The kit's SPICE netlist
+       carries none of a cell's wiring, and every bench simulated the kit cells from it.
+     - serious
+     - Every kit cell of wt_top, the DAC, the arbiter and the line bench is listed with the kit's
+       layout, and the command benches name the ones that wt_top places. Power came back with the
+       cell's PMOS switch at 3.5u, the vp diode legs at half width so the DAC carries half the
+       current, and a buf_2 on the sampling clock, with the mirror at 228 fingers. The study and
+       what each step cost in the spread of the needed current are in doc/design_notes.md.
+     - power at tt (351.3 uW at code 39, extracted, on d3803fc), every other row on the same
+       cells, and the power in both ranges at three corners from `make power-table`.
+   * - R26
+     - With 55 fixed units and a 6-bit trim, ibias 7% high pinned the 20 ns range at code 0 at ff,
+       85 C, 1.08 V, and 6% low pinned the 5 ns range at 63 at ss_cold.
+     - serious
+     - The window is centred on those two ends, and the datasheet states the tolerance of the
+       bias input from calibrations at both ends with ibias off nominal.
+     - `make crossings`: cal_fast at ss_cold with 9.5 uA and cal_slow at ff, 85 C, 1.08 V with
+       10.4 uA (doc/crossings.md).
+   * - R27
+     - cal_slow at ff, -20 C, 1.32 V with best-case passives stopped on "timestep too small" at
+       1.356 us.
+     - serious
+     - The stop was in the integration, at edges of the tap flip-flops' master latches, whose
+       nodes had no capacitance because the calibration copied the kit's SPICE netlist. The
+       flip-flops now come from the kit's layout in every bench (R23).
+     - cal_fast and cal_slow at the crossing ff_cold_pbest in `make crossings`
+       (doc/crossings.md).

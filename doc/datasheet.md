@@ -214,7 +214,7 @@ placed on paper around them (doc/layout.md), and their routes are carried as cap
 | Block | Size |
 |---|---|
 | wt_line, the line and the reference path in two rows of 3.2 um cells | 67.68 x 23.14 um |
-| wt_bias, the mirror, its legs and the range switches, common-centroid with dummies | 168.4 x 101.9 um |
+| wt_bias, the mirror, its legs and the range switches, common-centroid with dummies | 168.4 x 138.2 um |
 
 ![wt_line](wt_line.png)
 

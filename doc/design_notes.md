@@ -957,3 +957,72 @@ code 63 and ss_cold is 29 mV, positive but below the 46 mV of the previous bias,
 weaker vp switch lowers vp there. A fit of the spread's ends put the mirror at 228 fingers, a
 step of four above the centre of the sweep, because the calibrations of the previous design
 locked 1.4 codes (20 ns, tt) and 2.7 codes (5 ns, ss_cold) under the sweep's fit.
+
+## The 20 ns search stops at the fast, cold crossing
+
+cal_slow at ff, -20 C, 1.32 V with best-case passives (ff_cold_pbest in
+signoff/crossings/wharf_taps_crossings.toml) stops on "timestep too small" at 1356.32 ns, 6.3 ns
+after a reference edge, while the search holds code 14. ngspice names no node ("cause unrecorded"),
+and the last step is 1.25e-22 s, an eighth of the smallest step it allows (1e-21 s at the 100 ps
+cap), so the step was cut by eight after failed solutions all the way down from the cap. The run
+through `signoff sim` on 47f12c7 and a copy of its deck that saves every node stop at the same
+time, and every step in the last 2 ns before the stop is at the 100 ps cap.
+
+The circuit does nothing unusual there. Nothing oscillates, and the arbiter, the bias and the
+bridges to wt_cal sit at their levels (vp 0.869 V, vn 0.371 V, early and every d_cosim input at a
+rail). What moves at the stop is tap3's flip-flop. The tap flip-flops run with sample held low, so
+their master latches are transparent and follow every edge on the line. In the last accepted step
+tap3 rose through 0.81 V, the master's node net4 jumped from 0.03 to 0.75 V in one 100 ps step,
+and net9, the node between the two off NMOS devices of the master's feedback stack, went from
+-0.143 V to +0.018 V as net4 turned its lower device on. Such stack nodes sit 0.1 to 0.2 V outside
+the rails in most of the 16 flip-flops, put there by coupling and held by the off devices at -20 C.
+
+The kit cells' edges are stepped over. Every 20 ns period from 800 ns on holds about 40 steps in
+which some flip-flop's net4 moves by more than 0.5 V, up to a full 1.0 V. ngspice checks a MOS
+device's truncation error against chgtol (1e-14 C by default), which is far above the charge that
+a minimum-size kit device moves, so only the print step limits the step through these edges. Three
+kit-sized inverters on a 2 ns ramp at the same corner, with no capacitors, took 100 ps steps
+through a 0.77 V edge and overshot to 1.341 V; at chgtol 1e-16 the step fell to about 40 ps there
+and the overshoot to 1.321 V.
+
+Rerun with other integration settings, the same deck stops earlier, and always the same way:
+
+| Deck (ff_cold_pbest) | Stops at | CPU or analysis time |
+|---|---|---|
+| as the bench writes it (trapezoidal, xmu 0.49) | 1356.32 ns, code 14 | about 21 min to the stop |
+| method=gear, reltol 1e-3 (earlier run) | 827 ns, code 8 | |
+| xmu 0.3 | 55.15 ns | 138 s |
+| xmu 0.3, itl4 100 | 55.15 ns, the same iteration count | 149 s |
+| xmu 0.3, KLU | 55.15 ns | 116 s |
+| xmu 0.3, gmin 1e-10 | 55.15 ns | 132 s |
+| chgtol 1e-15 | 307.0 ns | 786 s |
+
+At 55.15 ns the picture is the same as at 1356 ns: tap3 rising through 0.81 V, xff3's net4 jumping
+from 0 to 0.46 V in one step, and its net9 coming up from -0.143 V. Raising the iteration limit, the
+other solver and a larger gmin all leave the stop at the same point, so the solutions that fail
+are not short of iterations, not singular in one solver's pivoting, and not held up by a node
+without a DC path. chgtol 1e-16 does not mend it either: over the first 200 ns it took 6066 time
+points and 22870 iterations against 2287 and 11391, and still left 149 steps of more than 0.5 V on
+the flip-flops' net4 between 100 and 200 ns (191 before), so the extra steps went to the line and
+the bias and not to the kit cells' edges.
+
+The stop is therefore in the integration, at the edges of the tap flip-flops' master latches, and
+none of the settings tried mends it at an acceptable cost. A lone dfrbpq_1 with its clock low and
+D on 2.2 ns ramps at the same corner ran 2 us without a stop at xmu 0.49 and 0.3, so the stop needs
+the rest of the macro around it.
+
+The flip-flop's own nodes carry no capacitance but that of its devices, because the kit's netlist
+has none of the cell's wiring, and the calibration bench still took the tap flip-flops, the
+buffers, the gates and the ties from it: a command bench gets the netlists of the cells that it
+names, and cal_slow named only the drawn blocks, the DAC and the arbiter, so the bench copied the
+rest from the kit's SPICE file. With a 0.1 fF capacitor to ground on each of the flip-flop's 15
+internal nodes (a diagnostic copy, not a layout figure), the xmu 0.3 deck ran past 55.15 ns to
+its 70 ns end without a stop, in 3851 iterations and 57 s against 8772 iterations and 138 s to
+the stop without them, and 0.5 fF did the same.
+
+The mend is the kit cells' own wiring. The calibration and model benches now name every kit cell
+that wt_top places, so signoff extracts them from the kit's layout (about 16 fF of wiring in each
+flip-flop), and the decks check that the netlist holds them instead of copying the kit's SPICE
+file. The same xmu 0.3 deck with the extracted kit cells in place of the copied ones ran to its
+70 ns end without a stop, in 3587 transient iterations and 61 s. cal_slow at tt on 47f12c7, with
+the copied cells, read 20.136 ns at code 9 in 2141 s of CPU.

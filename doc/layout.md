@@ -2,8 +2,10 @@
 
 Two blocks are drawn: the line (wt_line) and the bias mirror (wt_bias). Each is a short klayout.db
 script in layout/ that places the PDK's PCells and wires them by hand, and `make gds` builds
-build/gds/wt_line.gds and build/gds/wt_bias.gds from them. The GDS is never committed. The DAC,
-the arbiter, the flip-flops and the input gates are still simulated from their schematics.
+build/gds/wt_line.gds and build/gds/wt_bias.gds from them. The GDS is never committed. The DAC
+and the arbiter are still simulated from their schematics. The kit cells (flip-flops, buffers,
+gates, ties, and the arbiter's and the DAC's inverters) are simulated from the kit's own layout,
+which signoff extracts like a drawn block.
 
 Every drawn block has a configuration of its own (signoff/wt_line.toml, signoff/wt_bias.toml)
 that runs the PDK's DRC deck, the LVS match and the extraction (capacitance only), and one row
@@ -49,30 +51,31 @@ and flip-flop loads on its taps (limit 1.5%).
 ![wt_bias](wt_bias.png)
 
 The block has two columns, each with its own Metal3 bus channel, joined by Metal4 straps. It is
-168.4 um by 101.9 um (17156 um2).
+168.4 um by 138.2 um (23272 um2).
 
 The left column holds the vn diode legs, the range switches and the PMOS array. A vn leg is a row
 of eight 4.2u/1.24u devices (two fingers each) over its 0.36u switch, and the rows are stacked as
-xnd2, xnd0, xnd1, xnd3, with leg 0 inside. The vp diode legs (d) and the PMOS copy legs (c), seven
-7.2u/0.36u devices over a 0.74u switch each, share one array of eight rows in the order d c c d,
+xnd2, xnd0, xnd1, xnd3, with leg 0 inside. The vp diode legs (d), seven 3.6u/0.36u devices over a
+0.3u/0.19u switch each, and the PMOS copy legs (c), seven 7.2u/0.36u devices over a 0.52u switch
+each, share one array of eight rows in the order d c c d,
 well tie, c d d c, so both groups have their centroid in the middle of the array. Leg 0 of each
 (xpd0 and xpc0) sits in the middle, one on each side of the well tie. The range switches sit
 between the two arrays, which keeps the vp and gp wiring short.
 
 The right column holds the input mirror, its cascode, the two rppd resistors and the range decode.
 The mirror's fingers (0.3u/16u) are drawn in rows of four. Their count is one constant in
-layout/wt_bias.py (MIRROR_FINGERS, 112 now) and must follow xmin in spice/wt_bias.spice. Substrate
-tie rows split the mirror's rows into three groups of at most 12, which keeps every row within
-the 20 um of LU.b for any count from 108 to 128. The two inverters are instances of the PDK's
+layout/wt_bias.py (MIRROR_FINGERS, 228 now) and must follow xmin in spice/wt_bias.spice. Substrate
+tie rows split the mirror's rows into groups of at most 12 (five at 228 fingers), which keeps
+every row within the 20 um of LU.b for any count. The two inverters are instances of the PDK's
 sg13g2_inv_1.
 
 Every matched array ends in dummies. The vn leg array and the PMOS array each have a dummy row at
 the bottom and at the top, drawn device for device like the leg row next to it, and every leg row
-has a dummy device of its stack size (4.2u/1.24u or 7.2u/0.36u) at each end. The mirror has a
+has a dummy device of its stack size (4.2u/1.24u, 3.6u/0.36u or 7.2u/0.36u) at each end. The mirror has a
 dummy row below its first row and above its last one, and a dummy finger of 0.3u/16u at each end
 of every row. A dummy has its gate, source and drain on its own supply (vss for NMOS, vdd for
-PMOS), and the LVS match drops it. There are 230 dummy fingers at 112 mirror fingers, and the
-extracted block has 600 MOS devices (624 at 128 mirror fingers, against 386 without dummies).
+PMOS), and the LVS match drops it. There are 288 dummy fingers at 228 mirror fingers, and the
+extracted block has 776 MOS devices.
 
 Magic cannot give these dummies the junction of their own finger. Because source and drain are on
 one net, it extracts a single diffusion terminal, which carries only one side's area, and the
