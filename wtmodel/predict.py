@@ -3,7 +3,7 @@
 from wtmodel import blocks, line_model
 from wtmodel.spice import run
 
-# codes either side of the locks found at the three corners (30 to 56 and 9 to 19); the runs
+# codes either side of the locks found at the three corners (26 to 54 and 9 to 18); the runs
 # settle faster at higher codes
 CODES = {"fast": (32, 56), "slow": (12, 36)}
 

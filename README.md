@@ -111,8 +111,10 @@ buffers, gates and dummy flip-flops' inputs and 3.2 uW for the idle arbiter and 
 
 The crossings of the supply, temperature and passive ranges that these corners leave out are run
 by `make crossings`, outside CI, and their figures are in `doc/crossings.md`. On the design of
-80d81fc every figure held its limit there, and no lock code pinned at 0 or 63 (the 20 ns range
-locks at code 4 at ff, 85 C, 1.08 V).
+80d81fc every figure held its limit there. On the current circuit the calibrations at the window's
+ends and at the fast, cold, high-supply crossing were run: no lock code pins, the 20 ns range
+locks at code 4 at ff, 85 C, 1.08 V, and both ranges lock with ibias from 9.5 to 10.4 uA. The other
+crossing benches were not run again on this circuit.
 
 ## Sign-off
 
@@ -139,9 +141,15 @@ make setup calibrate    # a 5 ns calibration at the typical corner; prints the c
 make setup check        # the project's tests, then signoff run on each configuration
 ```
 
-`make setup calibrate` first runs the model's two line runs (about 3 minutes), then the
-calibration (about 45 minutes of CPU), and prints the final code, the calibrated total and the
-model's prediction of both (model_code, model_total_ns, model_error_pct).
+`make setup calibrate` first runs the model's two line runs (about 4 minutes), then the
+calibration (about 55 minutes of CPU with the kit cells from their layout), and prints one line
+with the calibrated total (total_ns, and the rising and falling edges apart), the final code,
+the model's prediction of both (model_total_ns, model_code, model_error_pct) and the CPU time,
+then a line for each row that cal_fast carries (function_tt, cal_fast, model_fast, lock_fast).
+Its exit status is signoff sim's: 0 when the run finished and every one of those rows is met,
+and 1 otherwise. The same bench, run at tt beside the other corners on the circuit of ffaed98,
+met all four rows (4.988 ns at code 36, model 5.018 ns at code 36). `make setup calibrate`
+itself was not run again on this circuit.
 
 `bash .ci/run` runs the second command, which is what CI runs. `make setup` installs the Python
 packages that the benches and tests import (numpy, scipy, pytest, and klayout where it is missing)
@@ -254,5 +262,5 @@ packed, so CI is held to the architecture's budget of 75 minutes aimed at and 90
 | benches/ | ngspice decks and the calibration bench |
 | wtmodel/ | the line model: edge timing of waveforms, INL, the block runs' decks, the stage-delay equations, the search and the Monte Carlo (doc/model.md) |
 | tests/ | pytest cases and their synthetic waveforms (tests/cases/, with the script that writes them), the Icarus testbenches of wt_cal with the model's line table, the d_cosim bit-order check and the planted faults |
-| signoff/ | the sign-off configuration, its benches, the locked limits copy, the pending list, and the crossings, sweep and line-fit configurations |
+| signoff/ | the sign-off configuration, its benches, the locked limits copy, the pending list, and the crossings, sweep, power table and line-fit configurations |
 | doc/ | datasheet, design review, design notes, layout, crossing runs, the logic |

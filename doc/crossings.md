@@ -3,7 +3,8 @@
 The sign-off corners put the slow process at low supply and cold, and the fast one at high supply
 and hot, with the passives following the transistors. The specification's ranges allow other
 crossings, and each block's shortest bench was run once at four of them, on the extracted line
-and bias with the routes of the floorplan in wt_top:
+and bias with the routes of the floorplan in wt_top. A fifth, fast and cold at high supply, was
+added with the kit cells from their layout:
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
@@ -11,6 +12,37 @@ and bias with the routes of the floorplan in wt_top:
 | ff_hot_lowv | ff | 1.08 V | 85 C | best case |
 | ss_cold_pbest | ss | 1.08 V | -20 C | best case |
 | ff_hot_pworst | ff | 1.32 V | 85 C | worst case |
+| ff_cold_pbest | ff | 1.32 V | -20 C | best case |
+
+## The design with the kit cells from their layout
+
+The lighter cell (PMOS switch 3.5u), the halved vp legs and the mirror at 228 fingers (d3803fc,
+with the kit cells named in the calibration benches on 104bb36) were run at the crossings that
+bound the trim window and at the new one. The runs are the commands that `make crossings` holds,
+started by hand beside other runs (`signoff sim` with `--samples 0`). The other benches at the
+four older crossings were not run again on this design, so the table further down belongs to the
+design of 80d81fc.
+
+| Run | Calibrated total | Code | CPU |
+|---|---|---|---|
+| cal_fast at ff_cold_pbest | 4.985 ns | 27 | 3425 s |
+| cal_slow at ff_cold_pbest | CAL_SLOW_FF_COLD | | |
+| cal_slow at ff_hot_lowv | 20.170 ns | 4 | 2103 s |
+| cal_fast at ss_cold, ibias 9.5 uA (5% low) | 5.003 ns | 59 | 2999 s |
+| cal_slow at ff_hot_lowv, ibias 10.4 uA (4% high) | 20.164 ns | 2 | 2095 s |
+
+The 5 ns range needs the most current at ss_cold, where it locks at code 54 with 10 uA, and the
+20 ns range the least at ff_hot_lowv, where it locks at code 4. With ibias 5% low the first still
+locked at 59 and with ibias 4% high the second at 2, so both ranges lock without pinning over
+9.5 to 10.4 uA. A code c pins at 63 when ibias is low by 1 - (55 + c)/118 and at 0 when it is high
+by (55 + c)/55 - 1, which puts the ends at about 7.6% low and 7.3% high. The window is as even
+between the two as a mirror step of four fingers allows, so the bias input's tolerance is about
+plus or minus 7%, of which plus 4% and minus 5% were run.
+
+cal_slow at ff_cold_pbest stopped on "timestep too small" at 1.356 us on the circuit of a65ee4e,
+with the kit cells copied from the kit's SPICE netlist (doc/design_notes.md).
+
+## The design of 80d81fc
 
 The command is `make crossings` (configuration `signoff/crossings/wharf_taps_crossings.toml`). The
 figures below come from the same command run by hand on the design of 80d81fc (NMOS limiter

@@ -25,12 +25,20 @@ cells on their schematics and the routes between the blocks as capacitors from t
 |---|---|
 | supply (vdd) | 1.08 to 1.32 V, 1.2 V typical |
 | temperature | -20 to 85 C |
-| bias input (ibias) | 10 uA sourced into the pin (the benches use a 10 MOhm source impedance) |
+| bias input (ibias) | 10 uA sourced into the pin (the benches use a 10 MOhm source impedance), 9.5 to 10.4 uA run (see below) |
 | reference (ref) | 200 MHz in the 5 ns range, 50 MHz in the 20 ns range, 50% duty cycle |
 
 The sign-off corners are tt (1.2 V, 25 C), ss_cold (ss, 1.08 V, -20 C, worst-case passives) and
 ff_hot (ff, 1.32 V, 85 C, best-case passives). Other crossings of supply, temperature and
 passives are covered once by `make crossings` and reported in doc/crossings.md.
+
+The trim window is also the macro's tolerance to its bias input. The 5 ns range needs the most
+current at ss_cold, where it locks at code 54, and the 20 ns range the least at ff, 85 C, 1.08 V,
+where it locks at code 4. Calibrations at those two ends locked at code 59 with ibias 5% low
+(9.5 uA) and at code 2 with ibias 4% high (10.4 uA), so both ranges lock without pinning at 0 or 63
+over 9.5 to 10.4 uA. By the trim's arithmetic (55 fixed units and 63 steps) the codes would pin at
+about 7.6% low and 7.3% high, so the bias source should hold 10 uA within about 7% over supply,
+temperature and process (`make crossings`, doc/crossings.md).
 
 ## Ports
 
@@ -107,11 +115,11 @@ code, and tap samples taken before done are not calibrated.
 
 ![Calibration trace](cal_trace.png)
 
-The plot shows the calibration runs at tt from the sign-off run of 80d81fc (extracted line and
-bias). The upper panels give the trim code, the lower ones the delay from tap0 to tap16 of every
-rising and falling edge, with the 3% band shaded. In the 5 ns range the search visits 32, 48, 40,
-36, 38 and 39 and locks at 39 (5.006 ns), and in the 20 ns range it visits 32, 16, 8, 12, 10 and 9
-and locks at 9 (20.136 ns). In the first 0.1 us of each trace the line settles from its operating
+The plot shows the calibration runs at tt of cal_fast and cal_slow on the circuit of ffaed98
+(extracted line and bias, kit cells from their layout). The upper panels give the trim code, the
+lower ones the delay from tap0 to tap16 of every rising and falling edge, with the 3% band
+shaded. In the 5 ns range the search visits 32, 48, 40, 36, 38, 37 and 36 and locks at 36
+(4.988 ns), and in the 20 ns range it visits 32, 16, 8, 12, 10 and 9 and locks at 9 (19.994 ns). In the first 0.1 us of each trace the line settles from its operating
 point, before the search begins. The plot is drawn from the runs' waves.txt after `signoff run`:
 
 ```
@@ -121,9 +129,11 @@ python3 scripts/plot_cal_trace.py doc/cal_trace.png build/signoff/wharf_taps/spe
 
 ## Untrimmed delay
 
-The total delay tap0 to tap16 without calibration, from `make sweep` on 9558b56 (extracted line
-and bias, the mean of one rising and one falling edge, the sixth reference edge in the 5 ns range
-and the third in the 20 ns range):
+This section belongs to the circuit before the kit cells came from their layout (PMOS switch 4u,
+mirror at 112 fingers) and has not been run again on the current one, whose calibrated locks are
+given under Results. The total delay tap0 to tap16 without calibration, from `make sweep` on
+9558b56 (extracted line and bias, the mean of one rising and one falling edge, the sixth reference
+edge in the 5 ns range and the third in the 20 ns range):
 
 | Corner | 5 ns range, codes 0 / 32 / 63 | 20 ns range, codes 0 / 32 / 63 |
 |---|---|---|
@@ -191,20 +201,36 @@ The spread of the stage delay of both cells over mismatch is drawn in the compar
 
 ## Power
 
-At tt in the 5 ns range, with ref and sample at 200 MHz, the trim at code 39 and the arbiter idle
-(cal_en low), the macro draws 332.9 uW (extracted, sign-off run of 7d5ea3b). The 10 uA bias input
-is counted as drawn from vdd.
+At tt in the 5 ns range, with ref and sample at 200 MHz, the trim at code 36 (the typical lock)
+and the arbiter idle (cal_en low), the macro draws 352.96 uW with every kit cell extracted from
+the kit's own layout (power bench, extracted line and bias, DAC and arbiter on their schematics).
+The 10 uA bias input is counted as drawn from vdd.
 
 | Part | Power |
 |---|---|
-| line, cs and c0 to c17 (the reference path is idle) | 137.1 uW |
-| 16 tap flip-flops | 120.2 uW |
-| bias and DAC | 35.8 uW |
-| input buffers, input gates and the dummy flip-flops' inputs | 36.6 uW |
-| arbiter, idle, and the squarer dummy on tap17 | 3.2 uW |
-| total | 332.9 uW |
+| line, cs and c0 to c17 (the reference path is idle) | 134.97 uW |
+| 16 tap flip-flops | 153.93 uW |
+| bias and DAC | 28.92 uW |
+| input buffers, input gates and the dummy flip-flops' inputs | 31.96 uW |
+| arbiter, idle, and the squarer dummy on tap17 | 3.19 uW |
+| total | 352.96 uW |
 
-The power in the 20 ns range has not been simulated.
+`make power-table` runs the same deck in both ranges at the three corners, each at the lock code
+of its calibration, with ref and sample at the range's rate. These are its runs on the circuit of
+ffaed98, started by hand with the target's commands as the lock codes came in:
+
+| Range, corner | Code | Line | Flip-flops | Bias and DAC | Buffers and gates | Arbiter | Total |
+|---|---|---|---|---|---|---|---|
+| 5 ns, tt | 36 | 134.97 | 153.93 | 28.92 | 31.96 | 3.19 | 352.96 uW |
+| 5 ns, ss_cold | 54 | 113.68 | 117.85 | 26.92 | 25.37 | 2.37 | 286.19 uW |
+| 5 ns, ff_hot | 26 | 171.50 | 217.09 | 31.53 | 39.67 | 5.71 | 465.51 uW |
+| 20 ns, tt | 9 | 29.07 | 41.45 | 26.04 | 7.97 | 1.23 | 105.75 uW |
+| 20 ns, ss_cold | 18 | 21.88 | 30.93 | 23.94 | 6.32 | 0.58 | 83.65 uW |
+| 20 ns, ff_hot | 14 | 44.23 | 74.11 | 29.88 | 9.94 | 3.75 | 161.91 uW |
+
+The switched parts scale with the rate and the square of the supply, and ff_hot adds its leakage,
+most of it in the flip-flops. The bias and DAC draw about the same in both ranges, because the
+trim current flows in both.
 
 ## Layout
 
