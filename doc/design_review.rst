@@ -227,10 +227,12 @@ that is on the pending list.
      - With 55 fixed units and a 6-bit trim, ibias 7% high pinned the 20 ns range at code 0 at ff,
        85 C, 1.08 V, and 6% low pinned the 5 ns range at 63 at ss_cold.
      - serious
-     - The window is centred on those two ends, and the datasheet states the tolerance of the
-       bias input from calibrations at both ends with ibias off nominal.
-     - `make crossings`: cal_fast at ss_cold with 9.5 uA and cal_slow at ff, 85 C, 1.08 V with
-       10.4 uA (doc/crossings.md).
+     - The window is centred on those two ends (code 54 at ss_cold in the 5 ns range, code 4 at
+       ff, 85 C, 1.08 V in the 20 ns range, about 7.6% and 7.3% from pinning), and the datasheet
+       states the tolerance of the bias input from calibrations at both ends with ibias off
+       nominal.
+     - `make crossings` on 104bb36: cal_fast at ss_cold with 9.5 uA locked at code 59, and cal_slow
+       at ff, 85 C, 1.08 V with 10.4 uA at code 2 (doc/crossings.md).
    * - R27
      - cal_slow at ff, -20 C, 1.32 V with best-case passives stopped on "timestep too small" at
        1.356 us.
@@ -238,5 +240,5 @@ that is on the pending list.
      - The stop was in the integration, at edges of the tap flip-flops' master latches, whose
        nodes had no capacitance because the calibration copied the kit's SPICE netlist. The
        flip-flops now come from the kit's layout in every bench (R23).
-     - cal_fast and cal_slow at the crossing ff_cold_pbest in `make crossings`
-       (doc/crossings.md).
+     - cal_fast and cal_slow at the crossing ff_cold_pbest in `make crossings`: 4.985 ns at
+       code 27 and 20.285 ns at code 12 on 104bb36 (doc/crossings.md).

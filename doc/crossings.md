@@ -26,7 +26,7 @@ design of 80d81fc.
 | Run | Calibrated total | Code | CPU |
 |---|---|---|---|
 | cal_fast at ff_cold_pbest | 4.985 ns | 27 | 3425 s |
-| cal_slow at ff_cold_pbest | CAL_SLOW_FF_COLD | | |
+| cal_slow at ff_cold_pbest | 20.285 ns | 12 | 2474 s |
 | cal_slow at ff_hot_lowv | 20.170 ns | 4 | 2103 s |
 | cal_fast at ss_cold, ibias 9.5 uA (5% low) | 5.003 ns | 59 | 2999 s |
 | cal_slow at ff_hot_lowv, ibias 10.4 uA (4% high) | 20.164 ns | 2 | 2095 s |

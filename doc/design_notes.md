@@ -1024,5 +1024,8 @@ The mend is the kit cells' own wiring. The calibration and model benches now nam
 that wt_top places, so signoff extracts them from the kit's layout (about 16 fF of wiring in each
 flip-flop), and the decks check that the netlist holds them instead of copying the kit's SPICE
 file. The same xmu 0.3 deck with the extracted kit cells in place of the copied ones ran to its
-70 ns end without a stop, in 3587 transient iterations and 61 s. cal_slow at tt on 47f12c7, with
-the copied cells, read 20.136 ns at code 9 in 2141 s of CPU.
+70 ns end without a stop, in 3587 transient iterations and 61 s. On the current circuit (the
+lighter cell of the note on power, 104bb36) the whole cal_slow at ff_cold_pbest ran to its end:
+20.285 ns at code 12 in 2474 s of CPU, and cal_fast there read 4.985 ns at code 27. cal_slow at tt
+on 47f12c7, with the copied cells, had read 20.136 ns at code 9 in 2141 s of CPU; on the current
+circuit with the extracted cells it reads 19.994 ns at code 9 in 2202 s.
