@@ -33,8 +33,10 @@ edge launched 200 ns after the code was applied. The design and its budgets are 
 
 ## Results
 
-Every row of the specification runs on the extracted line and bias (the DAC, the arbiter and the
-kit cells on their schematics), and every locked transistor row is met at every corner. The limits
+Every row of the specification runs on the extracted line and bias, with every kit cell (the
+flip-flops, buffers, gates and ties, and the inverters of the DAC and the arbiter) extracted from
+the kit's own layout and the DAC and the arbiter on their schematics, and every locked transistor
+row is met at every corner. The limits
 are the specification's, rows marked "own" are the project's, and the rows marked pending are
 listed in `signoff/pending` with their reasons.
 

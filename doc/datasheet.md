@@ -16,8 +16,9 @@ two ranges.
 
 The figures are from the sign-off run of 7d5ea3b (`bash .ci/run` on a clean clone) unless a
 section names another run, and from `make sweep` on 9558b56, whose circuit is the same. Figures marked "extracted" come from
-the extracted line (wt_line) and bias mirror (wt_bias), with the DAC, the arbiter and the kit
-cells on their schematics and the routes between the blocks as capacitors from the floorplan.
+the extracted line (wt_line) and bias mirror (wt_bias), with every kit cell extracted from the
+kit's own layout, the DAC and the arbiter on their schematics, and the routes between the blocks
+as capacitors from the floorplan.
 
 ## Operating conditions
 
