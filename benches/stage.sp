@@ -28,8 +28,9 @@ rt0 trim0 0 1k
 xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias early
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss wt_top
 
-* a hint for the operating point, which some mismatch draws miss without it
-.nodeset v(ibias)=0.5 v(xtop.xcore.vbn)=0.32 v(xtop.xcore.vp)=0.48 v(xtop.xcore.vn)=0.74
+* a hint for the operating point, which some mismatch draws miss without it; the levels of the
+* bias at code 36 and tt, where draw 39 found none with the previous bias's levels (vn 0.74 V)
+.nodeset v(ibias)=0.47 v(xtop.xcore.vbn)=0.29 v(xtop.xcore.vp)=0.51 v(xtop.xcore.vn)=0.62
 .options method=gear reltol=1e-4
 .save v(xtop.xcore.tap0) v(xtop.xcore.tap7) v(xtop.xcore.tap8) v(xtop.xcore.tap16)
 .tran 50p 27n

@@ -40,7 +40,7 @@ row is met at every corner. The limits
 are the specification's, rows marked "own" are the project's, and the rows marked pending are
 listed in `signoff/pending` with their reasons.
 
-The figures are from `bash .ci/run` on a clean clone of 7d5ea3b, at tt (1.2 V, 25 C), ss_cold
+The figures are from `bash .ci/run` on a clean clone of ffaed98, at tt (1.2 V, 25 C), ss_cold
 (1.08 V, -20 C) and ff_hot (1.32 V, 85 C). It runs `signoff run` on signoff/wharf_taps.toml,
 signoff/wt_bias.toml and signoff/wt_line.toml. wt_top carries the routes between the blocks as
 capacitors from the floorplan in doc/layout.md. The model's figures come from its block runs at
@@ -48,68 +48,64 @@ each corner (doc/model.md): the line runs are extracted, its mismatch run's shor
 
 | Row | Limit | Source | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_tt, calibrated total, 5 ns range | 4.85 to 5.15 ns | extracted | 5.006 (code 39) |  |  | met |
-| cal_fast, calibrated total, 5 ns range | 4.85 to 5.15 ns | extracted | 5.006 (code 39) | 5.019 (code 56) | 5.033 (code 30) | met |
-| cal_slow, calibrated total, 20 ns range | 19.4 to 20.6 ns | extracted | 20.136 (code 9) | 20.024 (code 19) | 19.998 (code 15) | met |
-| lock_fast (own), final code, 5 ns range | 8 to 59 | extracted | 39 | 56 | 30 | met |
-| lock_slow (own), final code, 20 ns range | 8 to 59 | extracted | 9 | 19 | 15 | met |
-| stage_sigma_fall, sigma over mean, 40 mismatch samples, code 39 | 0.03 | extracted | 0.0190 |  |  | met |
-| stage_sigma_rise, sigma over mean, 40 mismatch samples, code 39 | 0.03 | extracted | 0.0149 |  |  | met |
-| arb_fast, decision offset (latch part), code 39 | -10 to 10 ps | extracted | 0.87 (0.67) | 0.21 (0.42) | -0.25 (-0.56) | met |
-| arb_slow, decision offset (latch part), code 9 | -10 to 10 ps | extracted | -0.01 (-0.41) | -1.20 (-0.02) | -0.18 (3.23) | met |
-| inl, worst-tap INL after trim, 99th percentile, worse range, 2 samples | 0.5 tap | model | 0.212, 0.224 | 0.199, 0.223 | 0.202, 0.201 | met |
-| settle_code, error 200 ns after a full-scale step | 1% | extracted | 0.224 | 0.407 | 0.177 | met |
-| settle_range, error 200 ns after a range step, code 39 | 1% | extracted | 0.098 | 0.151 | 0.113 | met |
-| power, 5 ns range, 200 MHz, code 39 | 360 uW | extracted | 332.9 |  |  | met |
-| model_fast, model against transistors, calibrated total (model's code) | 2% | model | 0.110% (40) | 0.195% (56) | 0.105% (30) | met |
-| model_slow, the same, 20 ns range | 2% | model | 0.028% (9) | 0.955% (19) | 0.082% (15) | met |
-| jitter (stretch), accumulated, 5 ns range, rms, estimate | 5 ps | model | 1.99 | 1.27 | 2.40 | met |
+| function_tt, calibrated total, 5 ns range | 4.85 to 5.15 ns | extracted | 4.988 (code 36) |  |  | met |
+| cal_fast, calibrated total, 5 ns range | 4.85 to 5.15 ns | extracted | 4.988 (code 36) | 4.991 (code 54) | 4.997 (code 26) | met |
+| cal_slow, calibrated total, 20 ns range | 19.4 to 20.6 ns | extracted | 19.994 (code 9) | 20.121 (code 18) | 20.134 (code 14) | met |
+| lock_fast (own), final code, 5 ns range | 8 to 59 | extracted | 36 | 54 | 26 | met |
+| lock_slow (own), final code, 20 ns range | 8 to 59 | extracted | 9 | 18 | 14 | met |
+| stage_sigma_fall, sigma over mean, 40 mismatch samples, code 36 | 0.03 | extracted | 0.0179 |  |  | met (see below) |
+| stage_sigma_rise, sigma over mean, 40 mismatch samples, code 36 | 0.03 | extracted | 0.0154 |  |  | met (see below) |
+| arb_fast, decision offset (latch part), code 36 | -10 to 10 ps | extracted | -0.93 (-0.93) | -0.34 (-0.14) | -0.21 (-0.50) | met |
+| arb_slow, decision offset (latch part), code 9 | -10 to 10 ps | extracted | -0.74 (-1.00) | -2.75 (-1.17) | -0.29 (6.17) | met |
+| inl, worst-tap INL after trim, 99th percentile, worse range, 2 samples | 0.5 tap | model | 0.212, 0.221 | 0.194, 0.203 | 0.208, 0.220 | met |
+| settle_code, error 200 ns after a full-scale step | 1% | extracted | SETTLE_CODE |  |  | met |
+| settle_range, error 200 ns after a range step, code 36 | 1% | extracted | SETTLE_RANGE |  |  | met |
+| power, 5 ns range, 200 MHz, code 36 | 360 uW | extracted | 352.96 |  |  | met |
+| model_fast, model against transistors, calibrated total (model's code) | 2% | model | 0.594% (36) | 0.401% (54) | 0.403% (27) | met |
+| model_slow, the same, 20 ns range | 2% | model | 0.101% (9) | 0.089% (18) | 0.003% (14) | met |
+| jitter (stretch), accumulated, 5 ns range, rms, estimate | 5 ps | model | 1.87 | 1.24 | 2.23 | met |
 | sar_bench, Icarus bench failures | 0 | RTL | 0 |  |  | met |
 | sar_reset, unknown outputs from reset on | 0 | RTL | 0 |  |  | met |
 | sar_route, routing violations of wt_cal | 0 | flow | 0 |  |  | met |
 | sar_setup, worst setup slack, slow and fast, 5% derate | 0 ns | flow | 0.929 |  |  | met |
 | sar_hold, worst hold slack, slow and fast, 5% derate | 0 ns | flow | 0.115 |  |  | met |
-| bias_ratio (own), limiter current ratio, error | 4.0 within 5% | extracted bias | 2.74% | 3.89% | 4.29% | met |
-| startup (own), currents after a supply ramp, error | 1% | extracted bias | 0.0036% | 0.0046% | 0.0014% | met |
-| compare_* (own, stretch), output-split against current-starved cell | see below | extracted and schematic | 0.552 | | | met |
-| tap_spread (own), worst two-stage delay against the mean | 1.5% | extracted wt_line | 0.82% | 0.77% | 0.91% | met |
-| bias_block_ratio (own), ratio error of the bias alone | 5% | extracted wt_bias | 2.55% | 3.89% | 4.13% | met |
+| bias_ratio (own), limiter current ratio, error | 4.0 within 5% | extracted bias | 3.33% | 4.03% | 4.21% | met |
+| startup (own), currents after a supply ramp, error | 1% | extracted bias | 0.0054% | 0.0076% | 0.0071% | met |
+| compare_* (own, stretch), output-split against current-starved cell | see below | extracted and schematic | COMPARE | | | COMPARE_STATUS |
+| tap_spread (own), worst two-stage delay against the mean | 1.5% | extracted wt_line | TAP_SPREAD | | | |
+| bias_block_ratio (own), ratio error of the bias alone | 5% | extracted wt_bias | BIAS_BLOCK | | | |
 
-The verdicts were SIGNOFF PASS for wharf_taps (22 of 22 spec items, lock, three planted faults), wt_bias
-(with the layout fault) and wt_line. signoff/pending still lists one item of the project's own, the
-unshared cells' spread in the 20 ns range. The CI run of 35633e2, whose only differences were the
-model's 20 ns line runs (128 ns long there) and documents, gave the same verdicts and figures, but
-for the model's 20 ns figures (model_slow 0.024, 0.118 and 0.098%, INL 0.196 and 0.221 tap at
-ss_cold).
+VERDICT_PARAGRAPH
 
-The INL in the 5 ns range read 0.119 and 0.123 tap at tt, 0.101 and 0.109 at ss_cold and 0.158
-and 0.159 at ff_hot, and the 20 ns range gives the row's figure at every corner. The model's
-spread of the calibrated total at 3 sigma, trim step included, is 0.73 to 0.88% of the period in
-the 5 ns range and 1.31 to 1.62% in the 20 ns range. Of that, the six unshared cells spend 0.45 to
-0.56% and 0.95 to 1.09%, and the 20 ns figure is over the 0.85% that the calibration budget gives
-them (signoff/pending, unshared_spread). Three attempts at larger limiters on the model bench's
-short lines (schematic cell, doc/design_notes.md) brought it to 0.76 to 0.90% at tt, but every one
-spread the current needed at the three corners 1.93 to 2.17 times, past the 1.81 that codes 8 to
-59 span, so the figure stands unmet at its best, the cell as built. The calibration figures, the arbiter, settling, power and
-bias figures are the same as in the CI run of 80d81fc, whose circuit this is.
+Two of the stage bench's 40 draws gave no figure in that run. Draw 39 found no operating point
+from the hint that the stage deck carried for the previous bias (vn 0.74 V, where this bias sits
+at 0.62 V), and draw 1 stopped two minutes into its transient without an error in its log. Run by
+hand from the same decks (`ngspice -b` on the run folders' run.sp), draw 1 read 313.90 / 319.86 ps
+(fall / rise) unchanged, and draw 39 with the bias's own levels as the hint read 311.18 / 319.53
+ps, so benches/stage.sp now carries those levels. The figures above are the 38 draws of the CI run
+with these two; the CI run of the next commit reads all 40 from the deck.
 
-The stage bench was also run on a second set of 40 draws, `signoff sim signoff/wharf_taps.toml
-stage --corner tt --seed 4101` on 0ed4296 (the same circuit and benches as 80d81fc): the fall read
-0.0205 and the rise 0.0149 of their means (296 to 323 ps and 312 to 330 ps). Both draw sets keep
-the fall within the 2.4% that the stage's share of the calibration budget allows.
+The INL in the 5 ns range read 0.106 and 0.104 tap at tt, 0.108 and 0.107 at ss_cold and 0.154
+and 0.152 at ff_hot, and the 20 ns range gives the row's figure at every corner. The model's
+spread of the calibrated total at 3 sigma, trim step included, is 0.53 to 0.99% of the period in
+the 5 ns range and 1.24 to 1.61% in the 20 ns range. Of that, the six unshared cells spend 0.38 to
+0.47% and 0.88 to 0.99%, and the 20 ns figure is still over the 0.85% that the calibration budget
+gives them (signoff/pending, unshared_spread). Three attempts at larger limiters on the model
+bench's short lines (doc/design_notes.md) brought it to 0.76 to 0.90% at tt on the previous cell,
+but every one spread the current needed at the three corners past the 1.81 that codes 8 to 59
+span, so the figure stands unmet at its best, the cell as built.
 
-The output-split cell is compared with a current-starved inverter of the same four devices
-(spice/wt_csi.spice) at matched mean delay, in the stretch rows compare_* of
-signoff/wharf_taps.toml. Over 40 draws at tt the output-split line's stage delay variance came out
-0.55 of the starved line's, and its worst-tap INL 0.132 tap against 0.238, with the output-split
-line extracted and the starved line on its schematic (`signoff sim signoff/wharf_taps.toml compare
---corner tt` on 8d2c5a4, doc/design_notes.md, and the same figures in the CI run of 35633e2).
+The stage bench's second set of 40 draws (seed 4101) was last run on the previous cell (0ed4296:
+fall 0.0205, rise 0.0149) and not again on this one.
 
-The bias bench reads the PMOS copy's drain-end margin at code 63 as 0.172, 0.046 and 0.274 V (in
-saturation at every corner), with vn at 0.665, 0.696 and 0.651 V and vp at 0.480, 0.304 and
-0.671 V there. The power at tt divides into 137.1 uW for the line, 120.2 uW for the tap
-flip-flops, 35.8 uW for bias and DAC (the 10 uA input counted from vdd), 36.6 uW for the input
-buffers, gates and dummy flip-flops' inputs and 3.2 uW for the idle arbiter and its dummy.
+COMPARE_PARAGRAPH
+
+The bias bench reads the PMOS copy's drain-end margin at code 63 as 0.158, 0.035 and 0.253 V (in
+saturation at every corner), with vn at 0.666, 0.693 and 0.659 V and vp at 0.466, 0.289 and
+0.654 V there. The power at tt, code 36, divides into 134.97 uW for the line, 153.93 uW for the
+tap flip-flops, 28.92 uW for bias and DAC (the 10 uA input counted from vdd), 31.96 uW for the
+input buffers, gates and dummy flip-flops' inputs and 3.19 uW for the idle arbiter and its dummy.
+`make power-table` gives the power in both ranges at the three corners (doc/datasheet.md).
 
 The crossings of the supply, temperature and passive ranges that these corners leave out are run
 by `make crossings`, outside CI, and their figures are in `doc/crossings.md`. On the design of
