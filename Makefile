@@ -54,11 +54,27 @@ check: test signoff
 # the sign-off corners leave out. Not part of CI; the figures are kept in doc/crossings.md.
 CROSSING_BENCHES := bias startup stage arb_fast arb_slow cal_fast cal_slow
 
+# The bias input's tolerance, run beside the crossings: each range calibrated at the end of the
+# window that it nears, the 5 ns range at ss_cold with ibias low and the 20 ns range at ff, 85 C,
+# 1.08 V with ibias high.
+IBIAS_LOW ?= 9.5u
+IBIAS_HIGH ?= 10.4u
+
 crossings: cal-so $(GDS)
 	mkdir -p build
-	signoff sim signoff/crossings/wharf_taps_crossings.toml $(CROSSING_BENCHES) -j $(CORES) \
-		--samples 0 --out build/crossings > build/crossings.log 2>&1; \
-		status=$$?; cat build/crossings.log; exit $$status
+	( signoff sim signoff/crossings/wharf_taps_crossings.toml $(CROSSING_BENCHES) \
+		-j $$(( $(CORES) > 4 ? $(CORES) - 2 : 2 )) --samples 0 --out build/crossings \
+		> build/crossings.log 2>&1; echo $$? > build/crossings.status ) & \
+	( signoff sim signoff/wharf_taps.toml cal_fast --corner ss_cold --at ibias=$(IBIAS_LOW) \
+		--samples 0 --out build/ibias_low > build/ibias_low.log 2>&1; \
+		echo $$? > build/ibias_low.status ) & \
+	( signoff sim signoff/crossings/wharf_taps_crossings.toml cal_slow --corner ff_hot_lowv \
+		--at ibias=$(IBIAS_HIGH) --samples 0 --out build/ibias_high > build/ibias_high.log 2>&1; \
+		echo $$? > build/ibias_high.status ) & \
+	wait
+	cat build/crossings.log build/ibias_low.log build/ibias_high.log
+	@for run in crossings ibias_low ibias_high; do \
+	  [ "$$(cat build/$$run.status)" = 0 ] || { echo "crossings: $$run failed"; exit 1; }; done
 
 # The untrimmed total delay at nine codes in both ranges, at the sign-off corners, for centring
 # the current and for the datasheet. Not part of CI.

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from wtmodel import predict  # noqa: E402
 from wtmodel.edges import WaveformError, calibrated_total, crossings, read_table  # noqa: E402
-from wtmodel.spice import SimulationError, kit_cells, nominal_header  # noqa: E402
+from wtmodel.spice import SimulationError, ibias_source, kit_cells, nominal_header  # noqa: E402
 
 # The search takes start's edge at the third reference edge after start rises (50 and 150 ns),
 # and done rises 7 waits of 44 or 14 cycles later (1590 and 2110 ns). The run stops 12 periods
@@ -48,9 +48,9 @@ def write_deck(path, setting, header, netlist, cells):
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 
-* 10 uA reference with 10 MOhm source impedance; like a real source it runs out of
-* compliance at the supply, which keeps the operating-point search away from 100 V at ibias
-bref vdd ibias i=10u*tanh((v(vdd)-v(ibias))/0.1)
+* bias input with 10 MOhm source impedance; like a real source it runs out of compliance at
+* the supply, which keeps the operating-point search away from 100 V at ibias
+{ibias_source()}
 rsource vdd ibias 10meg
 
 * control inputs through 1 kOhm with 30 ps edges
@@ -107,6 +107,12 @@ def main():
     cells = kit_cells(os.environ["SIGNOFF_NETLIST"], work)
     header = work / "model_header.spice"
     header.write_text(nominal_header(Path(os.environ["SIGNOFF_HEADER"]).read_text()))
+    try:
+        write_deck(deck, setting, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cells)
+    except SimulationError as error:
+        print(f"cal: {error}", file=sys.stderr)
+        return 1
+
     # the model's prediction first, from short line runs at two codes
     try:
         stage, model_cpu = predict.fit_range(span, work, header, Path(os.environ["SIGNOFF_NETLIST"]),
@@ -116,7 +122,6 @@ def main():
         print(f"cal: model: {error}", file=sys.stderr)
         return 1
 
-    write_deck(deck, setting, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cells)
     with open(work / "ngspice.log", "w") as log:
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=log,
                              stderr=subprocess.STDOUT)

@@ -211,3 +211,33 @@ that is on the pending list.
      - The NMOS limiter grew to 2u/0.65u, 1.9 times the gate area of 1.25u/0.55u (R17 needed its
        higher W/L as well), with its vn legs and the centring to match.
      - stage at tt on CI's 40 draws (fall 0.0190, rise 0.0149 on 80d81fc) and on 40 draws with seed 4101 (fall 0.0205, rise 0.0149 on 0ed4296).
+   * - R23
+     - power at tt with the tap flip-flops extracted from the kit's own layout read 369.4 uW
+       against 360 uW, and the same cells slowed the line by about 1%. The kit's SPICE netlist
+       carries none of a cell's wiring, and every bench simulates the kit cells from it.
+     - serious
+     - *not built yet.* Every kit cell listed with the kit's layout, the command benches naming
+       the ones that wt_top places, and the line made lighter. A circuit with the cell's PMOS
+       switch at 3.5u, half-width vp legs, a buf_2 on the sampling clock and the mirror at 228
+       fingers met power (352.96 uW) and every calibration row, but missed settle_code at
+       ss_cold (1.805%), so it stays on the branch layout-cells (doc/design_notes.md).
+     - power and every other row on the extracted kit cells (signoff/pending, kit_cells_layout).
+   * - R26
+     - With 55 fixed units and a 6-bit trim, ibias 7% high pinned the 20 ns range at code 0 at ff,
+       85 C, 1.08 V, and 6% low pinned the 5 ns range at 63 at ss_cold.
+     - serious
+     - *not built yet.* ibias is a run parameter of the calibration bench (`--at ibias=...`), and
+       `make crossings` calibrates both window ends with ibias off nominal. On the branch's
+       circuit the 5 ns range locked at 59 with 9.5 uA at ss_cold and the 20 ns range at 2 with
+       10.4 uA at ff, 85 C, 1.08 V.
+     - `make crossings` on the macro that signs off (signoff/pending, ibias_tolerance).
+   * - R27
+     - cal_slow at ff, -20 C, 1.32 V with best-case passives stopped on "timestep too small" at
+       1.356 us.
+     - serious
+     - The stop is in the integration, at edges of the tap flip-flops' master latches, whose
+       nodes have no capacitance in the kit's SPICE netlist. With the flip-flops from the kit's
+       layout (R23) the same crossing ran to its end on the branch's circuit (20.285 ns at code
+       12). The crossing ff_cold_pbest is in `make crossings`.
+     - cal_fast and cal_slow at ff_cold_pbest in `make crossings`, once R23 is built
+       (signoff/pending, kit_cells_layout).

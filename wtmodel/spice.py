@@ -61,11 +61,20 @@ def run(deck, work):
     return cpu
 
 
+def ibias_source():
+    """The bias input, 10 uA or the run's parameter ibias (signoff sim --at ibias=9.4u), which
+    runs out of compliance at the supply like a real source."""
+    current = os.environ.get("SIGNOFF_IBIAS", "10u").strip()
+    if not re.fullmatch(r"[0-9.]+(e-?[0-9]+)?[munp]?", current, re.I):
+        raise SimulationError(f"ibias parameter {current!r} is not a current")
+    return f"bref vdd ibias i={current}*tanh((v(vdd)-v(ibias))/0.1)"
+
+
 def bias_sources(code, fast, vdd="{vdd}"):
     """The ibias source, the trim and range drives and the static controls of a bias at a code."""
     lines = [
-        "* 10 uA reference with 10 MOhm source impedance",
-        "bref vdd ibias i=10u*tanh((v(vdd)-v(ibias))/0.1)",
+        "* bias input with 10 MOhm source impedance",
+        ibias_source(),
         "rsource vdd ibias 10meg",
         "* trim and range through 1 kOhm",
     ]

@@ -12,6 +12,12 @@ and bias with the routes of the floorplan in wt_top:
 | ss_cold_pbest | ss | 1.08 V | -20 C | best case |
 | ff_hot_pworst | ff | 1.32 V | 85 C | worst case |
 
+A fifth crossing, ff_cold_pbest (ff, 1.32 V, -20 C, best-case passives), is now in the
+configuration. On this circuit cal_slow stops there on "timestep too small" at 1.356 us, because
+the tap flip-flops' nodes carry no wiring in the kit's SPICE netlist (doc/design_notes.md); with
+the kit cells from their layout it runs to its end. `make crossings` also calibrates each range
+at the end of the trim window that it nears with ibias off nominal (IBIAS_LOW and IBIAS_HIGH).
+
 The command is `make crossings` (configuration `signoff/crossings/wharf_taps_crossings.toml`). The
 figures below come from the same command run by hand on the design of 80d81fc (NMOS limiter
 2u/0.65u, vn legs of eight 4.2u/1.24u devices, mirror at 112 fingers), beside the last 21 minutes

@@ -901,3 +901,155 @@ architecture, a trim that spans more than 1.81 times or a range step that does n
 limiters' overdrive, and is not built. The whole calibrated spread, trim step included, is 1.31 to
 1.62% at 3 sigma in the 20 ns range, inside the 3% row, and unshared_spread stays on the pending
 list with its best figure, 0.95 to 1.09% (the cell as built).
+
+## Power with the kit cells from their layout
+
+With every kit cell extracted from the kit's own layout (capacitance only), the power bench read
+369.5 uW at tt on the circuit of a65ee4e, against the 360 uW row (`signoff sim
+signoff/wharf_taps.toml power --corner tt` on 47f12c7): 138.8 uW in the line, 156.9 in the tap
+flip-flops, 35.8 in bias and DAC, 34.8 in the input buffers and gates and 3.2 in the arbiter.
+The flip-flops drew 117.9 uW from the kit's SPICE netlist, which carries none of a cell's wiring.
+The same run took 249 s of CPU against 171 s on the SPICE netlists.
+
+The line's share is mostly the next cell's switching pair, so the PMOS switch was the first lever.
+Halving it to 2u (its bias copies to match, mirror at 136 fingers, extracted line) brought the
+total to 342.7 uW, but the smaller switch adds to the part of the fast-range stage delay that does
+not scale with the current. A fit of t0 + K / (55 + code) through a sweep of the untrimmed total
+at each corner then needed 1.90 times as much current in the worst case (5 ns, ss_cold) as in the
+least (20 ns, tt), against the 1.81 that codes 8 to 59 span and 1.74 for the cell as it was.
+Scratch runs on the schematics (the whole macro through `--schematic`, codes 0, 32 and 63, 5 ns
+at ss_cold and 20 ns at tt) put a number on each switch:
+
+| Switches, PMOS / NMOS | needed current spread | power, code 39, schematic |
+|---|---|---|
+| 4u / 2u (as built before) | 1.777 | 342.3 uW |
+| 4u / 1.5u | 1.825 | |
+| 3u / 2u | 1.813 | 337.1 uW |
+| 3u / 1.5u | 1.857 | |
+
+The schematics read about 2% wider than the extracted blocks, and neither switch can shrink far.
+Two cheaper savings came from elsewhere. The DAC and the PMOS copy carry the trim current, which
+is set by the ratio of the limiter to its bias leg. Halving every leg's width, the mirror at 224
+fingers, cut bias and DAC from 35.8 to 24.2 uW, but the vn legs at 2.1u no longer scaled 4:1:
+bias_ratio read 5.4 to 5.9% against 5%, and vn legs of 2.1u in one finger at lengths of 1.24 to
+1.6u, with switch copies of 0.15 to 0.24u, read 3.3 to 6.7% with some corner over 5% in each of
+the eight variants. Halving only the vp legs, with the copy legs at full width, lets
+the copy feed the vn diode its old current and leaves the NMOS side unchanged. That alone saves
+the DAC's half, about 6.8 uW. A buf_2 in place of the buf_4 on the sampling clock saved 3.3 uW
+(schematic), the flip-flops included.
+
+With the vp legs halved, the range ratio depends on the strength of their switch copy, and 0.3u is
+the narrowest switch that the bias layout draws. Extracted runs of the combinations, at code 39 for
+power, codes 0, 32 and 63 for the spread, and the bias bench at the three corners:
+
+| PMOS switch, vp leg switch, copy leg switch | power | bias_ratio, tt / ss_cold / ff_hot | copy margin at ss_cold | spread |
+|---|---|---|---|---|
+| 3u, 0.3u/0.16u, 0.56u (buf_4) | 354.7 uW | 2.88 / 4.04 / 2.49% | 38 mV | 1.786 |
+| 3u, 0.3u/0.2u, 0.45u | | 2.28 / 2.74 / 3.51% | 33 mV | 1.784 |
+| 3.5u, 0.3u/0.17u, 0.65u | 351.9 uW | 2.31 / 5.43 / 3.10% | 27 mV | 1.707 |
+| 3.5u, 0.3u/0.19u, 0.52u (the last tried) | | 3.28 / 3.99 / 4.18% | 29 mV | 1.721 |
+
+A weaker vp leg switch lifts the range ratio at the top codes, where the 5 ns range at ss_cold
+needs the most current, and the copy's switch must weaken with it or the vn side's ratio rises as
+well (5.43% in the third row). The last design tried has the 3.5u switch, whose fixed part of the
+delay is small enough for a 1.72 spread, and the DAC and sample buffer savings. The copy's margin at
+code 63 and ss_cold is 29 mV, positive but below the 46 mV of the previous bias, because the
+weaker vp switch lowers vp there. A fit of the spread's ends put the mirror at 228 fingers, a
+step of four above the centre of the sweep, because the calibrations of the previous design
+locked 1.4 codes (20 ns, tt) and 2.7 codes (5 ns, ss_cold) under the sweep's fit.
+
+That design met every calibration row and power in the CI run of ffaed98 (5 ns locks at codes 36,
+54 and 26, 20 ns locks at 9, 18 and 14, power 352.96 uW at code 36, bias_ratio 3.33 to 4.21%, the
+model rows and the arbiter rows at the three corners), but the bias settles too slowly:
+settle_code read 0.855% at tt and 1.805% at ss_cold against the 1% row (0.224 and 0.407% on
+a65ee4e), and settle_range 0.314, 0.822 and 0.266%. The halved vp legs carry half the current, so
+the vp diode's transconductance halves, while the node keeps the full-width copy legs' gates and
+the limiters', so its time constant grows by about half, most at code 0 and ss_cold. Two of the
+stage bench's 40 draws also gave no figure there: draw 39 found no operating point from the
+stage deck's hint, which carried the previous bias's vn (0.74 V against 0.62 V), and read 311.18
+and 319.53 ps with the new levels as the hint; draw 1 stopped two minutes into its transient
+without an error in its log, and ran to 313.90 and 319.86 ps from the same deck by hand. The
+circuit therefore stays on the branch layout-cells (750a96c) and the macro keeps the circuit of
+a65ee4e, whose kit cells run on the kit's SPICE netlists. The settling needs the copy legs' gates
+off vp, or a diode of full strength beside a DAC of half the current, before the halved DAC can
+stay; the lock window and power figures above are what such a change has to keep.
+
+The same circuit was calibrated at the window's ends with the bias input off nominal, through the
+ibias parameter of the calibration bench (`make crossings`, whose commands were started by hand).
+The 5 ns range, which needs the most current at ss_cold (code 54 at 10 uA), locked at code 59
+(5.003 ns) with 9.5 uA, and the 20 ns range, which needs the least at ff, 85 C, 1.08 V (code 4,
+20.170 ns), locked at code 2 (20.164 ns) with 10.4 uA. By the trim's arithmetic those two locks
+pin at about 7.6% low and 7.3% high.
+
+
+## The 20 ns search stops at the fast, cold crossing
+
+cal_slow at ff, -20 C, 1.32 V with best-case passives (ff_cold_pbest in
+signoff/crossings/wharf_taps_crossings.toml) stops on "timestep too small" at 1356.32 ns, 6.3 ns
+after a reference edge, while the search holds code 14. ngspice names no node ("cause unrecorded"),
+and the last step is 1.25e-22 s, an eighth of the smallest step it allows (1e-21 s at the 100 ps
+cap), so the step was cut by eight after failed solutions all the way down from the cap. The run
+through `signoff sim` on 47f12c7 and a copy of its deck that saves every node stop at the same
+time, and every step in the last 2 ns before the stop is at the 100 ps cap.
+
+The circuit does nothing unusual there. Nothing oscillates, and the arbiter, the bias and the
+bridges to wt_cal sit at their levels (vp 0.869 V, vn 0.371 V, early and every d_cosim input at a
+rail). What moves at the stop is tap3's flip-flop. The tap flip-flops run with sample held low, so
+their master latches are transparent and follow every edge on the line. In the last accepted step
+tap3 rose through 0.81 V, the master's node net4 jumped from 0.03 to 0.75 V in one 100 ps step,
+and net9, the node between the two off NMOS devices of the master's feedback stack, went from
+-0.143 V to +0.018 V as net4 turned its lower device on. Such stack nodes sit 0.1 to 0.2 V outside
+the rails in most of the 16 flip-flops, put there by coupling and held by the off devices at -20 C.
+
+The kit cells' edges are stepped over. Every 20 ns period from 800 ns on holds about 40 steps in
+which some flip-flop's net4 moves by more than 0.5 V, up to a full 1.0 V. ngspice checks a MOS
+device's truncation error against chgtol (1e-14 C by default), which is far above the charge that
+a minimum-size kit device moves, so only the print step limits the step through these edges. Three
+kit-sized inverters on a 2 ns ramp at the same corner, with no capacitors, took 100 ps steps
+through a 0.77 V edge and overshot to 1.341 V; at chgtol 1e-16 the step fell to about 40 ps there
+and the overshoot to 1.321 V.
+
+Rerun with other integration settings, the same deck stops earlier, and always the same way:
+
+| Deck (ff_cold_pbest) | Stops at | CPU or analysis time |
+|---|---|---|
+| as the bench writes it (trapezoidal, xmu 0.49) | 1356.32 ns, code 14 | about 21 min to the stop |
+| method=gear, reltol 1e-3 (earlier run) | 827 ns, code 8 | |
+| xmu 0.3 | 55.15 ns | 138 s |
+| xmu 0.3, itl4 100 | 55.15 ns, the same iteration count | 149 s |
+| xmu 0.3, KLU | 55.15 ns | 116 s |
+| xmu 0.3, gmin 1e-10 | 55.15 ns | 132 s |
+| chgtol 1e-15 | 307.0 ns | 786 s |
+
+At 55.15 ns the picture is the same as at 1356 ns: tap3 rising through 0.81 V, xff3's net4 jumping
+from 0 to 0.46 V in one step, and its net9 coming up from -0.143 V. Raising the iteration limit, the
+other solver and a larger gmin all leave the stop at the same point, so the solutions that fail
+are not short of iterations, not singular in one solver's pivoting, and not held up by a node
+without a DC path. chgtol 1e-16 does not mend it either: over the first 200 ns it took 6066 time
+points and 22870 iterations against 2287 and 11391, and still left 149 steps of more than 0.5 V on
+the flip-flops' net4 between 100 and 200 ns (191 before), so the extra steps went to the line and
+the bias and not to the kit cells' edges.
+
+The stop is therefore in the integration, at the edges of the tap flip-flops' master latches, and
+none of the settings tried mends it at an acceptable cost. A lone dfrbpq_1 with its clock low and
+D on 2.2 ns ramps at the same corner ran 2 us without a stop at xmu 0.49 and 0.3, so the stop needs
+the rest of the macro around it.
+
+The flip-flop's own nodes carry no capacitance but that of its devices, because the kit's netlist
+has none of the cell's wiring, and the calibration bench still took the tap flip-flops, the
+buffers, the gates and the ties from it: a command bench gets the netlists of the cells that it
+names, and cal_slow named only the drawn blocks, the DAC and the arbiter, so the bench copied the
+rest from the kit's SPICE file. With a 0.1 fF capacitor to ground on each of the flip-flop's 15
+internal nodes (a diagnostic copy, not a layout figure), the xmu 0.3 deck ran past 55.15 ns to
+its 70 ns end without a stop, in 3851 iterations and 57 s against 8772 iterations and 138 s to
+the stop without them, and 0.5 fF did the same.
+
+The mend is the kit cells' own wiring. With the calibration and model benches naming every kit
+cell that wt_top places, signoff extracts them from the kit's layout (about 16 fF of wiring in each
+flip-flop), and the decks can check that the netlist holds them instead of copying the kit's SPICE
+file (branch layout-cells). The same xmu 0.3 deck with the extracted kit cells in place of the copied ones ran to its
+70 ns end without a stop, in 3587 transient iterations and 61 s. On the lighter circuit of the note on
+power (104bb36) the whole cal_slow at ff_cold_pbest ran to its end:
+20.285 ns at code 12 in 2474 s of CPU, and cal_fast there read 4.985 ns at code 27. cal_slow at tt
+on 47f12c7, with the copied cells, had read 20.136 ns at code 9 in 2141 s of CPU; on 104bb36 with
+the extracted cells it read 19.994 ns at code 9 in 2202 s.
