@@ -958,7 +958,8 @@ weaker vp switch lowers vp there. A fit of the spread's ends put the mirror at 2
 step of four above the centre of the sweep, because the calibrations of the previous design
 locked 1.4 codes (20 ns, tt) and 2.7 codes (5 ns, ss_cold) under the sweep's fit.
 
-That design met every calibration row and power in the CI run of ffaed98 (5 ns locks at codes 36,
+That design met every calibration row and power in a `bash .ci/run` of ffaed98 on a clean clone,
+stopped before its planted faults (5 ns locks at codes 36,
 54 and 26, 20 ns locks at 9, 18 and 14, power 352.96 uW at code 36, bias_ratio 3.33 to 4.21%, the
 model rows and the arbiter rows at the three corners), but the bias settles too slowly:
 settle_code read 0.855% at tt and 1.805% at ss_cold against the 1% row (0.224 and 0.407% on
@@ -970,9 +971,10 @@ stage deck's hint, which carried the previous bias's vn (0.74 V against 0.62 V),
 and 319.53 ps with the new levels as the hint; draw 1 stopped two minutes into its transient
 without an error in its log, and ran to 313.90 and 319.86 ps from the same deck by hand. The
 circuit therefore stays on the branch layout-cells (750a96c) and the macro keeps the circuit of
-a65ee4e, whose kit cells run on the kit's SPICE netlists. The settling needs the copy legs' gates
-off vp, or a diode of full strength beside a DAC of half the current, before the halved DAC can
-stay; the lock window and power figures above are what such a change has to keep.
+a65ee4e, whose kit cells run on the kit's SPICE netlists. Before a halved DAC current can stay,
+vp must settle as fast as before with half the diode current, for instance with the copy legs
+halved as well, which moved the vn side's range ratio in the runs above. The lock window and
+power figures above are what such a change has to keep.
 
 The same circuit was calibrated at the window's ends with the bias input off nominal, through the
 ibias parameter of the calibration bench (`make crossings`, whose commands were started by hand).
