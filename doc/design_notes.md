@@ -933,8 +933,8 @@ is set by the ratio of the limiter to its bias leg. Halving every leg's width, t
 fingers, cut bias and DAC from 35.8 to 24.2 uW, but the vn legs at 2.1u no longer scaled 4:1:
 bias_ratio read 5.4 to 5.9% against 5%, and vn legs of 2.1u in one finger at lengths of 1.24 to
 1.6u, with switch copies of 0.15 to 0.24u, read 3.3 to 6.7% with some corner over 5% in each of
-the eight variants. Only the vp legs are now half as wide, with the copy legs at full width, so
-the copy still feeds the vn diode its old current and the NMOS side is unchanged. That alone saves
+the eight variants. Halving only the vp legs, with the copy legs at full width, lets
+the copy feed the vn diode its old current and leaves the NMOS side unchanged. That alone saves
 the DAC's half, about 6.8 uW. A buf_2 in place of the buf_4 on the sampling clock saved 3.3 uW
 (schematic), the flip-flops included.
 
@@ -947,16 +947,42 @@ power, codes 0, 32 and 63 for the spread, and the bias bench at the three corner
 | 3u, 0.3u/0.16u, 0.56u (buf_4) | 354.7 uW | 2.88 / 4.04 / 2.49% | 38 mV | 1.786 |
 | 3u, 0.3u/0.2u, 0.45u | | 2.28 / 2.74 / 3.51% | 33 mV | 1.784 |
 | 3.5u, 0.3u/0.17u, 0.65u | 351.9 uW | 2.31 / 5.43 / 3.10% | 27 mV | 1.707 |
-| 3.5u, 0.3u/0.19u, 0.52u (kept) | | 3.28 / 3.99 / 4.18% | 29 mV | 1.721 |
+| 3.5u, 0.3u/0.19u, 0.52u (the last tried) | | 3.28 / 3.99 / 4.18% | 29 mV | 1.721 |
 
 A weaker vp leg switch lifts the range ratio at the top codes, where the 5 ns range at ss_cold
 needs the most current, and the copy's switch must weaken with it or the vn side's ratio rises as
-well (5.43% in the third row). The kept design has the 3.5u switch, whose fixed part of the delay
-is small enough for a 1.72 spread, and the DAC and sample buffer savings. The copy's margin at
+well (5.43% in the third row). The last design tried has the 3.5u switch, whose fixed part of the
+delay is small enough for a 1.72 spread, and the DAC and sample buffer savings. The copy's margin at
 code 63 and ss_cold is 29 mV, positive but below the 46 mV of the previous bias, because the
 weaker vp switch lowers vp there. A fit of the spread's ends put the mirror at 228 fingers, a
 step of four above the centre of the sweep, because the calibrations of the previous design
 locked 1.4 codes (20 ns, tt) and 2.7 codes (5 ns, ss_cold) under the sweep's fit.
+
+That design met every calibration row and power in a `bash .ci/run` of ffaed98 on a clean clone,
+stopped before its planted faults (5 ns locks at codes 36,
+54 and 26, 20 ns locks at 9, 18 and 14, power 352.96 uW at code 36, bias_ratio 3.33 to 4.21%, the
+model rows and the arbiter rows at the three corners), but the bias settles too slowly:
+settle_code read 0.855% at tt and 1.805% at ss_cold against the 1% row (0.224 and 0.407% on
+a65ee4e), and settle_range 0.314, 0.822 and 0.266%. The halved vp legs carry half the current, so
+the vp diode's transconductance halves, while the node keeps the full-width copy legs' gates and
+the limiters', so its time constant grows by about half, most at code 0 and ss_cold. Two of the
+stage bench's 40 draws also gave no figure there: draw 39 found no operating point from the
+stage deck's hint, which carried the previous bias's vn (0.74 V against 0.62 V), and read 311.18
+and 319.53 ps with the new levels as the hint; draw 1 stopped two minutes into its transient
+without an error in its log, and ran to 313.90 and 319.86 ps from the same deck by hand. The
+circuit therefore stays on the branch layout-cells (750a96c) and the macro keeps the circuit of
+a65ee4e, whose kit cells run on the kit's SPICE netlists. Before a halved DAC current can stay,
+vp must settle as fast as before with half the diode current, for instance with the copy legs
+halved as well, which moved the vn side's range ratio in the runs above. The lock window and
+power figures above are what such a change has to keep.
+
+The same circuit was calibrated at the window's ends with the bias input off nominal, through the
+ibias parameter of the calibration bench (`make crossings`, whose commands were started by hand).
+The 5 ns range, which needs the most current at ss_cold (code 54 at 10 uA), locked at code 59
+(5.003 ns) with 9.5 uA, and the 20 ns range, which needs the least at ff, 85 C, 1.08 V (code 4,
+20.170 ns), locked at code 2 (20.164 ns) with 10.4 uA. By the trim's arithmetic those two locks
+pin at about 7.6% low and 7.3% high.
+
 
 ## The 20 ns search stops at the fast, cold crossing
 
@@ -1020,12 +1046,12 @@ internal nodes (a diagnostic copy, not a layout figure), the xmu 0.3 deck ran pa
 its 70 ns end without a stop, in 3851 iterations and 57 s against 8772 iterations and 138 s to
 the stop without them, and 0.5 fF did the same.
 
-The mend is the kit cells' own wiring. The calibration and model benches now name every kit cell
-that wt_top places, so signoff extracts them from the kit's layout (about 16 fF of wiring in each
-flip-flop), and the decks check that the netlist holds them instead of copying the kit's SPICE
-file. The same xmu 0.3 deck with the extracted kit cells in place of the copied ones ran to its
-70 ns end without a stop, in 3587 transient iterations and 61 s. On the current circuit (the
-lighter cell of the note on power, 104bb36) the whole cal_slow at ff_cold_pbest ran to its end:
+The mend is the kit cells' own wiring. With the calibration and model benches naming every kit
+cell that wt_top places, signoff extracts them from the kit's layout (about 16 fF of wiring in each
+flip-flop), and the decks can check that the netlist holds them instead of copying the kit's SPICE
+file (branch layout-cells). The same xmu 0.3 deck with the extracted kit cells in place of the copied ones ran to its
+70 ns end without a stop, in 3587 transient iterations and 61 s. On the lighter circuit of the note on
+power (104bb36) the whole cal_slow at ff_cold_pbest ran to its end:
 20.285 ns at code 12 in 2474 s of CPU, and cal_fast there read 4.985 ns at code 27. cal_slow at tt
-on 47f12c7, with the copied cells, had read 20.136 ns at code 9 in 2141 s of CPU; on the current
-circuit with the extracted cells it reads 19.994 ns at code 9 in 2202 s.
+on 47f12c7, with the copied cells, had read 20.136 ns at code 9 in 2141 s of CPU; on 104bb36 with
+the extracted cells it read 19.994 ns at code 9 in 2202 s.
