@@ -9,7 +9,7 @@ CORES ?= $(shell nproc)
 DRAWN := wt_line wt_bias
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: setup calibrate test check signoff crossings sweep power-table sar-table gds rules layout-png clean
+.PHONY: setup calibrate test check signoff crossings sweep power-table sar-table arbiter-cells gds rules layout-png clean
 
 include Makefile.cal
 
@@ -107,6 +107,12 @@ sar-table: $(GDS)
 	signoff sim signoff/fit/wharf_taps_fit.toml line_fit -j 3 --samples 0 --out build/fit \
 		> build/fit.log 2>&1; status=$$?; cat build/fit.log; exit $$status
 	$(PYTHON) -m wtmodel.sar_table build/fit/spec/line_fit $(ARBITER_RUNS)
+
+# The arbiter benches at tt with the kit cells of the DAC and the arbiter from the kit's layout,
+# against the same decks with them from the kit's SPICE netlist (signoff/pending,
+# arbiter_dac_kit_cells). Not part of CI.
+arbiter-cells: $(GDS)
+	$(PYTHON) scripts/arbiter_cells.py build/arbiter_cells
 
 clean:
 	rm -rf build

@@ -45,6 +45,11 @@ def extent(cell, name):
     return db.Region(cell.begin_shapes_rec(layer[name])).bbox()
 
 
+def span(item):
+    """Length of an item along its row: its active, or the device it stands in for."""
+    return item.get("span") or extent(item["cell"], "activ").width()
+
+
 # Channels: one Metal3 bus a net at the left edge of each column, every row runs to its own.
 # Buses of a net in both columns are joined by a Metal4 strap over the block.
 BUS_PITCH = 600
@@ -127,23 +132,25 @@ class Row:
             cell = item["cell"]
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y0)))
             active = extent(cell, "activ")
-            metal = sorted({(s.bbox().center().x) for s in cell.each_shape(layer["m1"]) if s.bbox().height() >= active.height() - 5})
+            metal = sorted({(s.bbox().center().x) for s in cell.each_shape(layer["m1"]) if s.bbox().height() >= item["cell_h"] - 5})
             assert len(metal) == len(item["nets"]), (item, metal)
             for sx, net in zip(metal, item["nets"]):
                 strips.append((x + sx, "dummy" if item["dummy"] else net))
             polys = sorted({(s.bbox().left, s.bbox().right) for s in cell.each_shape(layer["poly"])})
             for left, right in polys:
                 fingers.append((x + left, x + right, item))
-            x += active.width() + GAP
+            x += span(item) + GAP
         self.right = x - GAP
         w = max(item["cell_h"] for item in self.items)
         yg, yb, yu = y0 + self.gate_y(w), y0 + self.bottom_y(), y0 + self.upper_y(w)
 
         # bottom bar: bottom net and dummies
         dropped = [sx for sx, net in strips if net in ("dummy", self.bottom)]
+        dropped += [(left + right) // 2 for left, right, item in fingers if item["dummy"]]
         if dropped:
-            for sx in dropped:
-                box("m1", sx - 80, yb, sx + 80, y0)
+            for sx, net in strips:
+                if net in ("dummy", self.bottom):
+                    box("m1", sx - 80, yb, sx + 80, y0)
             for left, right, item in fingers:
                 if item["dummy"]:
                     centre = (left + right) // 2
@@ -229,6 +236,20 @@ def dummy(kind, w, l, ng, supply):
     return device(kind, w, l, ng, [supply] * (ng + 1), supply, dummy=True)
 
 
+def poly_dummy(kind, w, l, supply):
+    """An end dummy of a long-channel row: the device's gate poly alone, over field oxide, tied
+    to the supply. It sits where a dummy device would, so the edge finger sees the same poly
+    neighbour for the gate etch; it has no diffusion of its own."""
+    source = pcell(kind, w=w, l=l, ng="1")
+    key = ("poly_dummy", kind, w, l)
+    if key not in cache:
+        cache[key] = layout.create_cell(f"{kind}_poly_dummy_{len(cache)}")
+        for shape in source.each_shape(layer["poly"]):
+            cache[key].shapes(layer["poly"]).insert(shape.bbox())
+    return {"cell": cache[key], "cell_h": extent(source, "activ").height(), "span": extent(source, "activ").width(),
+            "nets": [], "gate": supply, "dummy": True}
+
+
 def dummy_row(items, supply):
     """A row of dummies, device for device like the live row beside it."""
     return [dict(item, nets=[supply] * len(item["nets"]), gate=supply, dummy=True) for item in items]
@@ -243,12 +264,12 @@ def stack_nets(count, ng, first, last, prefix):
     return nets
 
 
-def pleg(name, drain, gate, width, switch, switch_l, supply="vdd", off="vss"):
-    items = [dummy("pmos", width, "0.36u", 3, supply)]
-    for nets in stack_nets(7, 3, drain, f"{name}_n7", f"{name}_n"):
-        items.append(device("pmos", width, "0.36u", 3, nets, gate))
-    items.append(device("pmos", switch, switch_l, 1, [f"{name}_n7", supply], off))
-    items.append(dummy("pmos", width, "0.36u", 3, supply))
+def pleg(name, drain, gate, width, ng, count, switch, switch_l, supply="vdd", off="vss"):
+    items = [dummy("pmos", width, "0.36u", ng, supply)]
+    for nets in stack_nets(count, ng, drain, f"{name}_n{count}", f"{name}_n"):
+        items.append(device("pmos", width, "0.36u", ng, nets, gate))
+    items.append(device("pmos", switch, switch_l, 1, [f"{name}_n{count}", supply], off))
+    items.append(dummy("pmos", width, "0.36u", ng, supply))
     return items
 
 
@@ -262,7 +283,7 @@ def nleg(name, drain, gate, supply="vss", on="vdd"):
 
 
 def row_length(items):
-    return sum(extent(item["cell"], "activ").width() + GAP for item in items) - GAP
+    return sum(span(item) + GAP for item in items) - GAP
 
 
 def ptap(y, length, net="vss"):
@@ -326,8 +347,10 @@ legs_bottom = y + 600
 order = [("xpd1", "vp", "gp"), ("xpc1", "vn", "gp"), ("xpc2", "vn", "gp"), ("xpd0", "vp", "vp"),
          ("xpc0", "vn", "vp"), ("xpd2", "vp", "gp"), ("xpd3", "vp", "gp"), ("xpc3", "vn", "gp")]
 ptracks = {"tracks": [400, 1000, 1600, 2200], "bottom": "vdd", "pmos": True}
-# the vp legs are half as wide as the copy legs (spice/wt_bias.spice)
-plegs = [pleg(name, drain, gate, *(("3.6u", "0.3u", "0.19u") if drain == "vp" else ("7.2u", "0.52u", "0.13u")))
+# vp and copy legs (spice/wt_bias.spice): device width, fingers, stack count, switch W and L
+VP_LEG = ("2.57u", 1, 5, "0.3u", "0.19u")
+COPY_LEG = ("4.1u", 2, 4, "0.52u", "0.13u")
+plegs = [pleg(name, drain, gate, *(VP_LEG if drain == "vp" else COPY_LEG))
          for name, drain, gate in order]
 plength = max(row_length(items) for items in plegs)
 y = ntap(legs_bottom, plength)
@@ -341,15 +364,19 @@ left_top = y + 1000
 # Right column: input mirror, cascode, resistors and the range decode
 ch = right = Channel(left.array_x + 51000, ["vss", "vdd", "mid", "vbn", "vcn", "ibias", "range", "slow", "fast"])
 
-# Input mirror: rows of four 0.3u/16u fingers with a dummy finger at each end, between dummy rows.
-# The finger count is the one in spice/wt_bias.spice and will move in steps of four when the
-# current is centred. Substrate ties split the rows into groups of at most 12, so every row stays
-# within LU.b's 20 um of a tie for any count.
-MIRROR_FINGERS = 228
+# Input mirror: rows of four 0.3u/16u fingers between dummy rows, with a dummy gate of poly alone
+# at each row end. The end dummy's own active stood 0.6 um from the row's on an island of its
+# own, so its diffusion did nothing for the edge finger, and at 16u a few nm of gate edge are
+# nothing to the length; as a device of all-vss terminals it cost about 6% of a bench's CPU
+# (doc/design_notes.md). The dummy rows keep their devices, which give the outer rows active
+# neighbours. The finger count is the one in spice/wt_bias.spice and will move in steps of four
+# when the current is centred. Substrate ties split the rows into groups of at most 12, so every
+# row stays within LU.b's 20 um of a tie for any count.
+MIRROR_FINGERS = 236
 assert MIRROR_FINGERS % 4 == 0
-mirror = [dummy("nmos", "0.3u", "16u", 1, "vss"),
+mirror = [poly_dummy("nmos", "0.3u", "16u", "vss"),
           device("nmos", "1.2u", "16u", 4, ["vss" if s % 2 == 0 else "mid" for s in range(5)], "vbn"),
-          dummy("nmos", "0.3u", "16u", 1, "vss")]
+          poly_dummy("nmos", "0.3u", "16u", "vss")]
 mirror_rows = [dummy_row(mirror, "vss")] + [mirror] * (MIRROR_FINGERS // 4) + [dummy_row(mirror, "vss")]
 mirror_groups = -(-len(mirror_rows) // 12)
 mirror_length = row_length(mirror)

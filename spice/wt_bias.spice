@@ -1,40 +1,41 @@
 * wt_bias: cascode input mirror, vp diode, PMOS copy and vn diode with four range legs
 
-* PMOS leg of the vp diode: seven devices of 3.6u/0.36u in series under a copy of the cell's
+* PMOS leg of the vp diode: five devices of 2.57u/0.36u in series under a copy of the cell's
 * switch
 * A stack of short devices keeps the limiter's halo threshold, and 0.36u a device (against the
 * limiter's 0.24u) makes up for the diode running at a larger Vds than the limiter, so the leg
-* current scales 4:1 like a limiter's. The stack length (7 x 0.36u) and the width set the
+* current scales 4:1 like a limiter's. The stack's W/L, 2.57u over 5 x 0.36u (1.43), sets the
 * limiter/leg current ratio, about 14 as W/L goes, so the DAC carries half the current of a
-* 7.2u leg for the same limiter current, and the leg keeps 9.1 um2 of gate for matching. The
-* switch at the rail copies the drop that the cell's switch takes from its limiter. 0.3u is
-* the narrowest device that the layout draws, so the length sets its strength. 0.3u/0.19u,
-* a little weaker than the cell's switch scaled by the leg ratio, lifts the range ratio at the
-* top codes, where the fast range at ss_cold needs the most current. At 0.13u the ratio fell to
-* 3.80 at ss_cold and code 63 (bias bench, schematic).
+* leg of twice the W/L for the same limiter current. Five devices of one finger give 4.6 um2 of
+* gate a leg: vp's time constant after a code step is its gate capacitance (these legs, the copy
+* legs and the limiters) over the vp diode's transconductance, and seven of 3.6u in three
+* fingers (9.1 um2) left settle_code at 0.975% at ss_cold in the 20 ns range, five of 2.57u
+* 0.737% (doc/design_notes.md). The switch at the rail copies the drop that the cell's switch
+* takes from its limiter. 0.3u is the narrowest device that the layout draws, so the length sets
+* its strength. 0.3u/0.19u, a little weaker than the cell's switch scaled by the leg ratio, lifts
+* the range ratio at the top codes, where the fast range at ss_cold needs the most current. At
+* 0.13u the ratio fell to 3.80 at ss_cold and code 63 (bias bench, schematic).
 .subckt wt_bias_pleg d g s b on
-xm1 d g n1 b sg13_lv_pmos w=3.6u l=0.36u ng=3
-xm2 n1 g n2 b sg13_lv_pmos w=3.6u l=0.36u ng=3
-xm3 n2 g n3 b sg13_lv_pmos w=3.6u l=0.36u ng=3
-xm4 n3 g n4 b sg13_lv_pmos w=3.6u l=0.36u ng=3
-xm5 n4 g n5 b sg13_lv_pmos w=3.6u l=0.36u ng=3
-xm6 n5 g n6 b sg13_lv_pmos w=3.6u l=0.36u ng=3
-xm7 n6 g n7 b sg13_lv_pmos w=3.6u l=0.36u ng=3
-xsw n7 on s b sg13_lv_pmos w=0.3u l=0.19u ng=1
+xm1 d g n1 b sg13_lv_pmos w=2.57u l=0.36u ng=1
+xm2 n1 g n2 b sg13_lv_pmos w=2.57u l=0.36u ng=1
+xm3 n2 g n3 b sg13_lv_pmos w=2.57u l=0.36u ng=1
+xm4 n3 g n4 b sg13_lv_pmos w=2.57u l=0.36u ng=1
+xm5 n4 g n5 b sg13_lv_pmos w=2.57u l=0.36u ng=1
+xsw n5 on s b sg13_lv_pmos w=0.3u l=0.19u ng=1
 .ends wt_bias_pleg
 
-* PMOS copy leg: the vp leg at twice the width, so the copy feeds the vn diode twice the DAC's
-* current and the vn legs keep their size. 7.2u devices give 18.1 um2 of gate. Its switch is
-* twice the vp leg's in strength, so the copy follows the vp legs in both ranges.
+* PMOS copy leg: the vp leg's W/L twice over, so the copy feeds the vn diode twice the DAC's
+* current and the vn legs keep their size. Four devices of 4.1u/0.36u in two fingers (W/L 2.85
+* against the vp leg's 1.43), 5.9 um2 of gate a leg, since its gate hangs on vp as well: seven
+* of 7.2u (18.1 um2) left settle_code at 1.805% at ss_cold. The devices keep the vp leg's
+* 0.36u, so the stack has the same halo threshold and W/L sets the ratio. Its switch is twice
+* the vp leg's in strength, so the copy follows the vp legs in both ranges.
 .subckt wt_bias_pcopy d g s b on
-xm1 d g n1 b sg13_lv_pmos w=7.2u l=0.36u ng=3
-xm2 n1 g n2 b sg13_lv_pmos w=7.2u l=0.36u ng=3
-xm3 n2 g n3 b sg13_lv_pmos w=7.2u l=0.36u ng=3
-xm4 n3 g n4 b sg13_lv_pmos w=7.2u l=0.36u ng=3
-xm5 n4 g n5 b sg13_lv_pmos w=7.2u l=0.36u ng=3
-xm6 n5 g n6 b sg13_lv_pmos w=7.2u l=0.36u ng=3
-xm7 n6 g n7 b sg13_lv_pmos w=7.2u l=0.36u ng=3
-xsw n7 on s b sg13_lv_pmos w=0.52u l=0.13u ng=1
+xm1 d g n1 b sg13_lv_pmos w=4.1u l=0.36u ng=2
+xm2 n1 g n2 b sg13_lv_pmos w=4.1u l=0.36u ng=2
+xm3 n2 g n3 b sg13_lv_pmos w=4.1u l=0.36u ng=2
+xm4 n3 g n4 b sg13_lv_pmos w=4.1u l=0.36u ng=2
+xsw n4 on s b sg13_lv_pmos w=0.52u l=0.13u ng=1
 .ends wt_bias_pcopy
 
 * NMOS leg: eight devices of 4.2u/1.24u in series over a copy of the cell's switch
@@ -66,10 +67,12 @@ xinvf fast slow vdd vss sg13g2_inv_1
 * and a drop of about 0.17 V holds the bottom device near 0.2 V of Vds, close to the DAC units'
 * lowest drain voltage. The cascode itself gets only 60 to 140 mV of Vds.
 xrset ibias vbn vss rppd w=0.5u l=35u b=0
-* 0.3u/16u fingers, 228 of them: the DAC unit, 10 uA against 44 nA a unit. The finger count
+* 0.3u/16u fingers, 236 of them: the DAC unit, 10 uA against 42 nA a unit. The finger count
 * centres the limiter current on the extracted line with the routes of the floorplan, so every
-* lock code lies between 8 and 59 at the three corners.
-xmin mid vbn vss vss sg13_lv_nmos w=68.4u l=16u ng=228
+* lock code lies between 8 and 59 at the three corners: the model's fit (line_fit) on this bias
+* at 220 fingers needed codes 5.0 (20 ns, tt) and 49.0 (5 ns, ss_cold), and 236 puts both ends
+* about 2% of current inside the window.
+xmin mid vbn vss vss sg13_lv_nmos w=70.8u l=16u ng=236
 * wide, so its Vgs stays below vcn by more than the bottom device needs
 xmcas vbn vcn mid vss sg13_lv_nmos w=40u l=4u ng=4
 * no DC current, a filter between the pin and the cascode gates

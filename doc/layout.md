@@ -51,47 +51,53 @@ and flip-flop loads on its taps (limit 1.5%).
 ![wt_bias](wt_bias.png)
 
 The block has two columns, each with its own Metal3 bus channel, joined by Metal4 straps. It is
-168.4 um by 138.2 um (23272 um2).
+168.4 um by 142.7 um (24035 um2, the area figure of signoff/wt_bias.toml).
 
 The left column holds the vn diode legs, the range switches and the PMOS array. A vn leg is a row
 of eight 4.2u/1.24u devices (two fingers each) over its 0.36u switch, and the rows are stacked as
-xnd2, xnd0, xnd1, xnd3, with leg 0 inside. The vp diode legs (d), seven 3.6u/0.36u devices over a
-0.3u/0.19u switch each, and the PMOS copy legs (c), seven 7.2u/0.36u devices over a 0.52u switch
-each, share one array of eight rows in the order d c c d,
+xnd2, xnd0, xnd1, xnd3, with leg 0 inside. The vp diode legs (d), five 2.57u/0.36u devices over a
+0.3u/0.19u switch each, and the PMOS copy legs (c), four 4.1u/0.36u devices of two fingers over a
+0.52u switch each, share one array of eight rows in the order d c c d,
 well tie, c d d c, so both groups have their centroid in the middle of the array. Leg 0 of each
 (xpd0 and xpc0) sits in the middle, one on each side of the well tie. The range switches sit
 between the two arrays, which keeps the vp and gp wiring short.
 
 The right column holds the input mirror, its cascode, the two rppd resistors and the range decode.
 The mirror's fingers (0.3u/16u) are drawn in rows of four. Their count is one constant in
-layout/wt_bias.py (MIRROR_FINGERS, 228 now) and must follow xmin in spice/wt_bias.spice. Substrate
-tie rows split the mirror's rows into groups of at most 12 (five at 228 fingers), which keeps
+layout/wt_bias.py (MIRROR_FINGERS, 236 now) and must follow xmin in spice/wt_bias.spice. Substrate
+tie rows split the mirror's rows into groups of at most 12 (five at 236 fingers), which keeps
 every row within the 20 um of LU.b for any count. The two inverters are instances of the PDK's
 sg13g2_inv_1.
 
 Every matched array ends in dummies. The vn leg array and the PMOS array each have a dummy row at
 the bottom and at the top, drawn device for device like the leg row next to it, and every leg row
-has a dummy device of its stack size (4.2u/1.24u, 3.6u/0.36u or 7.2u/0.36u) at each end. The mirror has a
-dummy row below its first row and above its last one, and a dummy finger of 0.3u/16u at each end
-of every row. A dummy has its gate, source and drain on its own supply (vss for NMOS, vdd for
-PMOS), and the LVS match drops it. There are 288 dummy fingers at 228 mirror fingers, and the
-extracted block has 776 MOS devices.
+has a dummy device of its stack size (4.2u/1.24u, 2.57u/0.36u or 4.1u/0.36u) at each end. The
+mirror has a dummy row below its first row and above its last one, and at each end of every row
+a dummy gate of 0.3u/16u drawn in poly alone, over field oxide and tied to vss. A dummy device
+has its gate, source and drain on its own supply (vss for NMOS, vdd for PMOS), and the LVS match
+drops it. The mirror's row ends were dummy devices on their own active until the CPU study in
+doc/design_notes.md ("The mirror's end dummies and the CPU time"): that active stood 0.6 um from
+the row's, so its diffusion did nothing for the edge finger, and what the edge finger sees of its
+neighbour is the poly, which stays. The extracted block has 489 MOS devices, 111 of them dummies,
+against 729 and 279 with 228 mirror fingers, dummy devices at the mirror's row ends and the
+earlier leg stacks (`signoff extract signoff/wharf_taps.toml wt_bias` on both layouts).
 
 Magic cannot give these dummies the junction of their own finger. Because source and drain are on
 one net, it extracts a single diffusion terminal, which carries only one side's area, and the
 other side falls back to the whole diffusion of the supply net. The first dummy on each supply
-takes it (as = 1.17e-9 m2 on one NMOS dummy, 2.34e-10 m2 on one PMOS dummy) and every other dummy
-gets as = 0. These junctions sit between a supply and the same supply, so they do not change the
-bias. The run time follows the device count instead. One bias_block run at tt took 11 to 13 s
-before the dummies and 16 to 21 s with them.
+takes it (as = 1.83e-9 m2 on one NMOS dummy now) and every other dummy gets as = 0. These
+junctions sit between a supply and the same supply, so they do not change the bias. The run
+time follows the device count instead.
 
 | Net | Wiring capacitance (extracted) |
 |---|---|
-| vp | 35.8 fF |
-| vn | 44.5 fF |
-| vbn | 836 fF, 757 fF of it to vss (a DC node, the gate line of the mirror and the DAC) |
+| vp | 19.7 fF |
+| vn | 43.6 fF |
+| vbn | 1530 fF (a DC node, the gate line of the mirror and the DAC) |
 
-The schematic's estimate was 20 fF on vp and vn. Most of the extra is wiring inside the PMOS
+The figures are the sums of the extracted capacitors on each net (`signoff extract
+signoff/wharf_taps.toml wt_bias`); on the layout with the earlier leg stacks and 228 mirror
+fingers the same sums read 27.5, 42.7 and 1482 fF. The schematic's estimate was 20 fF on vp and vn. Most of the extra is wiring inside the PMOS
 n-well. The block's own row, bias_block_ratio, is the fast-to-slow current ratio of the limiter
 replicas at codes 0, 32 and 63, from benches/bias_block.sp with the DAC replaced by a sink of its
 own units on vbn (limit 5%, like bias_ratio on the macro).
