@@ -114,8 +114,10 @@ ccarb ctap17 vss 3f
 * biases, each fed by a current reference with 10 MOhm source impedance
 bref vdd ibias i=10u*tanh((v(vdd)-v(ibias))/0.1)
 rsource vdd ibias 10meg
-* 4.97 uA matches the starved line's mean stage delay to the output-split line's at code 39
-bcref vdd cibias i=4.97u*tanh((v(vdd)-v(cibias))/0.1)
+* 4.43 uA matches the starved line's mean stage delay to the output-split line's at code 39: on
+* the bias with five-device vp legs and 236 mirror fingers the nominal run read -9.09% at 4.97 uA,
+* -3.05% at 4.6 uA and -0.23% at 4.45 uA (doc/design_notes.md)
+bcref vdd cibias i=4.43u*tanh((v(vdd)-v(cibias))/0.1)
 rcsource vdd cibias 10meg
 rrange range vdd 1k
 xbias ibias vbn vcn vp vn range vdd vss wt_bias

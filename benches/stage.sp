@@ -31,7 +31,11 @@ xtop ref sample rst_n range cal_en trim5 trim4 trim3 trim2 trim1 trim0 ibias ear
 * a hint for the operating point, which some mismatch draws miss without it; the levels of the
 * bias at code 36 and tt, where draw 39 found none with the previous bias's levels (vn 0.74 V)
 .nodeset v(ibias)=0.47 v(xtop.xcore.vbn)=0.29 v(xtop.xcore.vp)=0.51 v(xtop.xcore.vn)=0.62
-.options method=gear reltol=1e-4
+* noopiter: the operating point starts with gmin stepping rather than a plain Newton solve from
+* the hint. Draw 28 on the bias with five-device vp legs found no transient operating point
+* (gmin and source stepping failed), while the same draw's .op converged by source stepping;
+* with noopiter it converged, and so did the other 39 (doc/design_notes.md).
+.options method=gear reltol=1e-4 noopiter
 .save v(xtop.xcore.tap0) v(xtop.xcore.tap7) v(xtop.xcore.tap8) v(xtop.xcore.tap16)
 .tran 50p 27n
 

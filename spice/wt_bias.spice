@@ -69,9 +69,10 @@ xinvf fast slow vdd vss sg13g2_inv_1
 xrset ibias vbn vss rppd w=0.5u l=35u b=0
 * 0.3u/16u fingers, 236 of them: the DAC unit, 10 uA against 42 nA a unit. The finger count
 * centres the limiter current on the extracted line with the routes of the floorplan, so every
-* lock code lies between 8 and 59 at the three corners: the model's fit (line_fit) on this bias
-* at 220 fingers needed codes 5.0 (20 ns, tt) and 49.0 (5 ns, ss_cold), and 236 puts both ends
-* about 2% of current inside the window.
+* lock code lies between 8 and 59 at the three corners: the calibrations locked the 20 ns range
+* at code 8 at tt and the 5 ns range at 55 at ss_cold (CI run of a219618). More fingers would
+* lift the first, but the 20 ns step to code 0 at ss_cold settles slower with less current: it
+* read 0.737% at 228 fingers and 0.930% at 236 against the 1% row (doc/design_notes.md).
 xmin mid vbn vss vss sg13_lv_nmos w=70.8u l=16u ng=236
 * wide, so its Vgs stays below vcn by more than the bottom device needs
 xmcas vbn vcn mid vss sg13_lv_nmos w=40u l=4u ng=4

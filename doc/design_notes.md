@@ -1055,3 +1055,87 @@ power (104bb36) the whole cal_slow at ff_cold_pbest ran to its end:
 20.285 ns at code 12 in 2474 s of CPU, and cal_fast there read 4.985 ns at code 27. cal_slow at tt
 on 47f12c7, with the copied cells, had read 20.136 ns at code 9 in 2141 s of CPU; on 104bb36 with
 the extracted cells it read 19.994 ns at code 9 in 2202 s.
+
+## The bias settles again with smaller vp and copy legs
+
+The halved vp legs of the note on power left the bias too slow after a code step (settle_code
+1.805% at ss_cold against the 1% row, CI run of ffaed98). After a step the diode node vp moves with
+a time constant of its gate capacitance (the vp legs, the copy legs and the line's PMOS limiters)
+over the vp diode's transconductance, and the fall in the 20 ns range follows vp through the copy
+into vn. The copy legs carried 18.1 um2 of gate each and the vp legs 9.1 um2, against about 25 um2
+for all the line's PMOS limiters together. The stacks were cut with each leg's W/L kept (1.43 for
+a vp leg, 2.85 for a copy leg, every device 0.36u long). Scratch runs of settle_code at ss_cold,
+the 63-to-0 steps only (the worse direction on the earlier circuits), on scratch copies of the
+branch with the bias extracted and the mirror at 228 fingers, with the bias bench at the three
+corners:
+
+| vp leg | copy leg | 5 ns rise / fall | 20 ns rise / fall | bias_ratio tt / ss_cold / ff_hot | copy margin at code 63, ss_cold |
+|---|---|---|---|---|---|
+| 7 x 3.6u, 3 fingers (9.1 um2) | 7 x 7.2u, 3 fingers (18.1 um2) | 0.908 / 0.992% | 1.254 / 1.805% | 3.33 / 3.51 / 4.21% (ffaed98) | 29 mV (ffaed98) |
+| 7 x 3.6u, 3 fingers | 4 x 4.1u, 3 fingers (5.9 um2) | 0.657 / 0.600% | 0.574 / 0.975% | 3.33 / 3.51 / 4.21% | 44 mV |
+| 4 x 2.05u, 1 finger (2.95 um2) | 4 x 4.1u, 2 fingers | 0.590 / 0.504% | 0.404 / 0.735% | 2.93 / 3.89 / 3.05% | 42 mV |
+| 5 x 2.57u, 1 finger (4.6 um2) | 4 x 4.1u, 2 fingers | 0.654 / 0.509% | 0.402 / 0.737% | 2.67 / 3.65 / 3.44% | 39 mV |
+
+The smaller copy alone took the worst step to 0.975%, met but with nothing to spare. Smaller vp
+legs took the 20 ns fall to 0.74%, and going from 4.6 to 2.95 um2 a leg gained nothing more, so
+what is left there is the vn side, whose legs hold 42 um2 each. A six-device vp leg (6 x 3.08u,
+6.65 um2, mirror at 220) read 0.851 / 0.733% in the 5 ns range, worse than five devices, and its
+20 ns run was stopped unread. The bias keeps five devices of 2.57u a vp leg, which leaves each leg
+half the gate area it had for matching, and four of 4.1u in two fingers a copy leg.
+
+The fewer devices a stack holds, the more it tracks the limiter's corner behaviour of its own
+length, and the new legs draw 2.4 to 6% more limiter current than the old ones at the same DAC
+current, most at ff_hot (ip at code 32: 53.0 against 51.2 uA at tt, 57.6 against 55.0 uA at
+ff_hot). The model's fit of the line at two codes (`signoff sim signoff/fit/wharf_taps_fit.toml
+line_fit`, continuous codes where the fitted total meets the period) put the two ends of the lock
+window at:
+
+| Bias, mirror fingers | 20 ns, tt | 5 ns, ss_cold | needed current spread |
+|---|---|---|---|
+| 7-device vp legs, 4-device copy, 228 | 8.05 | 53.48 | 1.721 |
+| 5-device vp legs, 4-device copy, 216 | 4.01 | 47.40 | 1.735 |
+| 5-device vp legs, 4-device copy, 220 | 4.99 | 48.97 | 1.733 |
+| 6-device vp legs, 4-device copy, 220 | 4.23 | 47.91 | 1.738 |
+
+against 1.810 for codes 8 to 59. The DAC unit's current is the input current over the mirror's
+finger count, so the needed code times the fingers holds about steady; 236 fingers put both ends
+about 2% of current inside the window (9.4 and 56.5 by the fit). The new legs cost 0.7% of the
+window's spread. On the committed bias (a219618, extracted) the bias bench read a ratio error of
+2.77, 3.81 and 3.41% at tt, ss_cold and ff_hot, and the copy's margin at code 63 173, 50 and
+265 mV; power at tt, code 36, read 352.59 uW (135.12 in the line, 153.55 in the flip-flops, 28.81
+in bias and DAC, 31.95 in the input buffers and gates, 3.16 in the arbiter).
+
+## The mirror's end dummies and the CPU time
+
+Every bench runs the whole macro, and ngspice spends most of a run in device evaluation, so a
+run's CPU follows the device count. The extracted bias held 729 of the macro's 1576 MOS devices
+(the power bench's netlist on the branch), 228 of them the mirror's own fingers and 120 the dummy
+devices at the ends of the mirror's rows. A dummy with its terminals on vss carries no current
+and no signal, but ngspice evaluates it like any other device. Those dummies stood on their own
+active 0.6 um from the row's, so their diffusion did nothing for the edge finger, and at 16u the
+edge finger's gate length is not at stake; what the edge finger sees of its neighbour is the poly.
+They are now poly gates alone over field oxide, tied to vss, and the dummy rows above and below
+the mirror keep their devices. The kit's DRC and LVS pass (`signoff run signoff/wt_bias.toml`).
+The power bench at tt on the circuit with the 4-device copy legs and 228 fingers read 352.48 uW either way, in 185.97 s of analysis time
+with the dummy devices and 175.49 s without them, both runs side by side (`signoff sim
+signoff/wharf_taps.toml power --corner tt`). The leg arrays keep their dummy devices: their
+devices are 0.36u and 1.24u long, where the neighbour's poly and active both matter.
+
+## The kit cells inside the DAC and the arbiter
+
+The benches list every kit cell with the kit's layout, but signoff takes the cells that the
+schematic blocks wt_dac and wt_arbiter place (sg13g2_inv_1 in both, sg13g2_nor2_1 and sg13g2_buf_1
+in the arbiter) from the kit's SPICE netlist: a run's cells.spice copies them under the two
+blocks with none of their wiring, and ngspice reports "redefinition of .subckt sg13g2_inv_1,
+ignored". The row arbiter_dac_kit_cells in signoff/pending keeps this open as a tool item. In its
+place, `make arbiter-cells` (scripts/arbiter_cells.py) writes the arbiter benches' decks itself at
+tt, with every block extracted by `signoff extract`, once with those three cells from the kit's
+SPICE netlist and once from `signoff extract`. On a219618:
+
+| Bench at tt | kit netlist | kit layout |
+|---|---|---|
+| arb_fast offset (latch part) | 1.105 ps (0.845 ps) | 1.125 ps (0.860 ps) |
+| arb_slow offset (latch part) | 1.415 ps (1.270 ps) | 0.040 ps (-0.120 ps) |
+
+Both are far inside the 10 ps rows, and the 20 ns range moves by 1.4 ps, about as much as its
+latch part moves with it. The other corners were not run this way.
