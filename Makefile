@@ -58,7 +58,7 @@ CROSSING_BENCHES := bias startup stage arb_fast arb_slow cal_fast cal_slow
 # window that it nears, the 5 ns range at ss_cold with ibias low and the 20 ns range at ff, 85 C,
 # 1.08 V with ibias high.
 IBIAS_LOW ?= 9.5u
-IBIAS_HIGH ?= 10.4u
+IBIAS_HIGH ?= 10.2u
 
 crossings: cal-so $(GDS)
 	mkdir -p build
@@ -85,7 +85,7 @@ sweep: $(GDS)
 
 # The macro's power in both ranges at the sign-off corners, each point as corner, fastrange,
 # period and the lock code of that corner's calibration in the CI run. Not part of CI.
-POWER_POINTS ?= tt:1:5n:36 ss_cold:1:5n:54 ff_hot:1:5n:26 tt:0:20n:9 ss_cold:0:20n:18 ff_hot:0:20n:14
+POWER_POINTS ?= tt:1:5n:36 ss_cold:1:5n:55 ff_hot:1:5n:24 tt:0:20n:8 ss_cold:0:20n:18 ff_hot:0:20n:11
 
 power-table: $(GDS)
 	mkdir -p build/power

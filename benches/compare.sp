@@ -141,11 +141,14 @@ rct2 ctrim2 vdd 1k
 rct1 ctrim1 vdd 1k
 rct0 ctrim0 vdd 1k
 
-* Newton from these levels fails, and source stepping then finds the operating point in about a
-* third of the iterations that gmin stepping takes (4 s against 17 s at tt).
+* Newton from these levels fails, and the operating point then starts from gmin stepping
+* (noopiter). gminsteps=0 went straight to source stepping, in about a third of the iterations
+* (4 s against 17 s at tt), but with the starved line's input at 4.43 uA draw 25 found no
+* operating point that way, and found it through gmin and then source stepping
+* (doc/design_notes.md).
 .nodeset v(ibias)=0.53 v(vbn)=0.35 v(vcn)=0.53 v(vp)=0.52 v(vn)=0.62
 .nodeset v(cibias)=0.38 v(cvbn)=0.29 v(cvcn)=0.38 v(cvp)=0.62 v(cvn)=0.51
-.options method=gear reltol=1e-4 gminsteps=0 noopiter
+.options method=gear reltol=1e-4 noopiter
 
 .control
 save v(vdd) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9)

@@ -36,6 +36,9 @@ that is on the pending list.
      - serious
      - A 2.4% budget over limiter, bias chain and switching pair, with vn legs of 11 um2 or more
        and copy and vp legs of 7 um2 or more, and the stage bench's taps loaded by flip-flops.
+       The vp and copy legs are now 4.6 and 5.9 um2, for the bias's settling after a code step
+       (R23 and doc/design_notes.md); the stage's rise sigma moved from 0.0154 to 0.0177 (39
+       draws on a219618).
      - stage_sigma_fall and stage_sigma_rise; the stage bench prints the line's mean stage delay
        beside c8's.
    * - R4
@@ -216,23 +219,35 @@ that is on the pending list.
        against 360 uW, and the same cells slowed the line by about 1%. The kit's SPICE netlist
        carries none of a cell's wiring, and every bench simulated the kit cells from it.
      - serious
-     - Every kit cell of wt_top, the DAC, the arbiter and the line bench is listed with the kit's
-       layout, and the command benches name the ones that wt_top places. Power came back with the
-       cell's PMOS switch at 3.5u, the vp diode legs at half width so the DAC carries half the
-       current, and a buf_2 on the sampling clock, with the mirror at 228 fingers. The study and
-       what each step cost in the spread of the needed current are in doc/design_notes.md.
-     - power at tt (351.3 uW at code 39, extracted, on d3803fc), every other row on the same
-       cells, and the power in both ranges at three corners from `make power-table`.
+     - Every kit cell that wt_top and the line place, and those of the line bench and the
+       comparison, is listed with the kit's layout, and the command benches name them, so signoff
+       extracts them and simulates the extraction in every row. The kit cells inside the DAC and
+       the arbiter are listed as well, but signoff takes them from the kit's SPICE netlist: a tool
+       item in signoff/pending (arbiter_dac_kit_cells), with `make arbiter-cells` in its place.
+       Power came back with the cell's PMOS switch at 3.5u, the vp diode legs at half the W/L so
+       the DAC carries half the current, and a buf_2 on the sampling clock. The vp and copy legs
+       were then cut to five and four devices of 0.36u so that vp settles after a code step, and
+       the mirror centred again at 236 fingers. The study and what each step cost are in
+       doc/design_notes.md.
+     - power at tt (352.59 uW at code 36, extracted, CI run of 7387d23), every other row on the
+       same cells at the three corners, the power in both ranges at three corners from `make
+       power-table` (doc/datasheet.md), and `make arbiter-cells` on a219618 (arb_fast 1.105 ps
+       with the cells from the kit's netlist against 1.125 ps from its layout, arb_slow 1.415
+       against 0.040 ps, at tt).
    * - R26
      - With 55 fixed units and a 6-bit trim, ibias 7% high pinned the 20 ns range at code 0 at ff,
        85 C, 1.08 V, and 6% low pinned the 5 ns range at 63 at ss_cold.
      - serious
-     - The window is centred on those two ends (code 54 at ss_cold in the 5 ns range, code 4 at
-       ff, 85 C, 1.08 V in the 20 ns range, about 7.6% and 7.3% from pinning), and the datasheet
-       states the tolerance of the bias input from calibrations at both ends with ibias off
-       nominal.
-     - `make crossings` on 104bb36: cal_fast at ss_cold with 9.5 uA locked at code 59, and cal_slow
-       at ff, 85 C, 1.08 V with 10.4 uA at code 2 (doc/crossings.md).
+     - The datasheet states the tolerance of the bias input from calibrations at both ends with
+       ibias off nominal. The window sits where two locked rows hold it: the 20 ns range at tt
+       locks at code 8, the lock row's end, and the worst code step at ss_cold settles to 0.930%
+       against 1% with the mirror at 236 fingers, so the current can move neither way. The
+       ends are code 55 at ss_cold in the 5 ns range and code 2 at ff, 85 C, 1.08 V in the 20 ns
+       range, about 6.8% and 3.6% from pinning; on the previous bias, with seven-device vp legs
+       that settled too slowly, they were about 7.6% and 7.3%.
+     - The commands of `make crossings` on 7387d23: cal_fast at ss_cold with 9.5 uA locked at code
+       60, and cal_slow at ff, 85 C, 1.08 V at code 2 with 10 uA and code 1 with 10.2 uA
+       (doc/crossings.md).
    * - R27
      - cal_slow at ff, -20 C, 1.32 V with best-case passives stopped on "timestep too small" at
        1.356 us.
@@ -240,5 +255,5 @@ that is on the pending list.
      - The stop was in the integration, at edges of the tap flip-flops' master latches, whose
        nodes had no capacitance because the calibration copied the kit's SPICE netlist. The
        flip-flops now come from the kit's layout in every bench (R23).
-     - cal_fast and cal_slow at the crossing ff_cold_pbest in `make crossings`: 4.985 ns at
-       code 27 and 20.285 ns at code 12 on 104bb36 (doc/crossings.md).
+     - cal_fast and cal_slow at the crossing ff_cold_pbest in `make crossings`: 5.010 ns at
+       code 25 and 20.092 ns at code 10 on 7387d23 (doc/crossings.md).

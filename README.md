@@ -33,14 +33,17 @@ edge launched 200 ns after the code was applied. The design and its budgets are 
 
 ## Results
 
-Every row of the specification runs on the extracted line and bias, with every kit cell (the
-flip-flops, buffers, gates and ties, and the inverters of the DAC and the arbiter) extracted from
-the kit's own layout and the DAC and the arbiter on their schematics, and every locked transistor
-row is met at every corner. The limits
+Every row of the specification runs on the extracted line and bias, with the kit cells that wt_top
+and the line place (the tap and dummy flip-flops, buffers, gates and ties) extracted from the kit's
+own layout, and the DAC and the arbiter on their schematics. The kit cells inside the DAC and the
+arbiter (sg13g2_inv_1, sg13g2_nor2_1, sg13g2_buf_1) are listed with the kit's layout as well, but
+signoff takes them from the kit's SPICE netlist, which has none of their wiring; that stands open
+in `signoff/pending` (arbiter_dac_kit_cells) with its own check, `make arbiter-cells`, whose
+figures are in doc/design_notes.md. Every locked transistor row is met at every corner. The limits
 are the specification's, rows marked "own" are the project's, and the rows marked pending are
 listed in `signoff/pending` with their reasons.
 
-The figures are from `bash .ci/run` on a clean clone of ffaed98, at tt (1.2 V, 25 C), ss_cold
+The figures are from `bash .ci/run` on a clean clone of 7387d23, at tt (1.2 V, 25 C), ss_cold
 (1.08 V, -20 C) and ff_hot (1.32 V, 85 C). It runs `signoff run` on signoff/wharf_taps.toml,
 signoff/wt_bias.toml and signoff/wt_line.toml. wt_top carries the routes between the blocks as
 capacitors from the floorplan in doc/layout.md. The model's figures come from its block runs at
@@ -48,71 +51,83 @@ each corner (doc/model.md): the line runs are extracted, its mismatch run's shor
 
 | Row | Limit | Source | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_tt, calibrated total, 5 ns range | 4.85 to 5.15 ns | extracted | 4.988 (code 36) |  |  | met |
-| cal_fast, calibrated total, 5 ns range | 4.85 to 5.15 ns | extracted | 4.988 (code 36) | 4.991 (code 54) | 4.997 (code 26) | met |
-| cal_slow, calibrated total, 20 ns range | 19.4 to 20.6 ns | extracted | 19.994 (code 9) | 20.121 (code 18) | 20.134 (code 14) | met |
-| lock_fast (own), final code, 5 ns range | 8 to 59 | extracted | 36 | 54 | 26 | met |
-| lock_slow (own), final code, 20 ns range | 8 to 59 | extracted | 9 | 18 | 14 | met |
-| stage_sigma_fall, sigma over mean, 40 mismatch samples, code 36 | 0.03 | extracted | 0.0179 |  |  | met (see below) |
-| stage_sigma_rise, sigma over mean, 40 mismatch samples, code 36 | 0.03 | extracted | 0.0154 |  |  | met (see below) |
-| arb_fast, decision offset (latch part), code 36 | -10 to 10 ps | extracted | -0.93 (-0.93) | -0.34 (-0.14) | -0.21 (-0.50) | met |
-| arb_slow, decision offset (latch part), code 9 | -10 to 10 ps | extracted | -0.74 (-1.00) | -2.75 (-1.17) | -0.29 (6.17) | met |
-| inl, worst-tap INL after trim, 99th percentile, worse range, 2 samples | 0.5 tap | model | 0.212, 0.221 | 0.194, 0.203 | 0.208, 0.220 | met |
-| settle_code, error 200 ns after a full-scale step | 1% | extracted | SETTLE_CODE |  |  | met |
-| settle_range, error 200 ns after a range step, code 36 | 1% | extracted | SETTLE_RANGE |  |  | met |
-| power, 5 ns range, 200 MHz, code 36 | 360 uW | extracted | 352.96 |  |  | met |
-| model_fast, model against transistors, calibrated total (model's code) | 2% | model | 0.594% (36) | 0.401% (54) | 0.403% (27) | met |
-| model_slow, the same, 20 ns range | 2% | model | 0.101% (9) | 0.089% (18) | 0.003% (14) | met |
-| jitter (stretch), accumulated, 5 ns range, rms, estimate | 5 ps | model | 1.87 | 1.24 | 2.23 | met |
+| function_tt, calibrated total, 5 ns range | 4.85 to 5.15 ns | extracted | 4.974 (code 36) |  |  | met |
+| cal_fast, calibrated total, 5 ns range | 4.85 to 5.15 ns | extracted | 4.974 (code 36) | 4.986 (code 55) | 5.020 (code 24) | met |
+| cal_slow, calibrated total, 20 ns range | 19.4 to 20.6 ns | extracted | 20.013 (code 8) | 20.157 (code 18) | 20.180 (code 11) | met |
+| lock_fast (own), final code, 5 ns range | 8 to 59 | extracted | 36 | 55 | 24 | met |
+| lock_slow (own), final code, 20 ns range | 8 to 59 | extracted | 8 | 18 | 11 | met |
+| stage_sigma_fall, sigma over mean, 40 mismatch samples, code 36 | 0.03 | extracted | 0.0181 |  |  | met |
+| stage_sigma_rise, sigma over mean, 40 mismatch samples, code 36 | 0.03 | extracted | 0.0177 |  |  | met |
+| arb_fast, decision offset (latch part), code 36 | -10 to 10 ps | extracted | 1.11 (0.85) | -0.46 (-0.21) | -0.33 (-0.62) | met |
+| arb_slow, decision offset (latch part), code 9 | -10 to 10 ps | extracted | 1.42 (1.27) | -1.97 (-0.31) | -1.45 (-25.37) | met |
+| inl, worst-tap INL after trim, 99th percentile, worse range, 2 samples | 0.5 tap | model | 0.287, 0.325 | 0.204, 0.243 | 0.305, 0.340 | met |
+| settle_code, error 200 ns after a full-scale step | 1% | extracted | 0.604 | 0.930 | 0.455 | met |
+| settle_range, error 200 ns after a range step, code 36 | 1% | extracted | 0.159 | 0.258 | 0.139 | met |
+| power, 5 ns range, 200 MHz, code 36 | 360 uW | extracted | 352.59 |  |  | met |
+| model_fast, model against transistors, calibrated total (model's code) | 2% | model | 0.584% (36) | 0.339% (55) | 0.257% (25) | met |
+| model_slow, the same, 20 ns range | 2% | model | 0.315% (8) | 0.292% (19) | 0.010% (11) | met |
+| jitter (stretch), accumulated, 5 ns range, rms, estimate | 5 ps | model | 1.75 | 1.28 | 2.17 | met |
 | sar_bench, Icarus bench failures | 0 | RTL | 0 |  |  | met |
 | sar_reset, unknown outputs from reset on | 0 | RTL | 0 |  |  | met |
 | sar_route, routing violations of wt_cal | 0 | flow | 0 |  |  | met |
 | sar_setup, worst setup slack, slow and fast, 5% derate | 0 ns | flow | 0.929 |  |  | met |
 | sar_hold, worst hold slack, slow and fast, 5% derate | 0 ns | flow | 0.115 |  |  | met |
-| bias_ratio (own), limiter current ratio, error | 4.0 within 5% | extracted bias | 3.33% | 4.03% | 4.21% | met |
-| startup (own), currents after a supply ramp, error | 1% | extracted bias | 0.0054% | 0.0076% | 0.0071% | met |
-| compare_* (own, stretch), output-split against current-starved cell | see below | extracted and schematic | COMPARE | | | COMPARE_STATUS |
-| tap_spread (own), worst two-stage delay against the mean | 1.5% | extracted wt_line | TAP_SPREAD | | | |
-| bias_block_ratio (own), ratio error of the bias alone | 5% | extracted wt_bias | BIAS_BLOCK | | | |
+| bias_ratio (own), limiter current ratio, error | 4.0 within 5% | extracted bias | 2.77% | 3.81% | 3.41% | met |
+| startup (own), currents after a supply ramp, error | 1% | extracted bias | 0.0052% | 0.0077% | 0.0004% | met |
+| compare_* (own, stretch), output-split against current-starved cell | see below | extracted and schematic | 0.492 | | | not measured in CI; met on rerun (below) |
+| tap_spread (own), worst two-stage delay against the mean | 1.5% | extracted wt_line | 1.03% | 0.86% | 1.03% | met |
+| bias_block_ratio (own), ratio error of the bias alone | 5% | extracted wt_bias | 2.77% | 3.82% | 3.36% | met |
 
-VERDICT_PARAGRAPH
+The verdicts were SIGNOFF PASS for wharf_taps (22 of 22 spec items, lock, three planted faults),
+wt_bias (with the layout fault) and wt_line. In that run one draw of the comparison bench found no
+operating point, so its stretch rows read as not measured; the bench's options were mended after
+it and its 40 draws rerun on their own (below). signoff/pending lists the unshared cells' spread
+in the 20 ns range, the CI time against its 75-minute aim, the datasheet's untrimmed sweep, and the
+kit cells inside the DAC and the arbiter as a tool item.
 
-Two of the stage bench's 40 draws gave no figure in that run. Draw 39 found no operating point
-from the hint that the stage deck carried for the previous bias (vn 0.74 V, where this bias sits
-at 0.62 V), and draw 1 stopped two minutes into its transient without an error in its log. Run by
-hand from the same decks (`ngspice -b` on the run folders' run.sp), draw 1 read 313.90 / 319.86 ps
-(fall / rise) unchanged, and draw 39 with the bias's own levels as the hint read 311.18 / 319.53
-ps, so benches/stage.sp now carries those levels. The figures above are the 38 draws of the CI run
-with these two; the CI run of the next commit reads all 40 from the deck.
+The 20 ns range locks at code 8 at tt, on the lock row's lower end, and the 5 ns range at 55 at
+ss_cold. The window cannot move either way: more current puts the first under 8, and less current
+slows the bias after the worst code step (settle_code at ss_cold, 0.930%), which the 236 fingers of
+the input mirror leave just inside its row (doc/design_notes.md, "Centring on the new bias").
 
-The INL in the 5 ns range read 0.106 and 0.104 tap at tt, 0.108 and 0.107 at ss_cold and 0.154
-and 0.152 at ff_hot, and the 20 ns range gives the row's figure at every corner. The model's
-spread of the calibrated total at 3 sigma, trim step included, is 0.53 to 0.99% of the period in
-the 5 ns range and 1.24 to 1.61% in the 20 ns range. Of that, the six unshared cells spend 0.38 to
-0.47% and 0.88 to 0.99%, and the 20 ns figure is still over the 0.85% that the calibration budget
+The INL in the 5 ns range read 0.130 and 0.153 tap at tt, 0.107 and 0.126 at ss_cold and 0.199
+and 0.222 at ff_hot, and the 20 ns range gives the row's figure at every corner. The model's
+spread of the calibrated total at 3 sigma, trim step included, is 0.55 to 1.09% of the period in
+the 5 ns range and 1.23 to 1.72% in the 20 ns range. Of that, the six unshared cells spend 0.41 to
+0.64% and 0.82 to 1.15%, and the 20 ns figure is still over the 0.85% that the calibration budget
 gives them (signoff/pending, unshared_spread). Three attempts at larger limiters on the model
-bench's short lines (doc/design_notes.md) brought it to 0.76 to 0.90% at tt on the previous cell,
+bench's short lines (doc/design_notes.md) brought it to 0.76 to 0.90% at tt on an earlier cell,
 but every one spread the current needed at the three corners past the 1.81 that codes 8 to 59
 span, so the figure stands unmet at its best, the cell as built.
 
-The stage bench's second set of 40 draws (seed 4101) was last run on the previous cell (0ed4296:
+The stage bench's second set of 40 draws (seed 4101) was last run on an earlier cell (0ed4296:
 fall 0.0205, rise 0.0149) and not again on this one.
 
-COMPARE_PARAGRAPH
+The output-split cell is compared with a current-starved inverter of the same four devices
+(spice/wt_csi.spice) at matched mean delay, in the stretch rows compare_* of
+signoff/wharf_taps.toml. In the CI run of 7387d23 draw 25 found no operating point and the rows
+read as not measured. With the deck's operating-point options mended (noopiter alone, in place of
+gminsteps=0 with it; doc/design_notes.md), `signoff sim signoff/wharf_taps.toml compare --corner tt
+-j 6` on the final commit ran all 40 draws: the output-split line's stage delay variance came out
+0.492 of the starved line's, its worst-tap INL 0.138 tap against 0.217, and c8's sigma over mean
+0.0134 (rise) and 0.0157 (fall) against 0.0211 and 0.0298, with the output-split line extracted,
+the starved line on its schematic, and the starved line's input at 4.43 uA for a mean stage delay
+0.06% from the output-split line's.
 
-The bias bench reads the PMOS copy's drain-end margin at code 63 as 0.158, 0.035 and 0.253 V (in
-saturation at every corner), with vn at 0.666, 0.693 and 0.659 V and vp at 0.466, 0.289 and
-0.654 V there. The power at tt, code 36, divides into 134.97 uW for the line, 153.93 uW for the
-tap flip-flops, 28.92 uW for bias and DAC (the 10 uA input counted from vdd), 31.96 uW for the
-input buffers, gates and dummy flip-flops' inputs and 3.19 uW for the idle arbiter and its dummy.
+The bias bench reads the PMOS copy's drain-end margin at code 63 as 0.173, 0.050 and 0.265 V (in
+saturation at every corner), with vn at 0.667, 0.692 and 0.664 V and vp at 0.466, 0.291 and
+0.652 V there. The power at tt, code 36, divides into 135.12 uW for the line, 153.55 uW for the
+tap flip-flops, 28.81 uW for bias and DAC (the 10 uA input counted from vdd), 31.95 uW for the
+input buffers, gates and dummy flip-flops' inputs and 3.16 uW for the idle arbiter and its dummy.
 `make power-table` gives the power in both ranges at the three corners (doc/datasheet.md).
 
 The crossings of the supply, temperature and passive ranges that these corners leave out are run
-by `make crossings`, outside CI, and their figures are in `doc/crossings.md`. On the design of
-80d81fc every figure held its limit there. On the current circuit the calibrations at the window's
-ends and at the fast, cold, high-supply crossing were run: no lock code pins, the 20 ns range
-locks at code 4 at ff, 85 C, 1.08 V, and both ranges lock with ibias from 9.5 to 10.4 uA. The other
-crossing benches were not run again on this circuit.
+by `make crossings`, outside CI, and their figures are in `doc/crossings.md`. On 7387d23 the
+calibrations at the window's ends and at the fast, cold, high-supply crossing were run: the 20 ns
+range locks at code 2 at ff, 85 C, 1.08 V, both ranges lock without pinning with ibias from 9.5 to
+10.2 uA (the trim's arithmetic puts the pins at about 6.8% low and 3.6% high), and at ff, -20 C,
+1.32 V with best-case passives the ranges lock at codes 25 and 10. The other crossing benches were
+not run again on this circuit.
 
 ## Sign-off
 
@@ -139,14 +154,14 @@ make setup calibrate    # a 5 ns calibration at the typical corner; prints the c
 make setup check        # the project's tests, then signoff run on each configuration
 ```
 
-`make setup calibrate` first runs the model's two line runs (about 4 minutes), then the
-calibration (about 55 minutes of CPU with the kit cells from their layout), and prints one line
+`make setup calibrate` first runs the model's two line runs (about 2 minutes), then the
+calibration (about 33 minutes of CPU with the kit cells from their layout), and prints one line
 with the calibrated total (total_ns, and the rising and falling edges apart), the final code,
 the model's prediction of both (model_total_ns, model_code, model_error_pct) and the CPU time,
 then a line for each row that cal_fast carries (function_tt, cal_fast, model_fast, lock_fast).
 Its exit status is signoff sim's: 0 when the run finished and every one of those rows is met,
-and 1 otherwise. The same bench, run at tt beside the other corners on the circuit of ffaed98,
-met all four rows (4.988 ns at code 36, model 5.018 ns at code 36). `make setup calibrate`
+and 1 otherwise. The same bench, run at tt beside the other corners in the CI run of 7387d23,
+met all four rows (4.974 ns at code 36, model 5.003 ns at code 36). `make setup calibrate`
 itself was not run again on this circuit.
 
 `bash .ci/run` runs the second command, which is what CI runs. `make setup` installs the Python
@@ -206,47 +221,51 @@ took a cal_fast run from 2800 s to 1971 s of CPU and moved its total by 0.19% (d
 The calibration deck damps the trapezoidal method slightly (xmu 0.49), because without it the
 20 ns search at ss_cold once stopped on "timestep too small".
 
-The table gives each bench's time in the CI run of 7d5ea3b, beside seven other runs on 8 cores.
-The calibration and model figures are the benches' own `cpu_s`, and the stage, power and compare
-figures ngspice's analysis time, both CPU. The other decks print no CPU time, so their figure is the
-wall time of the run, from its folder's files; with eight runs on eight cores that is close to its
-CPU time.
+The table gives each bench's time in the CI run of a219618, the circuit of the results above but
+for the stage deck's operating-point option and the comparison's input current, on 8 cores with
+up to three scratch runs beside it for about a third of its spec check. The calibration and model
+figures are the benches' own `cpu_s`, and the stage, power and compare figures ngspice's analysis
+time, both CPU. The other decks print no CPU time, so their figure is the wall time of the run,
+from its folder's files; with eight runs on eight cores that is close to its CPU time.
 
 | Bench | tt | ss_cold | ff_hot | Sum |
 |---|---|---|---|---|
-| cal_fast (model's line runs, then 1.65 us with wt_cal), CPU | 2059 s | 1887 s | 2160 s | 101.8 min |
-| of which the model's two line runs | 147 s | 140 s | 153 s | |
-| cal_slow (model's line runs, then 2.35 us with wt_cal), CPU | 1438 s | 1432 s | 1515 s | 73.1 min |
-| of which the model's two line runs | 149 s | 167 s | 142 s | |
-| stage, 40 samples, CPU | 3736 s, 69 to 130 s a sample | | | 62.3 min |
-| model, 2 samples, CPU | 212 s, 223 s | 213 s, 204 s | 233 s, 219 s | 21.7 min |
-| compare, 40 samples, CPU | 2363 s, 48 to 76 s a sample | | | 39.4 min |
-| power, CPU | 171 s | | | 2.9 min |
-| settle_code, wall | 18.0 min | 17.4 min | 18.9 min | 54.3 min |
-| settle_range, wall | 8.8 min | 8.4 min | 9.6 min | 26.8 min |
-| arb_fast, wall | 5.8 min | 7.0 min | 7.1 min | 19.9 min |
-| arb_slow, wall | 6.0 min | 9.8 min | 6.9 min | 22.7 min |
-| bias, wall | 0.8 min | 0.8 min | 0.8 min | 2.4 min |
-| startup, wall | 0.3 min | 0.5 min | 0.3 min | 1.1 min |
-| sar_flow, wall | 1.2 min | | | 1.2 min |
-| sum of the figures above | | | | 429.6 min |
+| cal_fast (model's line runs, then 1.65 us with wt_cal), CPU | 2109 s | 1949 s | 2160 s | 103.6 min |
+| of which the model's two line runs | 126 s | 121 s | 133 s | |
+| cal_slow (model's line runs, then 2.35 us with wt_cal), CPU | 1427 s | 1399 s | 1472 s | 71.6 min |
+| of which the model's two line runs | 122 s | 121 s | 130 s | |
+| stage, 40 samples, CPU | 4087 s, 69 to 120 s a sample | | | 68.1 min |
+| model, 2 samples, CPU | 250 s, 275 s | 253 s, 245 s | 262 s, 259 s | 25.7 min |
+| compare, 40 samples, CPU | 3303 s, 62 to 138 s a sample | | | 55.1 min |
+| power, CPU | 202 s | | | 3.4 min |
+| settle_code, wall | 24.1 min | 23.6 min | 25.0 min | 72.7 min |
+| settle_range, wall | 13.0 min | 12.8 min | 13.8 min | 39.6 min |
+| arb_fast, wall | 5.6 min | 8.0 min | 10.4 min | 24.0 min |
+| arb_slow, wall | 5.3 min | 11.7 min | 9.5 min | 26.5 min |
+| bias, wall | 1.0 min | 1.2 min | 1.4 min | 3.6 min |
+| startup, wall | 0.5 min | 0.7 min | 0.6 min | 1.8 min |
+| sar_flow, wall | 1.4 min | | | 1.4 min |
+| sum of the figures above | | | | 497.1 min |
 
-The whole `bash .ci/run` took 68.9 minutes (4134 s) of wall time and 462.2 minutes of CPU (user
-and system, from `time`), with nothing else running on the machine, inside the 75 minutes aimed
-at. signoff starts the runs in the order of the rows, so settle_code, whose row follows the
-model's, started 37 minutes in and ended 57 minutes in, and the spec check took 56.5 minutes. The
-planted faults run after it, one corner at a time, and took 11.0 minutes, most of it the model
-fault's three corners of the model bench. Every bench run stays under the 45 minutes of CPU that
-one run may take (cal_fast at 36.0 at most), and the model's line runs in the calibration benches
+That run took 81.5 minutes (4892 s) of wall time up to the end of signoff/wharf_taps.toml: 66.0
+minutes (3958 s) for the spec check and 15.1 minutes (905 s) for the three planted faults, most of
+it the model fault's model bench at three corners. It stopped there with SIGNOFF FAIL on the stage
+rows' missing draw (now mended, doc/design_notes.md), so wt_bias.toml and wt_line.toml did not
+run; they took 85 s after it in the CI run of 7387d23. That run took 96.9 minutes (5811 s), with
+the five crossing calibrations and the six power-table runs of doc/crossings.md and doc/datasheet.md
+beside it for about an hour, up to thirteen runs on eight cores; its spec check took 82.5 minutes
+and its faults 12.4. Every bench run stays under the 45 minutes of CPU that one
+run may take (cal_fast at 36.0 at most), and the model's line runs in the calibration benches
 under their 3 minutes.
 
-The run before it, on 35633e2, took 80.9 minutes and 516.6 minutes of CPU, with the model's 20 ns
-line runs 128 ns long (178 to 191 s for the two in cal_slow, over their 3 minutes, so they were
-shortened) and each bench 5 to 20% slower than here, so the machine's own speed moves CI by about
-as much as the 75-minute aim leaves. The CI time of 45 minutes once planned cannot hold with six
-full calibrations of 24 to 36 minutes each and the faults run after the spec check: the benches'
-CPU alone, 430 to 460 minutes, takes at least 54 to 58 minutes on eight cores however the runs are
-packed, so CI is held to the architecture's budget of 75 minutes aimed at and 90 at most.
+The calibration runs took 2993 to 3226 s of CPU in the CI run of ffaed98, on the same kit cells
+from their layout, against 1949 to 2160 s here. The extracted bias now has 489 MOS devices; with
+dummy devices at the mirror's row ends, seven-device vp legs and the copy legs already cut to four
+devices it had 729, of the 1576 in the power bench's macro. ngspice spends most of a run in device
+evaluation, so every bench's CPU follows the device count (doc/design_notes.md). The CI time is still above the 75 minutes that the
+architecture aims at (signoff/pending, ci_time): the benches' CPU, about 500 minutes, takes at
+least 62 minutes on eight cores however the runs are packed, and the planted faults run after
+the spec check.
 
 ## Layout of the repository
 
@@ -254,7 +273,7 @@ packed, so CI is held to the architecture's budget of 75 minutes aimed at and 90
 |---|---|
 | spice/ | one subcircuit a block (wt_line is typed out by scripts/gen_line.py) |
 | layout/ | the klayout.db scripts that draw wt_line and wt_bias (`make gds`) |
-| scripts/ | the line's netlist writer, the layout rule script, the layout picture script, the datasheet's plot scripts and the comparison's stage spread plot |
+| scripts/ | the line's netlist writer, the layout rule script, the layout picture script, the datasheet's plot scripts, the comparison's stage spread plot, and the check of the arbiter with the DAC's and the arbiter's kit cells from layout (`make arbiter-cells`) |
 | rtl/ | wt_cal, and in rtl/sim its d_cosim wrapper and the lint settings for the kit's cell models |
 | flow/ | wt_cal through the stock ORFS flow, with its constraints, timing and power steps |
 | benches/ | ngspice decks and the calibration bench |

@@ -14,7 +14,48 @@ added with the kit cells from their layout:
 | ff_hot_pworst | ff | 1.32 V | 85 C | worst case |
 | ff_cold_pbest | ff | 1.32 V | -20 C | best case |
 
-## The design with the kit cells from their layout
+## The design of 7387d23
+
+The bias with five-device vp legs and four-device copy legs, the input mirror at 236 fingers and
+the mirror rows' poly end dummies (7387d23, the circuit of the CI run that the README gives) was
+run at the crossings that bound the trim window and at the fast, cold, high-supply one, with the
+commands that `make crossings` holds for them, started by hand on a clean clone of 7387d23 beside
+that CI run (`signoff sim` with `--samples 0`):
+
+```
+signoff sim signoff/wharf_taps.toml cal_fast --corner ss_cold --at ibias=9.5u --samples 0 --out build/ibias_low
+signoff sim signoff/crossings/wharf_taps_crossings.toml cal_slow --corner ff_hot_lowv --at ibias=10.2u --samples 0 --out build/ibias_high
+signoff sim signoff/crossings/wharf_taps_crossings.toml cal_slow --corner ff_hot_lowv --samples 0 --out build/lowv
+signoff sim signoff/crossings/wharf_taps_crossings.toml cal_fast cal_slow --corner ff_cold_pbest -j 2 --samples 0 --out build/cold
+```
+
+| Run | Calibrated total | Code |
+|---|---|---|
+| cal_fast at ss_cold, 10 uA (CI run) | 4.9855 ns | 55 |
+| cal_fast at ss_cold, ibias 9.5 uA (5% low) | 4.9987 ns | 60 |
+| cal_slow at ff_hot_lowv, 10 uA | 20.037 ns | 2 |
+| cal_slow at ff_hot_lowv, ibias 10.2 uA (2% high) | 20.043 ns | 1 |
+| cal_fast at ff_cold_pbest | 5.0103 ns | 25 |
+| cal_slow at ff_cold_pbest | 20.092 ns | 10 |
+
+The 5 ns range needs the most current at ss_cold and the 20 ns range the least at ff_hot_lowv. A
+code c pins at 63 when ibias is low by 1 - (55 + c)/118 and at 0 when it is high by (55 + c)/55 - 1,
+which puts the ends at about 6.8% low (9.32 uA) and 3.6% high (10.36 uA); the runs at 5% low and
+2% high locked at 60 and 1, where that arithmetic puts them (60.8 and 0.9). The window is not
+centred between those two ends. The 20 ns range at tt locks at code 8, the lock row's lower end, so
+the current cannot rise, and the worst code step at ss_cold (settle_code, 0.930% against 1%) keeps
+it from falling (doc/design_notes.md, "Centring on the new bias"). The bias input's tolerance is
+therefore about 6.8% low and 3.6% high, against about 7.6% and 7.3% on the previous bias (below):
+the five-device vp legs draw 2.4 to 6% more limiter current than the seven-device ones at the same
+DAC current, most at the fast corner, which widens the current needed between the window's ends
+(doc/design_notes.md). The cal_fast run at
+9.5 uA reads as a miss of lock_fast (60 against 59), a row that holds at nominal ibias only.
+
+At ff_cold_pbest, where cal_slow stopped on "timestep too small" with the kit cells from the kit's
+SPICE netlist (doc/design_notes.md), both calibrations ran to their ends and locked inside the
+window.
+
+## The design with the kit cells from their layout, on the previous bias
 
 The lighter cell (PMOS switch 3.5u), the halved vp legs and the mirror at 228 fingers (d3803fc,
 with the kit cells named in the calibration benches on 104bb36) were run at the crossings that

@@ -1139,3 +1139,50 @@ SPICE netlist and once from `signoff extract`. On a219618:
 
 Both are far inside the 10 ps rows, and the 20 ns range moves by 1.4 ps, about as much as its
 latch part moves with it. The other corners were not run this way.
+
+## Centring on the new bias, and what holds it
+
+On a219618 (five-device vp legs, 236 mirror fingers) the CI run's calibrations locked the 5 ns
+range at codes 36, 55 and 24 (tt, ss_cold, ff_hot) and the 20 ns range at 8, 18 and 11, so the
+20 ns range at tt sits on the lock row's lower end, while the model's fit had put it at 9.4. The
+window cannot move either way. More mirror fingers, less current, would lift that code, but the
+20 ns step from code 63 to code 0 at ss_cold, the worst settling case, reads 0.930% at 236 fingers
+against 0.737% at 228 with the same legs (the scratch run above), so the settling row bounds the
+current from below as the lock row does from above. The mirror stays at 236.
+
+The same run's stage bench read sigma over mean of 0.0182 (fall) and 0.0177 (rise) over the 39
+draws that ran, against 0.0179 and 0.0154 on ffaed98: the vp legs' gate area went from 9.1 to
+4.6 um2 a leg, below the 7 um2 of the bias-chain budget in the review's R3, and the bias chain's
+mismatch moves every stage's current alike. Both stay inside the 3% rows and the 2.4% budget of
+the whole stage.
+
+## A stage draw without a transient operating point
+
+In the same run, stage draw 28 gave no figure: the transient's operating point failed through
+dynamic gmin stepping, true gmin stepping and source stepping ("Transient op failed, timestep too
+small", trouble with node ibias), so both stage rows read as not measured. The same deck as a
+plain `.op` converged by source stepping. On that draw's transient operating point (a 0.2 ns
+transient of the run folder's deck by hand), itl1 at 500 and 1000, itl1 300 with 20 source steps,
+gminsteps and srcsteps at 50, gmin 1e-10 and the trapezoidal method all failed the same way.
+Without the deck's .nodeset, or with `noopiter`, it converged by source stepping. The hint stays,
+since draw 39 of ffaed98 needed it, and the deck takes noopiter, which starts the operating point
+from gmin stepping instead of a plain Newton solve from the hint. All 40 draws' transient operating
+points converged with it on a219618's netlist, and draw 1's full run read 315.212 / 316.572 ps
+(fall / rise) against 315.261 / 316.567 ps without it.
+
+## The comparison's matched delay on the new bias
+
+The comparison bench runs the current-starved line on its own copy of wt_bias at code 39, with an
+input current that matches its mean stage delay to the output-split line's. On a219618 the row
+compare_match read -9.20% against its 1% (mean of 40 draws), since the new legs and mirror moved
+the two cells' currents apart. Nominal runs at tt (`signoff sim ... compare --samples 0` with the
+input as a parameter) read -9.09% at 4.97 uA, -3.05% at 4.6 uA and -0.23% at 4.45 uA, and the
+bench now takes 4.43 uA.
+
+In the CI run of 7387d23, with 4.43 uA, comparison draw 25 found no operating point: the deck
+went straight to source stepping (gminsteps=0, with noopiter), which had found every draw's in
+about a third of gmin stepping's iterations, and it failed, so all eight comparison rows read as
+not measured. The same draw's transient operating point (a 0.2 ns transient by hand) failed again
+with the hints set to the bias's levels at 4.43 uA, and converged through gmin and then source
+stepping with gminsteps at its default, both with the deck's hints and noopiter and with the new
+hints alone. The deck now takes noopiter alone, like the stage bench, and keeps its hints.
