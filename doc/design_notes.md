@@ -1071,7 +1071,7 @@ corners:
 
 | vp leg | copy leg | 5 ns rise / fall | 20 ns rise / fall | bias_ratio tt / ss_cold / ff_hot | copy margin at code 63, ss_cold |
 |---|---|---|---|---|---|
-| 7 x 3.6u, 3 fingers (9.1 um2) | 7 x 7.2u, 3 fingers (18.1 um2) | 0.908 / 0.992% | 1.254 / 1.805% | 3.33 / 3.51 / 4.21% (ffaed98) | 29 mV (ffaed98) |
+| 7 x 3.6u, 3 fingers (9.1 um2) | 7 x 7.2u, 3 fingers (18.1 um2) | 0.908 / 0.992% | 1.254 / 1.805% | 3.33 / 4.03 / 4.21% (ffaed98) | 35 mV (ffaed98) |
 | 7 x 3.6u, 3 fingers | 4 x 4.1u, 3 fingers (5.9 um2) | 0.657 / 0.600% | 0.574 / 0.975% | 3.33 / 3.51 / 4.21% | 44 mV |
 | 4 x 2.05u, 1 finger (2.95 um2) | 4 x 4.1u, 2 fingers | 0.590 / 0.504% | 0.404 / 0.735% | 2.93 / 3.89 / 3.05% | 42 mV |
 | 5 x 2.57u, 1 finger (4.6 um2) | 4 x 4.1u, 2 fingers | 0.654 / 0.509% | 0.402 / 0.737% | 2.67 / 3.65 / 3.44% | 39 mV |
