@@ -155,14 +155,24 @@ make setup check        # the project's tests, then signoff run on each configur
 ```
 
 `make setup calibrate` first runs the model's two line runs (about 2 minutes), then the
-calibration (about 33 minutes of CPU with the kit cells from their layout), and prints one line
+calibration (about 30 minutes of CPU with the kit cells from their layout), and prints one line
 with the calibrated total (total_ns, and the rising and falling edges apart), the final code,
 the model's prediction of both (model_total_ns, model_code, model_error_pct) and the CPU time,
 then a line for each row that cal_fast carries (function_tt, cal_fast, model_fast, lock_fast).
 Its exit status is signoff sim's: 0 when the run finished and every one of those rows is met,
-and 1 otherwise. The same bench, run at tt beside the other corners in the CI run of 7387d23,
-met all four rows (4.974 ns at code 36, model 5.003 ns at code 36). `make setup calibrate`
-itself was not run again on this circuit.
+and 1 otherwise. On a clean clone of 4fdf59b, alone on the machine, it printed
+
+```
+cal_fast tt: total_ns=4.9744, total_rise_ns=4.981, total_fall_ns=4.9678, code=36, done_ns=1590.1, model_total_ns=5.0034, model_code=36, model_error_pct=0.584, model_fixed_ps=97.72, model_charge_ps=355.71, model_cpu_s=126, cpu_s=1894
+row function_tt, met on the schematic: 4.9744 ns (at least 4.85, at most 5.15) at tt
+row cal_fast, met on the schematic: 4.9744 ns (at least 4.85, at most 5.15) at tt
+row model_fast, met on the schematic: 0.584 % (at most 2) at tt
+row lock_fast, met on the schematic: 36 (at least 8, at most 59) at tt
+Not a sign-off. Schematic of wt_dac, wt_arbiter; runs in build/signoff/wharf_taps.sim.cal_fast/spec
+```
+
+and exited with status 0, about 33 minutes after it started. "On the schematic" is signoff sim's
+wording for a run outside `signoff run`; the line and bias in it are the extracted ones.
 
 `bash .ci/run` runs the second command, which is what CI runs. `make setup` installs the Python
 packages that the benches and tests import (numpy, scipy, pytest, and klayout where it is missing)
