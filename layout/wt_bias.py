@@ -131,7 +131,6 @@ class Row:
         for item in self.items:
             cell = item["cell"]
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y0)))
-            active = extent(cell, "activ")
             metal = sorted({(s.bbox().center().x) for s in cell.each_shape(layer["m1"]) if s.bbox().height() >= item["cell_h"] - 5})
             assert len(metal) == len(item["nets"]), (item, metal)
             for sx, net in zip(metal, item["nets"]):
