@@ -18,6 +18,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from wtmodel import spice  # noqa: E402
+
+# the kit's start-up file names its models through PDK
+os.environ.setdefault("PDK", "ihp-sg13g2")
 PDK = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 KIT_SPICE = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MODELS = PDK / "libs.tech/ngspice/models"
@@ -75,13 +80,15 @@ def write_deck(work, span, inner_from_layout, cells):
     return work / "run.sp"
 
 
-def run(deck):
-    with open(deck.parent / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2")).returncode
-    text = (deck.parent / "run.log").read_text(errors="replace")
+def offset(deck):
+    """The deck's offset in ps from wtmodel's ngspice runner, or None where the run failed."""
+    try:
+        spice.run(deck, deck.parent)
+    except spice.SimulationError:
+        return None
+    text = deck.with_suffix(".log").read_text(errors="replace")
     figure = re.findall(r"^offset_ps\s*=\s*(\S+)", text, flags=re.M)
-    if status != 0 or not figure or "arbiter:" in text:
+    if not figure or "arbiter:" in text:
         return None
     return float(figure[-1])
 
@@ -100,11 +107,11 @@ def main():
     decks = [(span, source, write_deck(out / f"{span}_{source}", span, source == "layout", cells))
              for span in spans for source in ("spice", "layout")]
     with ThreadPoolExecutor(len(decks)) as pool:
-        figures = list(pool.map(lambda item: run(item[2]), decks))
+        figures = list(pool.map(lambda item: offset(item[2]), decks))
     failed = False
     for (span, source, deck), figure in zip(decks, figures):
         if figure is None:
-            print(f"arbiter_cells: arb_{span} with the {source} cells gave no offset, see {deck.parent}/run.log")
+            print(f"arbiter_cells: arb_{span} with the {source} cells gave no offset, see {deck.with_suffix('.log')}")
             failed = True
         else:
             print(f"arb_{span} tt, DAC and arbiter kit cells from {source}: offset {figure:.3f} ps")
