@@ -257,3 +257,15 @@ that is on the pending list.
        flip-flops now come from the kit's layout in every bench (R23).
      - cal_fast and cal_slow at the crossing ff_cold_pbest in `make crossings`: 5.010 ns at
        code 25 and 20.092 ns at code 10 on 7387d23 (doc/crossings.md).
+   * - R28
+     - A 5 ns search at ff_hot started just after power-up kept bit 5 on the unsettled bias and
+       locked too fast.
+     - serious
+     - The procedure holds start low for 3 us after power-up.
+     - The startup row (bias settled at 3 us).
+   * - R29
+     - tap_spread on the whole wt_top after done read over 1.5%, because vp and vn lack the line
+       bench's 1 pF.
+     - minor
+     - The documents give tap_spread as the line alone under that bench.
+     - tap_spread on benches/line.sp.

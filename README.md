@@ -73,9 +73,9 @@ each corner (doc/model.md): the line runs are extracted, its mismatch run's shor
 | sar_setup, worst setup slack, slow and fast, 5% derate | 0 ns | flow | 0.929 |  |  | met |
 | sar_hold, worst hold slack, slow and fast, 5% derate | 0 ns | flow | 0.115 |  |  | met |
 | bias_ratio (own), limiter current ratio, error | 4.0 within 5% | extracted bias | 2.77% | 3.81% | 3.41% | met |
-| startup (own), currents after a supply ramp, error | 1% | extracted bias | 0.0052% | 0.0077% | 0.0004% | met |
+| startup (own), currents 3 us after the start of a 1 us supply ramp, error | 1% | extracted bias | 0.0052% | 0.0077% | 0.0004% | met |
 | compare_* (own, stretch), output-split against current-starved cell | see below | extracted and schematic | 0.492 | | | not measured in CI; met on rerun (below) |
-| tap_spread (own), worst two-stage delay against the mean | 1.5% | extracted wt_line | 1.03% | 0.86% | 1.03% | met |
+| tap_spread (own), worst two-stage delay against the mean, the line alone under diode replicas with 1 pF on vp and vn (over 1.5% in wt_top on its own bias) | 1.5% | extracted wt_line | 1.03% | 0.86% | 1.03% | met on the line alone |
 | bias_block_ratio (own), ratio error of the bias alone | 5% | extracted wt_bias | 2.77% | 3.82% | 3.36% | met |
 
 The verdicts were SIGNOFF PASS for wharf_taps (22 of 22 spec items, lock, three planted faults),
@@ -208,6 +208,11 @@ stages), so that edge leaves the line input 200 ns after the code changed, when 
 settled. A search takes 7 waits, 308 or 98 cycles (1.54 or 1.96 us), and ends with done. start is
 taken as a rising edge after reset, after done and after every range change, so a start left high
 never restarts a search. After done wt_cal gates its own clock off.
+
+After power-up, start must stay low until vdd and ibias have been present for 3 us, the time at
+which the startup row reads the limiter currents settled (bias and DAC from 0 V). From power-up the
+10 uA input charges the input mirror's gate line and the DAC units from 0 V, and a search started
+sooner judges its first trial codes on an unsettled bias and can lock at a wrong code.
 
 ## Simulation time
 

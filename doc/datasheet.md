@@ -101,7 +101,10 @@ The procedure is:
 
 1. Set range and run ref at the matching rate.
 2. After reset or a range change, hold start low for at least four reference cycles, so that
-   wt_cal's synchroniser has seen it low.
+   wt_cal's synchroniser has seen it low. After power-up, hold it low until vdd and ibias have
+   been present for 3 us, the time at which the startup row (Results) reads the limiter currents
+   settled. The bias comes up from 0 V, and a search started sooner judges its first trial codes
+   on an unsettled bias and can lock at a wrong code.
 3. Raise start. wt_cal takes the edge about three reference cycles later, raises cal_en and runs
    the search.
 4. Wait for done, 308 reference cycles (1.54 us) in the 5 ns range or 98 (1.96 us) in the 20 ns
@@ -185,9 +188,9 @@ figure at tt is a row that the specification asks at the typical corner only.
 | settle_range, error 200 ns after a range step, code 36 | 1% | extracted | 0.159% | 0.258% | 0.139% | met |
 | power, 5 ns range, 200 MHz, code 36 | 360 uW | extracted | 352.59 uW | | | met |
 | bias_ratio (own), limiter current ratio between ranges, error | 4.0 within 5% | extracted bias | 2.77% | 3.81% | 3.41% | met |
-| startup (own), limiter currents after a supply ramp, error | 1% | extracted bias | 0.0052% | 0.0077% | 0.0004% | met |
+| startup (own), limiter currents 3 us after the start of a 1 us supply ramp, error | 1% | extracted bias | 0.0052% | 0.0077% | 0.0004% | met |
 | sar_bench, failures of the Icarus bench of wt_cal | 0 | RTL | 0 | | | met |
-| tap_spread (own), worst two-stage delay against the mean | 1.5% | extracted wt_line | 1.03% | 0.86% | 1.03% | met |
+| tap_spread (own), worst two-stage delay against the mean, the line alone under diode replicas with 1 pF on vp and vn (over 1.5% in wt_top on its own bias) | 1.5% | extracted wt_line | 1.03% | 0.86% | 1.03% | met on the line alone |
 | bias_block_ratio (own), ratio error of the bias alone | 5% | extracted wt_bias | 2.77% | 3.82% | 3.36% | met |
 | inl, worst-tap INL after trim, 99th percentile, worse range, 2 samples | 0.5 tap | model | 0.287, 0.325 | 0.204, 0.243 | 0.305, 0.340 | met |
 | jitter (stretch), accumulated line jitter, 5 ns range, estimate | 5 ps rms | model | 1.75 | 1.28 | 2.17 | met |

@@ -319,10 +319,11 @@ which are now 0.34 um by 0.28 um.
 
 The line bench (benches/line.sp) biases the line from one diode replica of each limiter under an
 ideal 52 uA. Without any capacitance on vp and vn, the kicks that the passing edges give those
-nodes set the two-stage spread, at 4.4% extracted and 4.9% on the schematic at tt. The bias legs
-in the macro are much stronger than one replica, so the bench adds 1 pF from vp to vdd and from vn
-to vss, which brought the figure to 0.8% and 1.0%. The row on the line (tap_spread, at most 1.5%) reads
-0.74 to 0.76% extracted and 0.71 to 0.99% on the schematic over the three corners.
+nodes set the two-stage spread, at 4.4% extracted and 4.9% on the schematic at tt. The bench adds
+1 pF from vp to vdd and from vn to vss, which brought the figure to 0.8% and 1.0%. The row on the
+line (tap_spread, at most 1.5%) reads 0.74 to 0.76% extracted and 0.71 to 0.99% on the schematic
+over the three corners. Those figures belong to the bench alone, because vp and vn in wt_top
+carry no such capacitors (doc/layout.md).
 
 ### The extracted line is faster than the schematic
 

@@ -43,8 +43,11 @@ extracted line is faster than the schematic, mostly because extracted devices ar
 pre_layout=0, which drops the model's own estimate of the gate overlap (doc/design_notes.md).
 
 The line's own row, tap_spread, is the worst two-stage delay (tap k-1 to tap k+1, both edges)
-against the line's mean, from benches/line.sp with the line under diode replicas of the limiters
-and flip-flop loads on its taps (limit 1.5%).
+against the line's mean, from benches/line.sp with the line alone under diode replicas of the
+limiters, 1 pF from vp to vdd and from vn to vss, and flip-flop loads on its taps (limit 1.5%). It
+is a figure of the line under that bench only. In wt_top vp and vn carry no such capacitors, and
+the kicks that the passing edges give them reach the stage delays, so the two-stage spread of the
+macro on its own bias exceeds the row's 1.5%. No bench of the project measures it on wt_top.
 
 ## Bias mirror
 
