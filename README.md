@@ -282,6 +282,18 @@ architecture aims at (signoff/pending, ci_time): the benches' CPU, about 500 min
 least 62 minutes on eight cores however the runs are packed, and the planted faults run after
 the spec check.
 
+The CI run of ac9322d, whose circuits and benches are those of 8d5b56e, took 113.8 minutes (6826 s)
+on a slower machine, against 72.5 minutes (4350 s) for that of 8d5b56e, and failed its spec check.
+The part of its output that CI kept shows no figures from sar_flow and comparison draw 9 past its
+4-minute limit; the lines that name the failed rows were not kept. The spec check of ac9322d, run
+on its own on a clean clone (`signoff run signoff/wharf_taps.toml --only spec`, eight cores, empty
+HOME), passed 22 of 22 in 74.6 minutes (4475 s): cal_fast 2293 to 2685 s of CPU (its model line
+runs 152 to 180 s), cal_slow 1562 to 1735 s, wall times of arb_fast 7.8 to 12.9 minutes, arb_slow
+7.5 to 13.4, settle_code 23.9 to 25.6, settle_range 11.1 to 12.2, power 3.6, sar_flow 1.5, bias 0.8
+to 1.2 and startup 0.4 to 0.6, and the comparison's 40 draws up to 195 s each. The limits of
+arb_fast, arb_slow, settle_code and compare are now 1.5 times those runs; the other benches' limits
+already were at least that.
+
 ## Layout of the repository
 
 | Folder | Contents |
